@@ -9,14 +9,14 @@ BENCH ?= ac
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/integ2.spice
 
 XSCHEM := HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x \
 	--tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc -o build/netlist
 
-.PHONY: all netlist cosim test sim signoff clean
+.PHONY: all netlist cosim layout test sim signoff clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -31,9 +31,31 @@ test: all
 build/xschem-home/.xschem:
 	mkdir -p $@
 
+# vcgen's netlist carries its string cell inline
+build/netlist/vcgen.spice: xschem/vcgen_string.sch xschem/vcgen_string.sym
+
 build/netlist/%.spice: xschem/%.sch | build/xschem-home/.xschem
 	$(XSCHEM) --netlist_filename $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+# The drawn I2 is compared with leaf cells that carry no estimated wire loads, because the
+# layout brings its own.
+build/netlist/integ2.spice: spice/integ2.spice build/netlist/ota.spice build/netlist/rmos.spice
+	{ cat spice/integ2.spice; \
+	  sed -e '/cparasitic/d' -e 's/^\.subckt ota /.subckt ota_drawn /' build/netlist/ota.spice; \
+	  sed -e '/cparasitic/d' -e 's/^\.subckt rmos /.subckt rmos_drawn /' build/netlist/rmos.spice; } > $@
+
+layout: build/layout/integ2.gds
+
+# Magic writes rppd without EXTBlock, which scripts/extblock.py adds.
+build/layout/integ2.gds: layout/integ2.tcl scripts/extblock.py
+	mkdir -p build/layout
+	rm -f $@ build/layout/integ2_magic.gds
+	cd build/layout && INTEG2_GDS=integ2_magic.gds magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/integ2.tcl \
+		> magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s build/layout/integ2_magic.gds || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) scripts/extblock.py build/layout/integ2_magic.gds $@
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -43,3 +65,21 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Runs outside CI, each at two simulations at a time; neither is part of all, test or .ci/run
+.PHONY: crossings thd-breakdown
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py
+
+THD_BREAKDOWN := build/thd_breakdown
+
+thd-breakdown: netlist
+	signoff sim $(CONFIG) unit --corner slow --samples 0 -j 2 --out $(THD_BREAKDOWN)/unit
+	signoff sim $(CONFIG) thd --corner slow --samples 5 -j 2 --out $(THD_BREAKDOWN)/thd
+	for run in $(THD_BREAKDOWN)/thd/spec/thd/*/; do \
+	  echo "cmfb $$run"; $(PYTHON) -m olegd.transient cmfb $$run/thd.raw || exit 1; done
+	signoff sim crossings/crossings.toml ota_distortion --corner slow --at swing_vpk=0.5,0.7,0.825 \
+	  --samples 0 -j 2 --out $(THD_BREAKDOWN)/ota
+	signoff sim crossings/crossings.toml unit ota_distortion --corner slow --samples 5 -j 2 \
+	  --out $(THD_BREAKDOWN)/mismatch

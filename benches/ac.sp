@@ -1,16 +1,18 @@
 * ac: group delay, flatness and DC gain of the trimmed filter
 .param code=32
+.param dac_cm_offset=0
 .include $ROOT/benches/common_core.inc
 
-Vinp srcp 0 dc 1.2 ac 0.5
-Vinn srcn 0 dc 1.2 ac 0.5 180
+* DAC common mode, shifted from vcm by a row's own sweep
+Vinp srcp 0 dc {1.2 + dac_cm_offset} ac 0.5
+Vinn srcn 0 dc {1.2 + dac_cm_offset} ac 0.5 180
 Vpwr pwr_on 0 {vddd}
 Vfast fast_charge 0 0
 
 .control
 set num_threads=1
 set filetype=binary
-save v(inp) v(inn) v(outp) v(outn)
+save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
@@ -32,6 +34,6 @@ echo "delay_above_us = $&us"
 alterparam code = $code
 reset
 ac dec 40 10 2meg
-write ac.raw v(inp) v(inn) v(outp) v(outn)
+write ac.raw v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

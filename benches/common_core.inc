@@ -1,7 +1,8 @@
 * Core, its references and its output load, as every filter bench drives them
-* Sources stand for the DAC (1 kOhm a side), its shared vcm reference (100 kOhm), the 10 uA
+* Sources stand for the DAC (50 Ohm a side), its shared vcm reference (100 kOhm), the 10 uA
 * bias reference (10 MOhm, its output stops 0.3 V below vdd) and the 1.2 V logic (1 kOhm a line).
 .include $ROOT/spice/integ_lossless.spice
+.include $ROOT/spice/integ2_place.spice
 .include $ROOT/spice/integ_lossy.spice
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/bessel_core.spice
@@ -24,8 +25,11 @@ Vrefclamp refclamp 0 {vdd - 0.9}
 .model dref d is=1e-14
 Vibias refout ibias 0
 
-Rsp srcp inp 1k
-Rsn srcn inn 1k
+* DAC output impedance, a side. The DC gain row is judged from the source and the filter's input
+* is only 27 to 33 kOhm a side, so the DAC is held to 50 Ohm, which costs under 0.02 dB.
+.param rdac=50
+Rsp srcp inp {rdac}
+Rsn srcn inn {rdac}
 
 Rt0 t0 trim0 1k
 Rt1 t1 trim1 1k

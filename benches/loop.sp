@@ -8,15 +8,16 @@ Vpwr pwr_on 0 {vddd}
 Vfast fast_charge 0 0
 
 * Common-mode breaks: the op-amp's CMFB senses each output through a small rppd, and a source
-* across it injects as one in series would, with no DC across it.
+* across it injects as one in series would, with no DC across it. I2 is the extracted drawn cell,
+* whose flat netlist names the sense node xota_senp.
 Vcm1p xdut.xfilter.xi1.oap xdut.xfilter.xi1.xota.senp dc 0 ac 0
 Vcm1n xdut.xfilter.xi1.oan xdut.xfilter.xi1.xota.senn dc 0 ac 0
 Icm1p 0 xdut.xfilter.xi1.xota.senp dc 0 ac 0
 Icm1n 0 xdut.xfilter.xi1.xota.senn dc 0 ac 0
-Vcm2p xdut.xfilter.xi2.oap xdut.xfilter.xi2.xota.senp dc 0 ac 0
-Vcm2n xdut.xfilter.xi2.oan xdut.xfilter.xi2.xota.senn dc 0 ac 0
-Icm2p 0 xdut.xfilter.xi2.xota.senp dc 0 ac 0
-Icm2n 0 xdut.xfilter.xi2.xota.senn dc 0 ac 0
+Vcm2p xdut.xfilter.xi2.oap xdut.xfilter.xi2.xcore.xota_senp dc 0 ac 0
+Vcm2n xdut.xfilter.xi2.oan xdut.xfilter.xi2.xcore.xota_senn dc 0 ac 0
+Icm2p 0 xdut.xfilter.xi2.xcore.xota_senp dc 0 ac 0
+Icm2n 0 xdut.xfilter.xi2.xcore.xota_senn dc 0 ac 0
 Vcm3p xdut.xfilter.xi3.oap xdut.xfilter.xi3.xota.senp dc 0 ac 0
 Vcm3n xdut.xfilter.xi3.oan xdut.xfilter.xi3.xota.senn dc 0 ac 0
 Icm3p 0 xdut.xfilter.xi3.xota.senp dc 0 ac 0
@@ -84,6 +85,22 @@ let il = i(v.xdut.vprobe)
 write loop_vcm_i.raw vl il
 destroy all
 alter @i.xdut.iprobe[acmag] = 0
+
+* vcgen's constant-gm core, single ended
+alter @v.xdut.vcgm[acmag] = 1
+ac dec 20 1k 2g
+let vl = v(xdut.cgm_d)
+let il = i(v.xdut.vcgm)
+write loop_cgm_v.raw vl il
+destroy all
+alter @v.xdut.vcgm[acmag] = 0
+alter @i.xdut.icgm[acmag] = 1
+ac dec 20 1k 2g
+let vl = v(xdut.cgm_d)
+let il = i(v.xdut.vcgm)
+write loop_cgm_i.raw vl il
+destroy all
+alter @i.xdut.icgm[acmag] = 0
 
 * closed-loop common-mode kicks
 tran 2n 9u 0 2n

@@ -21,7 +21,7 @@ meas tran vddd_on find v(vddd) at=20u
 let mw = -(idd_on * vdd_on + iddd_on * vddd_on) * 1e3
 echo "active_mw = $&mw"
 
-* sleep: supplies, the vcm pin, the bias pin and the inputs; the load's own current apart
+* sleep: supplies and every pin, the outputs' load among them
 meas tran idd_off avg i(vdd) from=50u to=60u
 meas tran iddd_off avg i(vddd) from=50u to=60u
 meas tran icm_off avg i(vcmref) from=50u to=60u
@@ -31,7 +31,7 @@ meas tran iload_off avg i(vload) from=50u to=60u
 meas tran ibias_off avg i(vibias) from=50u to=60u
 let vdd_ua = -idd_off * 1e6
 let vddd_ua = -iddd_off * 1e6
-let pins_ua = (abs(icm_off) + abs(iinp_off) + abs(iinn_off) + abs(ibias_off)) * 1e6
+let pins_ua = (abs(icm_off) + abs(iinp_off) + abs(iinn_off) + abs(ibias_off) + abs(iload_off)) * 1e6
 let ua = vdd_ua + vddd_ua + pins_ua
 let load_ua = abs(iload_off) * 1e6
 echo "sleep_vdd_ua = $&vdd_ua"

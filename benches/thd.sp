@@ -10,12 +10,12 @@ Vfast fast_charge 0 0
 .control
 set num_threads=1
 set filetype=binary
-save v(inp) v(inn) v(outp) v(outn)
+save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
-* three periods to settle, two measured
+* three periods to settle, two measured; the integrator outputs are for the common-mode breakdown
 tran 10n 50u 29.9u 10n
-write thd.raw v(outp) v(outn)
+write thd.raw v(srcp) v(srcn) v(outp) v(outn) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
 .endc
 .end

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked
 only from the requirements and the plan, by hand calculation and small numpy solves. A second
-reading of the plan found five more cases (rows 12 to 16). Each row gives the failing case, its
-severity, the fix, and the test or run that covers it now. Figures are from the schematic, and the
-run is named with each.
+reading of the plan found five more cases (rows 12 to 16), and a review of the first transistor-level
+cut, which read its netlists and waveforms and ran it at the corners and crossings, found rows 17 to
+23. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
+Figures are from the whole sign-off run (`signoff run signoff/bessel.toml`) with I2 extracted and the
+other blocks from their schematics, unless a row names another run.
+
 
 .. list-table::
    :header-rows: 1
@@ -17,59 +20,57 @@ run is named with each.
      - Fix
      - Test or run
    * - 1
-     - The unit sets THD. At A = 3 and S = 0.66 V one unit gives -39 dB at 1.65 Vpp, and the
-       filter about -37 dB.
+     - The unit sets THD. At A = 3 and S = 0.66 V one unit gives -39 dB at 1.65 Vpp, and the filter
+       about -37 dB.
      - high
-     - A near 10 with S near 0.7 V at typical (unit of 208 squares of rppd and 8/4.5 quad
-       devices).
-     - unit bench: -64.2 dB per unit at code 32, tt (stretch row unit_hd3, -65 dB, missed).
-       thd row: -72.5 dB at tt, -77.7 dB at slow, -70.6 dB at fast, and -62.8 dB in the worst of five mismatch samples.
+     - A near 12 with S near 0.58 V at typical (unit of 214 squares of rppd and 12/4.5 quad devices). S
+       is held down by the headroom of row 20.
+     - unit bench: -57.8 dB per unit at tt (stretch row unit_hd3, -65 dB, missed). thd row: -65.0 dB at
+       tt, -68.2 dB at slow, -65.1 dB at fast, and -60.4 dB in the worst of five mismatch samples.
    * - 2
-     - DC gain follows a common-mode difference between units; with vcm made from the bias
-       current it moves by about 0.6 dB over corners.
+     - DC gain follows a common-mode difference between units; with vcm made from the bias current it
+       moves by about 0.6 dB over corners.
      - high
      - vcm is a pin shared with the DAC.
-     - ac bench dc_gain: -0.07 dB at tt, -0.04 dB at slow, -0.12 dB at fast. The run with the
-       DAC's common mode 50 mV off vcm has not been made yet and is listed.
+     - ac bench dc_gain: -0.09 dB at tt, -0.06 dB at slow, -0.14 dB at fast. With the DAC 50 mV below
+       vcm: -0.19, -0.15 and -0.24 dB (row dc_gain_dac_cm, missed at fast and listed).
    * - 3
      - The sequencer's clocked flops break the 2 uA sleep row, and d_cosim draws no current.
      - high
      - Flops held in reset and the clock stopped by the kit's clock gate while en is low.
-     - supply bench sleep_ua: 0.037 uA at fast without the logic, vdd and vddd printed apart.
-       The logic as standard cells is not simulated yet and is listed.
+     - supply bench sleep_ua: 0.035 uA at fast without the logic, every pin counted. The logic as
+       standard cells is not simulated yet and is listed.
    * - 4
      - No gate headroom for the quads at slow with the bulk at vss.
      - high
-     - vcm at 1.2 V, vc2 made from a replica of a quad device; the isolated p-well stays in
-       reserve.
-     - vcgen bench: vdd - vc1 at code 63 is 0.47 V at tt and 0.14 V at slow (stretch row
-       vc1_headroom, 0.35 V, missed at slow). Slow trims at code 28, where vc1 is lower.
+     - vcm at 1.2 V, vc2 made from a replica of a quad device, quads widened to 12/4.5 and the core of
+       row 17 scaling the overdrive; the isolated p-well stays in reserve.
+     - vcgen bench: vdd - vc1 at code 63 is 0.72 V at tt, 0.42 V at slow and 0.99 V at fast (stretch
+       row vc1_headroom, 0.35 V, met).
    * - 5
-     - The trim range misses the crossings, and a fixed code drifts by -7.6% to +9.7% over
-       temperature.
+     - The trim range misses the crossings, and a fixed code drifts by -7.6% to +9.7% over temperature.
      - high, outside CI
-     - Large A and the replica shrink the range needed; the fixed-sum trim of row 13 widens
-       the range.
-     - Codes found: 40 at tt, 28 at slow, 55 at fast (ac bench). The crossings and the drift
-       at a fixed code have not been run yet and are listed.
+     - Rows 17 to 19.
+     - ac bench codes: 34 at tt, 57 at slow, 11 at fast. The crossings are in doc/crossings.md, and the
+       drift row in row 17.
    * - 6
      - THD counted on 45 dB of loop gain at 100 kHz; in place it is far less.
      - medium
      - The op-amp is linear by itself: about -78 dB open-loop HD3 at 0.41 V peak.
-     - loop bench loop gain at 100 kHz: 32.1, 37.2, 39.1 and 36.7 dB for I1 to I4 at tt. The
-       THD breakdown at slow is not made yet.
+     - loop bench loop gain at 100 kHz: 32.1, 36.4, 38.9 and 36.7 dB for I1 to I4 at tt. The THD
+       breakdown at slow is in doc/thd_breakdown.md.
    * - 7
      - Output noise is near 300 uV rms, not 160.
      - medium, stretch row
      - r held as near 1 as the quad's swing allows. The miss is printed.
-     - noise bench: 508 uV rms at tt (stretch row, 200 uV, missed). The per-unit breakdown is
-       not made yet.
+     - noise bench: 551 uV rms at tt (stretch row, 200 uV, missed). The per-unit breakdown is not made
+       yet and is listed.
    * - 8
      - One code moves the delay by 0.6 to 1.0%, so half a step takes up to 0.5% of the 1%.
      - medium
-     - Half a step budgeted at 0.5%, corners trimmed in the upper half.
-     - ac bench prints both neighbours: 0.7528 and 0.7420 us around 0.7474 us at tt, a step of
-       1.4%, so half a step is 0.72% and the budget is still open (row 12 is the cause).
+     - Half a step budgeted at 0.5%; the string is geometric (row 18).
+     - ac bench neighbours: 0.87%, 0.81% and 0.91% a code at tt, slow and fast, so half a step is at
+       most 0.45%.
    * - 9
      - A model that assumes a threshold misses the delay by 2% for 10 mV.
      - medium
@@ -78,49 +79,102 @@ run is named with each.
    * - 10
      - Quad devices of 6 um2 pass the DC gain over ten mismatch samples only 11% of the time.
      - medium
-     - Quad devices of 36 um2.
-     - dc_gain_mismatch row, ten seeds at tt: -0.13 dB at worst. Common centroid waits for
-       the layout.
+     - Quad devices of 54 um2, in common centroid with dummies in the drawn I2.
+     - dc_gain_mismatch row, ten seeds at tt: -0.142 dB at worst. layout/integ2.tcl draws each quad in
+       one mirrored row, checked by LVS in signoff/integ2.toml.
    * - 11
      - CI takes 20 to 25 minutes on 8 cores with little margin.
      - medium
-     - Short THD transient, only measured nodes saved, the fault aimed at the loop bench.
-     - .ci/run prints its wall time: 967 s on 8 cores for the first transistor-level cut.
+     - Short THD transient, only measured nodes saved, the faults aimed at short benches.
+     - .ci/run prints its wall time; the last clean-clone run is given in the README.
    * - 12
-     - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp
-       the extra capacitance distorts the ladder, and trim can't restore the ratios.
+     - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp the extra
+       capacitance distorts the ladder, and trim can't restore the ratios.
      - high
-     - A, r and the op-amp sized together in a ladder model with F/Req at every summing node.
-       The op-amp has 86 MHz of gain-bandwidth and 21 MHz of loop crossover in I4 at 310 uA.
-       F is still near 10, because the vc2 devices need an overdrive above the quad's swing.
-     - ac bench delay_flatness: 20.1 ns at tt, 14.0 ns at slow, 26.5 ns at fast (missed, listed).
+     - Row 19: each integrating capacitor is drawn smaller by the load of its units at typical.
+     - ac bench delay_flatness: 4.1 ns at tt, 6.7 ns at slow, 8.5 ns at fast.
    * - 13
-     - With vc2 held and only vc1 moving, the Rp term of Req can't be tuned, and the string
-       spans 1.25:1 in delay against 1.49:1 needed.
+     - With vc2 held and only vc1 moving, the Rp term of Req can't be tuned, and the string spans
+       1.25:1 in delay against 1.49:1 needed.
      - high
-     - The code moves vc1 and vc2 in opposite directions about a sum held by the replica, so
-       Req follows 1/Vc.
-     - vcgen bench: the mean of vc1 and vc2 is 2.519 V at codes 0, 32 and 63 at tt. A scratch
-       small-signal run of the first unit (Rp of 118 um), with its gates held about that sum,
-       gave 130 kOhm at Vc = 0.375 V and 84 kOhm at 0.625 V. The codes of row 5 lie inside.
+     - The code moves vc1 and vc2 in opposite directions about a sum held by the replica, so Req
+       follows 1/Vc.
+     - vcgen bench: the mean of vc1 and vc2 is 2.364 V at codes 0, 32 and 63 at tt.
    * - 14
-     - A constant input can't show a gate voltage that is still settling when ready rises, and
-       the main tone may be judged long after.
+     - A constant input can't show a gate voltage that is still settling when ready rises, and the main
+       tone may be judged long after.
      - high
-     - main judges the tone over the first full period after ready, with the tone running
-       through wake-up; wake fails if ready rises before the output has settled.
-     - main bench: 0.7456 us at tt. ready_after_settle row: 2.77 us of margin at tt, 2.67 us at fast. bias_wake
-       bench: vc1 - vc2 within 0.1% 2.97 us after pwr_on at tt.
+     - main judges the tone over the first full period after ready, with the tone running through wake-
+       up; wake fails if ready rises before the output has settled.
+     - main bench: 0.7478 us at tt. ready_after_settle row: 2.83 us of margin at tt, 2.71 us at fast.
    * - 15
-     - The fallback p-well tied to vcm conducts through Rp when the outputs are held at vss in
-       power-down, and the current leaves through vcm, outside the supply figure.
+     - The fallback p-well tied to vcm conducts through Rp when the outputs are held at vss in power-
+       down, and the current leaves through vcm, outside the supply figure.
      - high
-     - The quads keep their bulk at vss, so the fallback isn't built. If it is, the p-well must
-       switch to vss before the internal nodes fall. sleep_ua counts current from vcm, the
-       inputs and ibias.
-     - supply bench sleep_pins_ua: 0.001 uA at fast. The p-well case is listed.
+     - The quads keep their bulk at vss, so the fallback isn't built. If it is, the p-well must switch
+       to vss before the internal nodes fall. sleep_ua counts current from every pin.
+     - supply bench sleep_ua: 0.035 uA at fast. The p-well case is listed.
    * - 16
      - The replica's source current flows into a vcm pin that promises to drive gates only.
      - high
      - The replica's source sits on vcmb, a buffered copy of vcm from its own follower.
-     - Every bench drives vcm through 100 kOhm. loop bench vcm_pm_deg: 80.6 deg at tt.
+     - Every bench drives vcm through 100 kOhm. loop bench vcm_pm_deg: 80.2 deg at tt.
+   * - 17
+     - The delay at a fixed code follows temperature by about 0.37% per kelvin (0.633, 0.747 and 0.936
+       us at -20, 27 and 85 C, tt, code 40), because the replica is fed a fixed current and the quads'
+       overdrive follows mobility.
+     - high
+     - vcgen runs from a constant-gm core of a quad-type device and the string's own rppd units, so the
+       replica's overdrive and Vc both go as 1/(K R) and Req as rppd alone. The core's loop gets a row,
+       and its start-up is shown by the wake benches.
+     - drift row (trim at 27 C and 3.3 V, then -20 and 85 C and 3.0 and 3.6 V at that code): 1.27% at
+       tt, 0.68% at slow, 1.82% at fast. cgm_loop_gain row: -4.0, -4.2 and -3.8 dB. wake and
+       ready_after_settle rows at every corner.
+   * - 18
+     - The trim range misses the crossings: code 63 leaves 0.794 and 0.895 us at ss, 85 C and high
+       passives, and ff, -20 C and low passives trims at codes 3 to 5. The crossings span 1.83:1 and
+       the string 1.64:1.
+     - high
+     - Rows 17 and 19 cut the spread to about 1.47:1 (rppd and MIM). The string is geometric, 0.9% of
+       Vc a code and 1.76:1 over 64 codes, centred by Rp.
+     - ac bench: codes 34, 57 and 11 at tt, slow and fast; the crossings trim at codes 7 to 57 on the
+       schematic (doc/crossings.md, make crossings).
+   * - 19
+     - Flatness 26.5 ns at fast against 25, the delay droops from about 250 kHz, and the gain error
+       reaches 2 dB by 1 MHz, because each unit's F/Req acts as capacitance through the op-amp's
+       bandwidth.
+     - high
+     - Each capacitor is drawn 160 fF smaller for each unit at its summing node (four at I1, two
+       elsewhere), which matches the ideal Bessel delay at 400 kHz at tt.
+     - ac bench delay_flatness: 4.1, 6.7 and 8.5 ns at tt, slow and fast, and at most 12.5 ns at the
+       crossings (doc/crossings.md). The gain at 450 kHz is -2.8 dB against the ideal -3.0 dB; no row
+       judges it.
+   * - 20
+     - The delay follows the supply at a fixed code: the replica feed has 0.12 to 0.18 V of drain room
+       at 3.0 V against 0.15 to 0.19 V of Vdsat, and the follower loads share it (0.7344, 0.7474 and
+       0.7534 us at 3.0, 3.3 and 3.6 V).
+     - high
+     - Quads of 12/4.5 with the overdrive set by the core, feeds and loads 4 um long.
+     - drift row at 3.0 and 3.6 V: at most 0.48% at any corner. Scratch DC runs of vcgen: 0.33 V of
+       room above the replica node at ss, 85 C and 3.0 V.
+   * - 21
+     - Power-down clamps the outputs to vss, so 23.9 uA flow from the load's 1.2 V into the clamps, and
+       the outputs drop 1.2 V in nanoseconds when en falls.
+     - high
+     - The op-amps no longer clamp their outputs. The filter clamps the inner integrators' outputs to
+       vss and releases outp and outn to the load.
+     - supply bench: sleep_ua 0.035 uA at fast with the output pins counted (sleep_load_ua printed
+       apart).
+   * - 22
+     - Each input side sees 27 to 32 kOhm, so a 1 kOhm DAC costs 0.31 to 0.44 dB, and the ac bench
+       judges DC gain at the pins.
+     - medium
+     - DC gain and the THD amplitude are judged from the modelled DAC source, and the README's pin
+       table gives the input impedance and the DAC impedance that the rows hold with.
+     - ac and thd benches measure from the source; source_loss_db is printed beside the DC gain.
+   * - 23
+     - The code_step item overstated the step: the two neighbours of code 40 are two codes apart, so a
+       code was 0.72% and half a step 0.36%.
+     - low
+     - The pending item and the design note are corrected; the half-step budget stays at 0.5%.
+     - Row 8's figures, from the ac bench's neighbours.

@@ -1,6 +1,6 @@
 """Loop gain and phase margin from double-injection runs (Middlebrook).
 
-    python3 -m olegd.loop RUNDIR   reads loop_dmK_v.raw, loop_dmK_i.raw, loop_cmK_*.raw, loop_vcm_*.raw
+    python3 -m olegd.loop RUNDIR   reads loop_dmK_v.raw, loop_dmK_i.raw, loop_cmK_*.raw, loop_vcm_*.raw, loop_cgm_*.raw
                                    loop_kick.raw and loop_op.raw
 
 The common-mode breaks sit at the CMFB sense resistors. In a lossy integrator the loss unit closes a
@@ -60,6 +60,21 @@ def phase_margin(freq, gain, open_loop_rhp=False):
     share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180.0 + crossing_phase
+
+
+def positive_loop_gain_db(gain):
+    """Largest |T| of a positive-feedback loop over the sweep, in dB.
+
+    The constant-gm core's loop is positive feedback by design, held stable by keeping |T| below one
+    at every frequency, so its margin is the distance of the largest |T| from 0 dB.
+    """
+    magnitude = np.abs(np.asarray(gain))
+    if magnitude.size == 0 or not np.all(np.isfinite(magnitude)):
+        raise LoopError("loop gain has no finite points")
+    phase = np.degrees(np.angle(gain[0]))
+    if abs(phase) < 90:
+        raise LoopError(f"loop phase starts at {phase:.0f} deg: negative feedback, not the core's loop")
+    return float(20 * np.log10(np.max(magnitude)))
 
 
 def gain_db_at(freq, gain, at_hz):
@@ -137,6 +152,8 @@ def figures(folder, problems=None):
             result[f"{mode}_pm_deg"] = min(margins[mode])
     freq, gain = _read_pair(folder, "vcm", None)
     result["vcm_pm_deg"] = phase_margin(freq, gain)
+    freq, gain = _read_pair(folder, "cgm", None)
+    result["cgm_gain_max_db"] = positive_loop_gain_db(gain)
 
     result.update(common_mode_error(os.path.join(folder, "loop_op.raw")))
 

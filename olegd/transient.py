@@ -1,9 +1,11 @@
 """Figures of the transient benches from their rawfiles.
 
-    python3 -m olegd.transient thd RAW    thd_db, hd3_db over the last two periods of the tone
+    python3 -m olegd.transient thd RAW    thd_db, hd2_db, hd3_db over the last two periods, input_vpp at the DAC source
+    python3 -m olegd.transient cmfb RAW   each integrator's swing and output common mode at twice the tone
+    python3 -m olegd.transient opamp RAW  thd_db, hd2_db, hd3_db and the differential peak out_vpk of the op-amp alone
     python3 -m olegd.transient main RAW   delay_us of the tone over the first full period after ready
     python3 -m olegd.transient wake RAW   settle_us from the enable edge, and ready against settling
-    python3 -m olegd.transient unit RAW   hd3_db and req_kohm of one unit into a virtual ground
+    python3 -m olegd.transient unit RAW   hd2_db, hd3_db and req_kohm of one unit into a virtual ground
 """
 
 import sys
@@ -16,6 +18,12 @@ TONE_HZ = 100e3
 PERIODS = 2
 HARMONICS = 9
 SETTLE_SHARE = 0.01
+FULL_SCALE_VPP = 1.65
+FULL_SCALE_SHARE = 0.01
+INTEGRATOR_OUTPUTS = (("i1", "v(xdut.xfilter.v1p)", "v(xdut.xfilter.v1n)"),
+                      ("i2", "v(xdut.xfilter.v2p)", "v(xdut.xfilter.v2n)"),
+                      ("i3", "v(xdut.xfilter.v3p)", "v(xdut.xfilter.v3n)"),
+                      ("i4", "v(outp)", "v(outn)"))
 
 
 class TransientError(ValueError):
@@ -47,12 +55,46 @@ def harmonics(time, signal, tone_hz=TONE_HZ, periods=PERIODS, count=4096):
     return spectrum[periods * np.arange(1, HARMONICS + 1)]
 
 
+def tone_phasor(time, signal, tone_hz=TONE_HZ, periods=PERIODS, count=4096):
+    stop = time[-1]
+    samples = _uniform(time, signal, stop - periods / tone_hz, stop, count)
+    return np.fft.rfft(samples)[periods] * 2 / count
+
+
+def input_vpp(time, source, output):
+    """Peak-to-peak differential tone at the DAC source, which must be full scale and in phase with the output."""
+    drive = tone_phasor(time, source)
+    vpp = 2 * abs(drive)
+    if abs(vpp - FULL_SCALE_VPP) > FULL_SCALE_SHARE * FULL_SCALE_VPP:
+        raise TransientError(f"the DAC source drives {vpp:.4g} Vpp, not {FULL_SCALE_VPP} Vpp")
+
+    # 0.75 us is 27 degrees at 100 kHz, so an output more than 90 degrees off has its wires crossed
+    if (tone_phasor(time, output) / drive).real <= 0:
+        raise TransientError("the output is inverted against the DAC source")
+    return float(vpp)
+
+
+def common_mode_figures(time, outputs):
+    """Differential peak and common mode at twice the tone for each (name, positive, negative) output."""
+    values = {}
+    for name, positive, negative in outputs:
+        tone = harmonics(time, positive - negative)[0]
+        if tone <= 0:
+            raise TransientError(f"no tone at {name}")
+        second = harmonics(time, (positive + negative) / 2)[1]
+        values[f"{name}_vpk"] = float(tone)
+        values[f"{name}_cm_2f_mv"] = float(second * 1e3)
+        values[f"{name}_cm_2f_db"] = float(20 * np.log10(second / tone))
+    return values
+
+
 def thd_figures(time, signal):
     amplitude = harmonics(time, signal)
     if amplitude[0] <= 0:
         raise TransientError("no tone at the output")
     return {
         "thd_db": float(20 * np.log10(np.sqrt(np.sum(amplitude[1:] ** 2)) / amplitude[0])),
+        "hd2_db": float(20 * np.log10(amplitude[1] / amplitude[0])),
         "hd3_db": float(20 * np.log10(amplitude[2] / amplitude[0])),
     }
 
@@ -103,18 +145,29 @@ def settle_time(time, signal, start, tail=1e-6):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("thd", "main", "wake", "unit"):
-        print("usage: python3 -m olegd.transient thd|main|wake|unit RAW", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("thd", "cmfb", "opamp", "main", "wake", "unit"):
+        print("usage: python3 -m olegd.transient thd|cmfb|opamp|main|wake|unit RAW", file=sys.stderr)
         return 2
     kind, path = argv[1], argv[2]
     try:
         if kind == "thd":
+            time, srcp, srcn, outp, outn = _vectors(path, "v(srcp)", "v(srcn)", "v(outp)", "v(outn)")
+            values = thd_figures(time, outp - outn)
+            values["input_vpp"] = input_vpp(time, srcp - srcn, outp - outn)
+        elif kind == "cmfb":
+            names = [node for _, positive, negative in INTEGRATOR_OUTPUTS for node in (positive, negative)]
+            time, *nodes = _vectors(path, *names)
+            outputs = [(name, nodes[2 * k], nodes[2 * k + 1]) for k, (name, _, _) in enumerate(INTEGRATOR_OUTPUTS)]
+            values = common_mode_figures(time, outputs)
+        elif kind == "opamp":
             time, outp, outn = _vectors(path, "v(outp)", "v(outn)")
             values = thd_figures(time, outp - outn)
+            values["out_vpk"] = float(harmonics(time, outp - outn)[0])
         elif kind == "unit":
             time, drive_p, drive_n, sink_p, sink_n = _vectors(path, "drivep", "driven", "sinkp", "sinkn")
             current = harmonics(time, sink_p - sink_n)
-            values = {"hd3_db": float(20 * np.log10(current[2] / current[0])),
+            values = {"hd2_db": float(20 * np.log10(current[1] / current[0])),
+                      "hd3_db": float(20 * np.log10(current[2] / current[0])),
                       "req_kohm": float(harmonics(time, drive_p - drive_n)[0] / current[0] / 1e3)}
         elif kind == "main":
             time, inp, inn, outp, outn, ready = _vectors(path, "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(ready)")

@@ -37,7 +37,7 @@ def main(source, target):
     delay_axis.set_ylim(600, 800)
     delay_axis.grid(True, which="both", linewidth=0.3)
 
-    figure.suptitle("Trimmed filter, schematic, tt (ac bench)", fontsize=10)
+    figure.suptitle("Trimmed filter, I2 extracted and the rest schematic, tt (ac bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -1,6 +1,6 @@
 * Lossless integrator: (pp - pn) in, (mp - mn) subtracted, one op-amp
 .subckt integ_lossless pp pn mp mn outp outn vcm ibn vc1 vc2 pwr_on pwr_on_b vdd vss
-+ cap_side=35.72u
++ cap_side=34.20u
 
 * units, the subtracted one crossed
 Xplus pp pn vgp vgn vc1 vc2 vss rmos

@@ -70,12 +70,39 @@ def test_least_margin_is_picked_in_either_order(tmp_path, worst_stage):
         write_probe(tmp_path, f"dm{stage}", two_pole(FREQ, 3000, 10e3, second))
         write_probe(tmp_path, f"cm{stage}", two_pole(FREQ, 300, 100e3, 200e6 if stage != 5 - worst_stage else 20e6))
     write_probe(tmp_path, "vcm", two_pole(FREQ, 1000, 1e3, 50e6), single=True)
+    write_probe(tmp_path, "cgm", core_loop(0.6), single=True)
     write_kicks(tmp_path, {stage: 20e-9 for stage in loop.STAGES})
     values = loop.figures(tmp_path)
     assert values["dm_pm_deg"] == pytest.approx(values[f"dm_pm_i{worst_stage}_deg"])
     assert values["dm_pm_deg"] < min(values[f"dm_pm_i{s}_deg"] for s in loop.STAGES if s != worst_stage) - 10
     assert values["cm_pm_deg"] == pytest.approx(values[f"cm_pm_i{5 - worst_stage}_deg"])
     assert values["loop_gain_i1_db"] == pytest.approx(20 * np.log10(abs(two_pole(np.array([1e5]), 3000, 10e3, 80e6 if worst_stage != 1 else 8e6)[0])), abs=0.05)
+
+
+def core_loop(dc):
+    """vcgen's core: positive feedback, |T| = dc at low frequency, falling above 2 MHz."""
+    return -dc / (1 + 2j * np.pi * FREQ / (2 * np.pi * 2e6))
+
+
+@pytest.mark.parametrize("dc", [0.5, 0.8])
+def test_core_loop_gain_known_answer(dc):
+    assert loop.positive_loop_gain_db(core_loop(dc)) == pytest.approx(20 * np.log10(dc), abs=0.01)
+
+
+@pytest.mark.parametrize("peak_at", [10, 300])
+def test_core_loop_gain_takes_the_peak_wherever_it_sits(peak_at):
+    gain = core_loop(0.3)
+    gain[peak_at] = -0.9
+    assert loop.positive_loop_gain_db(gain) == pytest.approx(20 * np.log10(0.9), abs=0.01)
+
+
+def test_core_loop_of_the_wrong_sign_or_empty_fails():
+    with pytest.raises(loop.LoopError, match="negative feedback"):
+        loop.positive_loop_gain_db(-core_loop(0.6))
+    with pytest.raises(loop.LoopError, match="finite"):
+        loop.positive_loop_gain_db(np.array([np.nan, -0.5]))
+    with pytest.raises(loop.LoopError, match="finite"):
+        loop.positive_loop_gain_db(np.array([]))
 
 
 def test_missing_probe_file_fails(tmp_path):
@@ -137,6 +164,7 @@ def test_worst_kick_is_picked_in_either_order(tmp_path, worst_stage):
         write_probe(tmp_path, f"dm{stage}", two_pole(FREQ, 3000, 10e3, 40e6))
         write_probe(tmp_path, f"cm{stage}", two_pole(FREQ, 300, 100e3, 200e6))
     write_probe(tmp_path, "vcm", two_pole(FREQ, 1000, 1e3, 50e6), single=True)
+    write_probe(tmp_path, "cgm", core_loop(0.6), single=True)
     values = loop.figures(tmp_path)
     assert values["cm_kick_residual_pct"] == pytest.approx(values[f"cm_kick_i{worst_stage}_pct"])
     assert values["cm_kick_residual_pct"] > 5 > max(values[f"cm_kick_i{s}_pct"] for s in loop.STAGES if s != worst_stage)
@@ -147,6 +175,7 @@ def test_missing_kick_run_fails(tmp_path):
         write_probe(tmp_path, f"dm{stage}", two_pole(FREQ, 3000, 10e3, 40e6))
         write_probe(tmp_path, f"cm{stage}", two_pole(FREQ, 300, 100e3, 200e6))
     write_probe(tmp_path, "vcm", two_pole(FREQ, 1000, 1e3, 50e6), single=True)
+    write_probe(tmp_path, "cgm", core_loop(0.6), single=True)
     assert loop.main(["loop", str(tmp_path)]) == 1
 
 
@@ -156,6 +185,7 @@ def test_unreadable_margin_leaves_its_least_figure_out(tmp_path):
         cm_gain = two_pole(FREQ, 0.5, 100e3, 200e6) if stage == 2 else two_pole(FREQ, 300, 100e3, 200e6)
         write_probe(tmp_path, f"cm{stage}", cm_gain)
     write_probe(tmp_path, "vcm", two_pole(FREQ, 1000, 1e3, 50e6), single=True)
+    write_probe(tmp_path, "cgm", core_loop(0.6), single=True)
     write_kicks(tmp_path, {stage: 20e-9 for stage in loop.STAGES})
     problems = []
     values = loop.figures(tmp_path, problems)

@@ -8,15 +8,23 @@ from olegd import measure, rawfile
 from rawfiles import write_raw
 
 TAU = 0.5e-6
+PIN_SHARE = 0.96
 
 
 def sweep():
     return np.logspace(1, 6.3, 213)
 
 
-def filter_vectors(response):
-    return {"v(inp)": np.full(response.shape, 0.5), "v(inn)": np.full(response.shape, -0.5),
-            "v(outp)": response / 2, "v(outn)": -response / 2}
+def filter_vectors(response, pin_share=PIN_SHARE):
+    """The DAC drives +-0.5 V, and the pins see pin_share of it."""
+    return {"v(srcp)": np.full(response.shape, 0.5), "v(srcn)": np.full(response.shape, -0.5),
+            "v(inp)": np.full(response.shape, 0.5 * pin_share), "v(inn)": np.full(response.shape, -0.5 * pin_share),
+            "v(outp)": response * pin_share / 2, "v(outn)": -response * pin_share / 2}
+
+
+def figures_of(vectors):
+    freq, at_pins = measure.differential_response(vectors)
+    return measure.ac_figures(freq, at_pins, measure.differential_response(vectors, measure.SOURCE)[1])
 
 
 def first_order(freq, gain=0.5):
@@ -28,20 +36,52 @@ def test_first_order_known_delay(tmp_path):
     path = tmp_path / "rc.raw"
     write_raw(path, freq, filter_vectors(first_order(freq)))
     _, vectors = rawfile.read(path)
-    figures = measure.ac_figures(*measure.differential_response(vectors))
+    figures = figures_of(vectors)
     omega_tau = 2 * np.pi * 100e3 * TAU
     assert figures["delay_us"] == pytest.approx(TAU / (1 + omega_tau**2) * 1e6, rel=2e-3)
     at_400k = TAU / (1 + (2 * np.pi * 400e3 * TAU) ** 2)
     assert figures["delay_dev_ns"] == pytest.approx((TAU / (1 + omega_tau**2) - at_400k) * 1e9, rel=1e-2)
-    assert figures["dc_gain_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(0.5 * PIN_SHARE), abs=1e-3)
+    assert figures["source_loss_db"] == pytest.approx(-0.3546, abs=1e-3)
+
+
+@pytest.mark.parametrize("share, loss_db", [(0.95, -0.4455), (0.99, -0.0873)])
+def test_dc_gain_is_taken_from_the_source(share, loss_db):
+    freq = sweep()
+    vectors = filter_vectors(first_order(freq, gain=1.0), pin_share=share)
+    figures = figures_of({"frequency": freq, **vectors})
+    assert figures["dc_gain_db"] == pytest.approx(loss_db, abs=1e-3)
+    assert figures["source_loss_db"] == pytest.approx(loss_db, abs=1e-3)
+
+
+def test_inverted_output_is_rejected():
+    freq = sweep()
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        figures_of({"frequency": freq, **filter_vectors(-first_order(freq))})
+
+
+def test_swapped_source_wires_are_rejected():
+    freq = sweep()
+    vectors = {"frequency": freq, **filter_vectors(first_order(freq))}
+    vectors["v(srcp)"], vectors["v(srcn)"] = vectors["v(srcn)"], vectors["v(srcp)"]
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        figures_of(vectors)
+
+
+def test_missing_source_fails(tmp_path):
+    freq = sweep()
+    vectors = filter_vectors(first_order(freq))
+    del vectors["v(srcn)"]
+    write_raw(tmp_path / "nosource.raw", freq, vectors)
+    assert measure.main(["measure", str(tmp_path / "nosource.raw")]) == 1
 
 
 def test_ascii_rawfile_reads_the_same(tmp_path):
     freq = sweep()
     write_raw(tmp_path / "a.raw", freq, filter_vectors(first_order(freq)), binary=False)
     write_raw(tmp_path / "b.raw", freq, filter_vectors(first_order(freq)))
-    first = measure.ac_figures(*measure.differential_response(rawfile.read(tmp_path / "a.raw")[1]))
-    second = measure.ac_figures(*measure.differential_response(rawfile.read(tmp_path / "b.raw")[1]))
+    first = figures_of(rawfile.read(tmp_path / "a.raw")[1])
+    second = figures_of(rawfile.read(tmp_path / "b.raw")[1])
     assert first == pytest.approx(second, rel=1e-9)
 
 
@@ -50,7 +90,7 @@ def test_swapped_sign_phase_is_rejected(tmp_path):
     path = tmp_path / "swapped.raw"
     write_raw(path, freq, filter_vectors(np.conj(first_order(freq))))
     with pytest.raises(measure.MeasureError, match="sign"):
-        measure.ac_figures(*measure.differential_response(rawfile.read(path)[1]))
+        figures_of(rawfile.read(path)[1])
 
 
 def test_truncated_rawfile_is_rejected(tmp_path):
@@ -103,7 +143,8 @@ def delay_shaped(freq, rise_ns, dip_ns):
 @pytest.mark.parametrize("rise_ns, dip_ns", [(30, 10), (10, 30)])
 def test_flatness_takes_the_larger_departure_of_either_sign(rise_ns, dip_ns):
     freq = np.logspace(1, 6.3, 4000)
-    figures = measure.ac_figures(freq, delay_shaped(freq, rise_ns, dip_ns))
+    response = delay_shaped(freq, rise_ns, dip_ns)
+    figures = measure.ac_figures(freq, response, response)
     assert figures["delay_dev_ns"] == pytest.approx(max(rise_ns, dip_ns), abs=0.5)
 
 
@@ -112,13 +153,16 @@ def test_real_ngspice_rawfile(tmp_path):
     assert ngspice, "ngspice is needed for this test"
     deck = tmp_path / "rc.sp"
     deck.write_text(
-        "* first-order lowpass with a 0.5 us time constant\n"
-        "Vp inp 0 dc 0 ac 0.5\nVn inn 0 dc 0 ac 0.5 180\n"
-        "Rp inp outp 50k\nCp outp 0 10p\nRn inn outn 50k\nCn outn 0 10p\n"
-        ".control\nset num_threads=1\nac dec 40 10 2meg\nwrite rc.raw v(inp) v(inn) v(outp) v(outn)\n.endc\n.end\n")
+        "* first-order lowpass with a 0.5 us time constant, driven through 1 kOhm into 1 MOhm\n"
+        "Vp srcp 0 dc 0 ac 0.5\nVn srcn 0 dc 0 ac 0.5 180\n"
+        "Rsp srcp inp 1k\nRsn srcn inn 1k\nRip inp 0 1meg\nRin inn 0 1meg\n"
+        "Ep bp 0 inp 0 1\nEn bn 0 inn 0 1\n"
+        "Rp bp outp 50k\nCp outp 0 10p\nRn bn outn 50k\nCn outn 0 10p\n"
+        ".control\nset num_threads=1\nac dec 40 10 2meg\n"
+        "write rc.raw v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)\n.endc\n.end\n")
     subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
     _, vectors = rawfile.read(tmp_path / "rc.raw")
-    figures = measure.ac_figures(*measure.differential_response(vectors))
+    figures = figures_of(vectors)
     omega_tau = 2 * np.pi * 100e3 * TAU
     assert figures["delay_us"] == pytest.approx(TAU / (1 + omega_tau**2) * 1e6, rel=2e-3)
-    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(1000 / 1001), abs=1e-5)

@@ -16,6 +16,17 @@ def test_known_distortion():
     figures = transient.thd_figures(TIME, tone(TIME, hd3=10 ** (-60 / 20)))
     assert figures["hd3_db"] == pytest.approx(-60, abs=0.05)
     assert figures["thd_db"] == pytest.approx(-60, abs=0.05)
+    assert figures["hd2_db"] < -150
+
+
+@pytest.mark.parametrize("hd2_db, hd3_db", [(-62, -66), (-66, -62)])
+def test_second_and_third_harmonics_apart(hd2_db, hd3_db):
+    phase = 2 * np.pi * 100e3 * TIME
+    signal = 0.8 * (np.sin(phase) + 10 ** (hd2_db / 20) * np.cos(2 * phase) + 10 ** (hd3_db / 20) * np.sin(3 * phase))
+    figures = transient.thd_figures(TIME, signal)
+    assert figures["hd2_db"] == pytest.approx(hd2_db, abs=0.05)
+    assert figures["hd3_db"] == pytest.approx(hd3_db, abs=0.05)
+    assert figures["thd_db"] == pytest.approx(10 * np.log10(10 ** (hd2_db / 10) + 10 ** (hd3_db / 10)), abs=0.05)
 
 
 def test_run_too_short_fails():
@@ -92,3 +103,93 @@ def test_unit_resistance_and_distortion(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["req_kohm"]) == pytest.approx(100, rel=1e-3)
     assert float(printed["hd3_db"]) == pytest.approx(-65, abs=0.05)
+    assert float(printed["hd2_db"]) < -150
+
+
+def thd_vectors(source_peak=0.4125, sign=1.0):
+    output = sign * tone(TIME, delay=0.75e-6, amplitude=0.4, hd3=10 ** (-60 / 20))
+    return {"v(srcp)": 1.2 + tone(TIME, amplitude=source_peak), "v(srcn)": 1.2 - tone(TIME, amplitude=source_peak),
+            "v(outp)": 1.2 + output, "v(outn)": 1.2 - output}
+
+
+def test_thd_reads_the_source_amplitude(tmp_path, capsys):
+    write_raw(tmp_path / "thd.raw", TIME, thd_vectors(), plotname="Transient Analysis")
+    assert transient.main(["transient", "thd", str(tmp_path / "thd.raw")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["input_vpp"]) == pytest.approx(1.65, abs=1e-3)
+    assert float(printed["thd_db"]) == pytest.approx(-60, abs=0.05)
+
+
+@pytest.mark.parametrize("source_peak", [0.4125 / 2, 0.4125 * 2, 0.4125 * 0.98])
+def test_thd_refuses_a_source_off_full_scale(tmp_path, source_peak):
+    write_raw(tmp_path / "thd.raw", TIME, thd_vectors(source_peak), plotname="Transient Analysis")
+    assert transient.main(["transient", "thd", str(tmp_path / "thd.raw")]) == 1
+
+
+def test_thd_refuses_an_inverted_output():
+    vectors = thd_vectors(sign=-1.0)
+    with pytest.raises(transient.TransientError, match="inverted"):
+        transient.input_vpp(TIME, vectors["v(srcp)"] - vectors["v(srcn)"], vectors["v(outp)"] - vectors["v(outn)"])
+
+
+def test_thd_needs_the_source(tmp_path):
+    vectors = thd_vectors()
+    del vectors["v(srcn)"]
+    write_raw(tmp_path / "thd.raw", TIME, vectors, plotname="Transient Analysis")
+    assert transient.main(["transient", "thd", str(tmp_path / "thd.raw")]) == 1
+
+
+def integrator_vectors(ripples_mv):
+    vectors = {}
+    for (name, positive, negative), ripple_mv in zip(transient.INTEGRATOR_OUTPUTS, ripples_mv):
+        differential = tone(TIME, amplitude=0.2)
+        common = 1.2 + ripple_mv * 1e-3 * np.cos(2 * np.pi * 200e3 * TIME)
+        vectors[positive] = common + differential
+        vectors[negative] = common - differential
+    return vectors
+
+
+@pytest.mark.parametrize("ripples_mv", [(1.0, 2.0, 4.0, 8.0), (8.0, 4.0, 2.0, 1.0)])
+def test_common_mode_at_twice_the_tone(tmp_path, capsys, ripples_mv):
+    write_raw(tmp_path / "thd.raw", TIME, integrator_vectors(ripples_mv), plotname="Transient Analysis")
+    assert transient.main(["transient", "cmfb", str(tmp_path / "thd.raw")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for (name, _, _), ripple_mv in zip(transient.INTEGRATOR_OUTPUTS, ripples_mv):
+        assert float(printed[f"{name}_vpk"]) == pytest.approx(0.4, rel=1e-3)
+        assert float(printed[f"{name}_cm_2f_mv"]) == pytest.approx(ripple_mv, rel=1e-3)
+        assert float(printed[f"{name}_cm_2f_db"]) == pytest.approx(20 * np.log10(ripple_mv * 1e-3 / 0.4), abs=0.01)
+
+
+def test_common_mode_ignores_a_differential_second_harmonic():
+    differential = tone(TIME, amplitude=0.2) + 0.01 * np.sin(2 * np.pi * 200e3 * TIME)
+    common = 1.2 + 0.5e-3 * np.sin(2 * np.pi * 200e3 * TIME)
+    outputs = [("i1", common + differential, common - differential)]
+    assert transient.common_mode_figures(TIME, outputs)["i1_cm_2f_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_common_mode_needs_every_integrator(tmp_path):
+    vectors = integrator_vectors((1.0, 1.0, 1.0, 1.0))
+    del vectors[transient.INTEGRATOR_OUTPUTS[1][2]]
+    write_raw(tmp_path / "thd.raw", TIME, vectors, plotname="Transient Analysis")
+    assert transient.main(["transient", "cmfb", str(tmp_path / "thd.raw")]) == 1
+
+
+def test_garbled_thd_rawfile_fails(tmp_path):
+    (tmp_path / "thd.raw").write_bytes(b"Title: x\nPlotname: Transient Analysis\nNo. Variables: 3\nVariables:\n")
+    assert transient.main(["transient", "thd", str(tmp_path / "thd.raw")]) == 1
+    assert transient.main(["transient", "cmfb", str(tmp_path / "thd.raw")]) == 1
+
+
+def test_opamp_distortion_and_swing(tmp_path, capsys):
+    output = tone(TIME, amplitude=0.4125, hd3=10 ** (-52 / 20))
+    write_raw(tmp_path / "ota.raw", TIME, {"v(outp)": 1.2 + output, "v(outn)": 1.2 - output},
+              plotname="Transient Analysis")
+    assert transient.main(["transient", "opamp", str(tmp_path / "ota.raw")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_vpk"]) == pytest.approx(0.825, rel=1e-3)
+    assert float(printed["hd3_db"]) == pytest.approx(-52, abs=0.05)
+
+
+def test_opamp_needs_both_outputs(tmp_path):
+    write_raw(tmp_path / "ota.raw", TIME, {"v(outp)": tone(TIME)}, plotname="Transient Analysis")
+    assert transient.main(["transient", "opamp", str(tmp_path / "ota.raw")]) == 1

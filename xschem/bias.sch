@@ -15,9 +15,7 @@ C {iopin.sym} -600 -200 0 0 {name=p6 lab=ibn0}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=ibn1}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=ibn2}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=ibn3}
-C {iopin.sym} -600 -40 0 0 {name=p10 lab=ibn4}
-C {iopin.sym} -600 0 0 0 {name=p11 lab=ibn5}
-C {iopin.sym} -600 40 0 0 {name=p12 lab=ibn6}
+C {iopin.sym} -600 40 0 0 {name=p12 lab=ibn4}
 C {iopin.sym} -600 80 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 120 0 0 {name=p14 lab=vss}
 
@@ -83,18 +81,8 @@ C {lab_pin.sym} 620 170 0 1 {name=l42 lab=ibn3}
 C {lab_pin.sym} 580 200 0 0 {name=l43 lab=ng}
 C {lab_pin.sym} 620 230 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l45 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M14 l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l46 lab=ibn4}
-C {lab_pin.sym} 780 200 0 0 {name=l47 lab=ng}
-C {lab_pin.sym} 820 230 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 820 200 0 1 {name=l49 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M15 l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l50 lab=ibn5}
-C {lab_pin.sym} 980 200 0 0 {name=l51 lab=ng}
-C {lab_pin.sym} 1020 230 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1020 200 0 1 {name=l53 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M16 l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l54 lab=ibn6}
+C {lab_pin.sym} 1220 170 0 1 {name=l54 lab=ibn4}
 C {lab_pin.sym} 1180 200 0 0 {name=l55 lab=ng}
 C {lab_pin.sym} 1220 230 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l57 lab=vss}

@@ -38,15 +38,9 @@ T {ibn2} 50 -26 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=ibn3 dir=inout}
 L 7 80 0 100 0 {}
 T {ibn3} 50 -6 0 0 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=ibn4 dir=inout}
-L 7 80 20 100 20 {}
-T {ibn4} 50 14 0 0 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=ibn5 dir=inout}
-L 7 80 40 100 40 {}
-T {ibn5} 50 34 0 0 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=ibn6 dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=ibn4 dir=inout}
 L 7 80 60 100 60 {}
-T {ibn6} 50 54 0 0 0.15 0.15 {}
+T {ibn4} 50 54 0 0 0.15 0.15 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 L 7 0 -120 0 -100 {}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}

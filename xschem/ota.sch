@@ -198,16 +198,6 @@ C {lab_pin.sym} -180 120 0 1 {name=l105 lab=xn}
 C {lab_pin.sym} -220 150 0 0 {name=l106 lab=pwr_on_b}
 C {lab_pin.sym} -180 180 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} -180 150 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MS3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 120 0 1 {name=l109 lab=outp}
-C {lab_pin.sym} 80 150 0 0 {name=l110 lab=pwr_on_b}
-C {lab_pin.sym} 120 180 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 120 150 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=MS4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 120 0 1 {name=l113 lab=outn}
-C {lab_pin.sym} 280 150 0 0 {name=l114 lab=pwr_on_b}
-C {lab_pin.sym} 320 180 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 320 150 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 150 0 0 {name=MS5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l117 lab=tail}
 C {lab_pin.sym} 480 150 0 0 {name=l118 lab=pwr_on_b}
@@ -233,9 +223,9 @@ C {lab_pin.sym} 1620 120 0 1 {name=l133 lab=sb2}
 C {lab_pin.sym} 1580 150 0 0 {name=l134 lab=pwr_on_b}
 C {lab_pin.sym} 1620 180 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1620 150 0 1 {name=l136 lab=vss}
-T {power-down clamps to vss. MS3/MS4 are wider to hold the outputs
-within 20 mV of vss against the 100 kOhm loads to 1.2 V. The CMFB
-sources sa1/sb1 follow sa2/sb2 through RA/RB} -440 210 0 0 0.2 0.2 {}
+T {power-down: inner nodes to vss, outputs left to the level above,
+which clamps inner integrators and releases the output pins.
+The CMFB sources sa1/sb1 follow sa2/sb2 through RA/RB} -440 210 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} -400 400 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -400 370 0 1 {name=l137 lab=xp}

@@ -47,12 +47,6 @@ T {b4n} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=b5n dir=in}
 L 7 -100 90 -80 90 {}
 T {b5n} -75 84 0 0 0.15 0.15 {}
-B 5 97.5 -132.5 102.5 -127.5 {name=ibn dir=inout}
-L 7 80 -130 100 -130 {}
-T {ibn} 20 -136 0 0 0.15 0.15 {}
-B 5 97.5 -112.5 102.5 -107.5 {name=ibf dir=inout}
-L 7 80 -110 100 -110 {}
-T {ibf} 20 -116 0 0 0.15 0.15 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=vcmb dir=inout}
 L 7 80 -90 100 -90 {}
 T {vcmb} 20 -96 0 0 0.15 0.15 {}
@@ -74,6 +68,12 @@ T {vc1} 20 44 0 0 0.15 0.15 {}
 B 5 97.5 67.5 102.5 72.5 {name=vc2 dir=out}
 L 7 80 70 100 70 {}
 T {vc2} 20 64 0 0 0.15 0.15 {}
+B 5 97.5 87.5 102.5 92.5 {name=gd dir=inout}
+L 7 80 90 100 90 {}
+T {gd} 20 84 0 0 0.15 0.15 {}
+B 5 97.5 107.5 102.5 112.5 {name=g dir=inout}
+L 7 80 110 100 110 {}
+T {g} 20 104 0 0 0.15 0.15 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
 L 7 0 -180 0 -160 {}
 B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}

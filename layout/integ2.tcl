@@ -1,0 +1,699 @@
+# integ2: lossless integrator I2 drawn with the kit's Magic generators, wired by hand
+
+# sizes that may still move by a few percent: quad device W, L and fingers, the units' rppd
+# length and the side of C2's squares, all in um
+set quad_w 12.0
+set quad_l 4.5
+set quad_nf 2
+set unit_l 107.0
+set cap_side 34.20
+
+set out $env(INTEG2_GDS)
+drc off
+units microns
+cellname rename (UNNAMED) integ2
+load integ2
+
+# geometry, in um on the 5 nm grid
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {level x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect metal$level [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {level x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect metal$level [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vias from metal `from` up to metal `to`. The end pads are optional, because a via that lands on
+# a generator's gate bar must not widen it towards the drain vias below.
+proc stack {from to x y {pads {1 1}}} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set inner [expr {$level > $from && $level < $to}]
+        set wanted [expr {($level == $from && [lindex $pads 0]) || ($level == $to && [lindex $pads 1])}]
+        if {$level == 6} {
+            square metal6 $x $y 0.82
+        } elseif {$level == 5 && $to == 6} {
+            square metal5 $x $y 0.41
+        } elseif {$inner || $wanted} {
+            square metal$level $x $y 0.2
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square via$level $x $y [expr {$level == 5 ? 0.31 : 0.1}]
+    }
+}
+
+# via1 on a ring's side band
+proc band_via {x y} {
+    rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    square metal2 $x $y 0.15
+    square via1 $x $y 0.1
+}
+
+proc tag {net level x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c metal$level
+    port make
+}
+
+# devices
+proc make {gen args} {
+    set cell [magic::gencell_makecell sg13g2::$gen {*}$args]
+    load integ2
+    return $cell
+}
+
+proc put {inst cell x y {orient 0}} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {$orient == 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    identify $inst
+    set ::dev($inst,x) [snap $x]
+    set ::dev($inst,y) [snap $y]
+}
+
+proc fixed {cell} {
+    return [cellname list property $cell FIXED_BBOX]
+}
+
+proc label_at {cell name} {
+    load $cell
+    box values -999um -999um -999um -999um
+    findlabel $name
+    set found [box values]
+    load integ2
+    if {[lindex $found 0] == -999} {
+        error "no label $name in $cell"
+    }
+    return [lrange $found 0 1]
+}
+
+# Row packing: each device's ring sits on y_base, after a gap from the previous ring. The
+# generator's fixed box is the centre line of the ring's 0.3 um band; dev(...,ring) keeps the
+# outer edge. Origins are snapped to the row's track grid, so a one-finger gate lands on a track.
+set pitch 0.8
+proc grid {x parity} {
+    set step [expr {2 * $::pitch}]
+    return [expr {ceil(($x - $parity * $::pitch) / $step) * $step + $parity * $::pitch}]
+}
+
+proc mos {inst type w l nf} {
+    # the sign of a via coverage picks its end of the strip, so it must stay a string
+    set source_vias 0
+    if {$nf > 1} {
+        set source_vias +40
+    }
+    set params [list w [expr {double($w) / $nf}] l $l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates [expr {$nf > 1}] viasrc $source_vias viadrn -40 viagate 100]
+    set ::dev($inst,cell) [make sg13_hv_$type {*}$params]
+    set ::dev($inst,nf) $nf
+    set ::dev($inst,w) [expr {double($w) / $nf}]
+}
+
+proc pack {y_base parity x_start items} {
+    set cursor $x_start
+    foreach {inst gap} $items {
+        set box [fixed $::dev($inst,cell)]
+        set x [grid [expr {$cursor + $gap + 0.15 - [lindex $box 0]}] $parity]
+        set y [expr {$y_base + 0.15 - [lindex $box 1]}]
+        put $inst $::dev($inst,cell) $x $y
+        set ::dev($inst,ring) [list [expr {$x + [lindex $box 0] - 0.15}] $y_base \
+            [expr {$x + [lindex $box 2] + 0.15}] [expr {$y + [lindex $box 3] + 0.15}]]
+        set cursor [lindex $::dev($inst,ring) 2]
+        if {[info exists ::dev($inst,nf)]} {
+            strips $inst
+        }
+    }
+    return $cursor
+}
+
+# Strip and gate positions from the generator's labels, and the drain and source straps on metal2.
+# Drain vias sit in the top 40% of each strip and source vias in the bottom 40%, so one strap for
+# each crosses the other strips without touching them.
+proc strips {inst} {
+    set cell $::dev($inst,cell)
+    set nf $::dev($inst,nf)
+    set x0 $::dev($inst,x)
+    set y0 $::dev($inst,y)
+    set w $::dev($inst,w)
+    if {$nf == 1} {
+        set drains [list [expr {$x0 + [lindex [label_at $cell D] 0]}]]
+        set sources [list [expr {$x0 + [lindex [label_at $cell S] 0]}]]
+        set gates [list [expr {$x0 + [lindex [label_at $cell G] 0]}]]
+    } else {
+        set first [expr {$x0 + [lindex [label_at $cell D0] 0]}]
+        set step [expr {$x0 + [lindex [label_at $cell S1] 0] - $first}]
+        set drains {}
+        set sources {}
+        set gates {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend [expr {$i % 2 ? "sources" : "drains"}] [expr {$first + $i * $step}]
+            if {$i < $nf} {
+                lappend gates [expr {$first + ($i + 0.5) * $step}]
+            }
+        }
+    }
+    set ::dev($inst,drains) $drains
+    set ::dev($inst,sources) $sources
+    set ::dev($inst,gates) $gates
+    set ::dev($inst,gy) [expr {$y0 + [lindex [label_at $cell G] 1]}]
+    if {$nf == 1} {
+        # the gate's own metal2 pads are under the minimum area, so they grow towards the ring
+        set x [lindex $gates 0]
+        set y $::dev($inst,gy)
+        rect metal2 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.5}]
+        set y [expr {2 * $y0 - $y}]
+        rect metal2 [expr {$x - 0.115}] [expr {$y + 0.145}] [expr {$x + 0.115}] [expr {$y - 0.5}]
+    }
+    set ::dev($inst,dy) [expr {$y0 + 0.25 * $w}]
+    set ::dev($inst,sy) [expr {$y0 - 0.25 * $w}]
+    set half [expr {min(0.15, 0.1 * $w)}]
+    set ring $::dev($inst,ring)
+    set left [expr {[lindex $ring 0] + 0.15}]
+    set right [expr {[lindex $ring 2] - 0.15}]
+
+    # Sources go to the ring, since every op-amp device has its bulk on its source. A one-finger
+    # device has its source strip next to the ring, too close for a via, so metal1 joins them.
+    set y $::dev($inst,sy)
+    if {$nf == 1} {
+        rect metal1 [lindex $sources 0] [expr {$y - 0.15}] [expr {$right + 0.08}] [expr {$y + 0.15}]
+    } else {
+        rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        band_via $left $y
+        band_via $right $y
+    }
+
+    # drains
+    set y $::dev($inst,dy)
+    rect metal2 [expr {[lindex $drains 0] - 0.1}] [expr {$y - $half}] \
+        [expr {[lindex $drains end] + 0.1}] [expr {$y + $half}]
+}
+
+# Vertical metal3 from a point on metal2 to the net's row of a bus, with the vias at both ends
+proc drop {net x y bus {pads {0 1}}} {
+    set row $::row($bus,$net)
+    stack 2 3 $x $y $pads
+    vwire 3 $x $y $row
+    stack 3 4 $x $row {1 0}
+    lappend ::taps($bus,$net) $x
+}
+
+# A narrow device brings its drain strap out beside the ring, where a via2 has room.
+proc drain_out {inst side parity} {
+    set ring $::dev($inst,ring)
+    set y $::dev($inst,dy)
+    set xd [lindex $::dev($inst,drains) 0]
+    if {$side eq "left"} {
+        set x [grid [expr {[lindex $ring 0] - 1.2}] $parity]
+        if {$x > [lindex $ring 0] - 0.6} {
+            set x [expr {$x - 2 * $::pitch}]
+        }
+    } else {
+        set x [grid [expr {[lindex $ring 2] + 0.6}] $parity]
+    }
+    set half [expr {min(0.15, 0.1 * $::dev($inst,w))}]
+    rect metal2 $xd [expr {$y - $half}] $x [expr {$y + $half}]
+    square metal2 $x $y 0.15
+    return $x
+}
+
+# free tracks of the row's parity inside [x1, x2]
+proc tracks {x1 x2 parity count} {
+    set result {}
+    set x [grid [expr {$x1 + 0.15}] $parity]
+    while {[llength $result] < $count} {
+        if {$x > $x2 - 0.15} {
+            error "no room for $count tracks in $x1 .. $x2"
+        }
+        lappend result $x
+        set x [expr {$x + 2 * $::pitch}]
+    }
+    return $result
+}
+
+# Gate, drain and, where the source is no supply, source of a device down (or up) to the bus.
+# A device of one or two fingers is too narrow for three tracks: its drain strap is brought out
+# beside the ring (left for one finger, right for two) and its source leaves through the ring.
+proc hookup {inst bus parity gate drain {source ""}} {
+    set nf $::dev($inst,nf)
+    set drains $::dev($inst,drains)
+    if {$nf == 1} {
+        drop $gate [lindex $::dev($inst,gates) 0] $::dev($inst,gy) $bus {0 1}
+        drop $drain [drain_out $inst left $parity] $::dev($inst,dy) $bus {1 1}
+    } elseif {$nf == 2} {
+        drop $gate [tracks [lindex $drains 0] [lindex $drains end] $parity 1] $::dev($inst,gy) $bus {0 1}
+        drop $drain [drain_out $inst right $parity] $::dev($inst,dy) $bus {1 1}
+    } else {
+        set picks [tracks [lindex $drains 0] [lindex $drains end] $parity 3]
+        drop $gate [lindex $picks 0] $::dev($inst,gy) $bus {0 1}
+        drop $drain [lindex $picks 1] $::dev($inst,dy) $bus {0 1}
+        if {$source ne ""} {
+            drop $source [lindex $picks 2] $::dev($inst,sy) $bus {0 1}
+        }
+        return
+    }
+    if {$source ne ""} {
+        ring_tap $inst left [expr {[lindex $::dev($inst,ring) 1] + 0.5}] $source $bus $parity
+    }
+}
+
+# Same-net rings side by side are joined on metal1 across their facing side bands.
+proc bridge {left_inst right_inst y} {
+    set x1 [expr {[lindex $::dev($left_inst,ring) 2] - 0.23}]
+    set x2 [expr {[lindex $::dev($right_inst,ring) 0] + 0.23}]
+    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# A ring's side band to a bus, through a metal1 stub out to a track of the row's parity
+proc ring_tap {inst side y net bus {parity ""}} {
+    set ring $::dev($inst,ring)
+    set band [expr {$side eq "left" ? [lindex $ring 0] + 0.15 : [lindex $ring 2] - 0.15}]
+    set x [expr {$band + ($side eq "left" ? -0.8 : 0.8)}]
+    if {$parity ne ""} {
+        set x [grid [expr {$band + ($side eq "left" ? -2.0 : 0.6)}] $parity]
+    }
+    set inner [expr {$band + ($side eq "left" ? 0.08 : -0.08)}]
+    rect metal1 $inner [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    square metal1 $x $y 0.15
+    square metal2 $x $y 0.2
+    square via1 $x $y 0.1
+    drop $net $x $y $bus {1 1}
+}
+
+# A bus is a stack of metal4 rows, one per net, the first on top, which is returned.
+proc bus {name y_top nets} {
+    set y $y_top
+    foreach net $nets {
+        set ::row($name,$net) $y
+        lappend ::buses($name) $net
+        set y [expr {$y - $::pitch}]
+    }
+    return $y_top
+}
+
+# Each row runs only between its outermost taps, to keep the rows' coupling down.
+proc draw_buses {} {
+    foreach name [array names ::buses] {
+        foreach net $::buses($name) {
+            if {![info exists ::taps($name,$net)]} {
+                error "row $net of bus $name has no tap"
+            }
+            set xs $::taps($name,$net)
+            hwire 4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $::row($name,$net)
+        }
+    }
+}
+
+# rppd, drawn on its side, its two heads at x +- head and its ring's outer edge at
+# +- (l / 2 + 1.14), +- 0.96
+proc resistor {inst l x y} {
+    set cell [make rppd w 0.5 l $l bar 0]
+    put $inst $cell $x $y 90
+    set ::dev($inst,head) [expr {$l / 2.0 + 0.24}]
+    set ::dev($inst,ring) [list [expr {$x - $l / 2.0 - 1.14}] [expr {$y - 0.96}] \
+        [expr {$x + $l / 2.0 + 1.14}] [expr {$y + 0.96}]]
+}
+
+proc head {inst end} {
+    set x [expr {$::dev($inst,x) + ($end eq "left" ? -1 : 1) * $::dev($inst,head)}]
+    square metal2 $x $::dev($inst,y) 0.2
+    return $x
+}
+
+# MIM square with its two exits above its top edge: the top plate on TopMetal1 to a via stack at
+# x_top, the bottom plate on a Metal5 tab at x_bottom. Both end on metal3 at the returned height.
+proc mim {inst side x y x_top x_bottom} {
+    set cell [make cap_cmim w $side l $side]
+    put $inst $cell $x $y
+    set edge [expr {$y + $side / 2.0 + 0.6}]
+    set exit [expr {$edge + 1.4}]
+    rect metal6 [expr {$x_top - 0.82}] [expr {$edge - 1.8}] [expr {$x_top + 0.82}] $exit
+    stack 3 6 $x_top $exit
+    rect metal5 [expr {$x_bottom - 0.3}] [expr {$edge - 0.3}] [expr {$x_bottom + 0.3}] $exit
+    stack 3 5 $x_bottom $exit
+    return $exit
+}
+
+# R-MOSFET quad: one row of fingers on shared diffusion, with a dummy at each end. A finger is
+# {device left_strip right_strip gate}. The group is repeated, then mirrored, so each device's
+# fingers share the row's centre as their centroid, and the dummies give every finger the same
+# poly neighbourhood. The crossed pair M3/M4 is crossed in the strips themselves. A dummy has its
+# gate on its own strips, so that LVS drops it as shorted.
+set quad_group {{M1 bp qp vc1} {M3 qp bn vc2} {M2 bn qn vc1} {M4 qn bp vc2}}
+
+proc quad {inst group x_left y_base} {
+    global quad_w quad_l quad_nf
+    set fingers [list {dummy bp bp bp}]
+    set mirror {}
+    foreach finger [lreverse $group] {
+        lassign $finger device left right gate
+        lappend mirror [list $device $right $left $gate]
+    }
+    for {set i 0} {$i < $quad_nf / 2} {incr i} {
+        lappend fingers {*}$group
+    }
+    for {set i 0} {$i < $quad_nf / 2} {incr i} {
+        lappend fingers {*}$mirror
+    }
+    lappend fingers {dummy bp bp bp}
+    set nf [llength $fingers]
+    set width [expr {$quad_w / $quad_nf}]
+    set cell [make sg13_hv_nmos w $width l $quad_l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
+    set box [fixed $cell]
+    set x0 [expr {$x_left + 0.15 - [lindex $box 0]}]
+    set y0 [expr {$y_base + 0.15 - [lindex $box 1]}]
+    put $inst $cell $x0 $y0
+    set ring [list $x_left $y_base [expr {$x0 + [lindex $box 2] + 0.15}] \
+        [expr {$y0 + [lindex $box 3] + 0.15}]]
+    set ::dev($inst,ring) $ring
+    set first [expr {$x0 + [lindex [label_at $cell D0] 0]}]
+    set step [expr {$x0 + [lindex [label_at $cell S1] 0] - $first}]
+    set top [expr {$y0 + [lindex [label_at $cell G0] 1]}]
+    set bottom [expr {2 * $y0 - $top}]
+
+    # strips: a via to the strap of every net the strip touches
+    array set level [list bp 0.3 qp 0.1 bn -0.1 qn -0.3]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set nets {}
+        if {$i > 0} {
+            lappend nets [lindex $fingers [expr {$i - 1}] 2]
+        }
+        if {$i < $nf} {
+            lappend nets [lindex $fingers $i 1]
+        }
+        set x [expr {$first + $i * $step}]
+        foreach net [lsort -unique $nets] {
+            set y [expr {$y0 + $level($net) * $width}]
+            square via1 $x $y 0.1
+            lappend span($net) $x
+        }
+    }
+    set common [list -1e9 1e9]
+    foreach net {bp qp bn qn} {
+        set y [expr {$y0 + $level($net) * $width}]
+        set x1 [tcl::mathfunc::min {*}$span($net)]
+        set x2 [tcl::mathfunc::max {*}$span($net)]
+        hwire 2 $x1 $x2 $y
+        set ::dev($inst,$net) $y
+        set common [list [expr {max([lindex $common 0], $x1)}] [expr {min([lindex $common 1], $x2)}]]
+    }
+
+    # gates: vc1 on the top contact row, vc2 on the bottom one, dummies to their outer strip
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$first + ($k + 0.5) * $step}]
+        switch [lindex $fingers $k 3] {
+            vc1 {
+                rect metal1 [expr {$x - 0.15}] [expr {$top - 0.105}] [expr {$x + 0.15}] [expr {$top + 0.105}]
+                square via1 $x $top 0.1
+            }
+            vc2 {
+                rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.105}] [expr {$x + 0.15}] [expr {$bottom + 0.105}]
+                square via1 $x $bottom 0.1
+            }
+            bp {
+                set outer [expr {$k == 0 ? $first : $first + $nf * $step}]
+                set inward [expr {$k == 0 ? 0.4 : -0.4}]
+                rect metal1 [expr {$outer - 0.13}] [expr {$top - 0.4}] [expr {$outer + 0.13}] [expr {$top + 0.08}]
+                rect metal1 $outer [expr {$top - 0.08}] [expr {$outer + $inward}] [expr {$top + 0.08}]
+            }
+        }
+    }
+    set ::dev($inst,top) $top
+    set ::dev($inst,bottom) $bottom
+    set ::dev($inst,span) $common
+}
+
+# ---------------------------------------------------------------------------------------------
+# Floorplan, bottom up: C2, its bus, the unit resistors, their bus, the quads, the units' bus,
+# the op-amp resistors, their bus, the NMOS row with the Miller capacitors, the op-amp bus and the
+# PMOS row. Buses only meet through the channel on the left edge.
+set x_side 0.8
+set x0 14.0
+
+# C2 in a row A B B A, so that each side's two squares share one centroid
+set cap_pitch [expr {$cap_side + 1.2 + 4.0}]
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set caps {Cfp1 vgn outp Cfn1 vgp outn Cfn2 vgp outn Cfp2 vgn outp}
+set k 0
+foreach {inst top_net bottom_net} $caps {
+    set x [expr {$x0 + $cap_half + $k * $cap_pitch}]
+    set x_top [grid [expr {$x - 8}] 0]
+    set x_bottom [grid [expr {$x + 8}] 0]
+    set exit [mim $inst $cap_side $x $cap_half $x_top $x_bottom]
+    lappend cap_exits $top_net $x_top $bottom_net $x_bottom
+    incr k
+}
+set y [bus C [expr {$exit + 1.2 + 3 * $pitch}] {vgp outn outp vgn}]
+foreach {net x} $cap_exits {
+    drop $net $x $exit C {1 1}
+}
+
+# Unit resistors, left-aligned so one metal1 spine ties their rings to the first quad's ring.
+set x_unit [expr {$x0 + 4.0}]
+set y [expr {$y + 1.6 + 0.81}]
+set k 0
+foreach {inst port q} {R1p pp plus_qp R2p pn plus_qn R1m mp minus_qp R2m mn minus_qn} {
+    resistor $inst $unit_l [expr {$x_unit + $unit_l / 2.0 + 1.14}] $y
+    set x [head $inst left]
+    tag $port 2 $x $y
+    set x [head $inst right]
+    lappend unit_heads $q [expr {$x + 1.6 + $k * $pitch}] $x $y
+    set y [expr {$y + 2.62}]
+    incr k
+}
+set y [expr {$y - 2.62 + 0.81}]
+set y [bus Q [expr {$y + 1.0 + 3 * $pitch}] {plus_qp plus_qn minus_qp minus_qn}]
+foreach {net x x_head y_head} $unit_heads {
+    hwire 2 $x_head $x $y_head
+    drop $net $x $y_head Q {1 1}
+}
+
+# Quads, side by side above their resistors
+set y_quad [expr {$y + 1.2}]
+quad quad_plus $quad_group $x_unit $y_quad
+set y_spine [expr {$dev(R1p,y) - 0.81}]
+vwire 1 [expr {$x_unit + 0.15}] $y_spine $y_quad
+quad quad_minus $quad_group [expr {[lindex $dev(quad_plus,ring) 2] + 2.0}] $y_quad
+set y_mid [expr {($y_quad + [lindex $dev(quad_plus,ring) 3]) / 2.0}]
+bridge quad_plus quad_minus $y_mid
+set y [bus U [expr {[lindex $dev(quad_plus,ring) 3] + 1.2 + 2 * $pitch}] {vgp vss vgn}]
+foreach {inst bp bn qp qn} {quad_plus vgp vgn plus_qp plus_qn quad_minus vgn vgp minus_qp minus_qn} {
+    set picks [tracks {*}$dev($inst,span) 0 4]
+    drop $bp [lindex $picks 0] $dev($inst,bp) U
+    drop $bn [lindex $picks 1] $dev($inst,bn) U
+    drop $qp [lindex $picks 2] $dev($inst,qp) Q
+    drop $qn [lindex $picks 3] $dev($inst,qn) Q
+}
+ring_tap quad_plus left $y_mid vss U
+
+# vc1 and vc2 straps run through both quads to their port labels
+set x_gate [expr {$x_unit - 1.0}]
+set x_gate_end [expr {[lindex $dev(quad_minus,ring) 2] - 0.6}]
+foreach {net contacts} {vc1 top vc2 bottom} {
+    hwire 2 $x_gate $x_gate_end $dev(quad_plus,$contacts)
+    tag $net 2 $x_gate $dev(quad_plus,$contacts)
+}
+
+# Op-amp resistors. RA and RB are two 125 um segments in series, joined at their right heads.
+set x_res [expr {$x0 + 6.0}]
+set y [expr {$y + 1.5 + 0.81}]
+set long 125.0
+set k 0
+foreach {inst net} {RA1 sa1 RA2 sa2 RB1 sb1 RB2 sb2} {
+    resistor $inst $long [expr {$x_res + $long / 2.0 + 1.14}] $y
+    set x_head [head $inst left]
+    set x [expr {$x_res - 1.2 - $k * $pitch}]
+    hwire 2 $x_head $x $y
+    lappend res_drops $net $x $y
+    head $inst right
+    set y [expr {$y + 2.62}]
+    incr k
+}
+foreach {first second} {RA1 RA2 RB1 RB2} {
+    vwire 2 [expr {$dev($first,x) + $dev($first,head)}] $dev($first,y) $dev($second,y)
+}
+set x [expr {$x_res + 1.14}]
+set previous ""
+foreach {inst l left right} {RZP 10.0 xp zp RZN 10.0 xn zn RSP 4.0 oap senp RSN 4.0 oan senn} {
+    set x [expr {$x + $l / 2.0}]
+    resistor $inst $l $x $y
+    lappend res_drops $left [head $inst left] $y $right [head $inst right] $y
+    if {$previous ne ""} {
+        bridge $previous $inst $y
+    }
+    set previous $inst
+    set x [expr {$x + $l / 2.0 + 2 * 1.14 + 1.6}]
+}
+set x_spine [expr {$x_res + 0.15}]
+vwire 1 $x_spine [expr {$dev(RA1,y) - 0.81}] [expr {$y + 0.81}]
+set x [expr {$x_res - 1.2 - $k * $pitch}]
+rect metal1 $x_spine [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+square metal1 $x $y 0.15
+square metal2 $x $y 0.2
+square via1 $x $y 0.1
+lappend res_drops vss $x $y
+set y [expr {$y + 0.81}]
+set y [bus L [expr {$y + 1.2 + 12 * $pitch}] {xp zp oap senp sa1 sa2 vss sb2 sb1 senn oan zn xn}]
+foreach {net x y_from} $res_drops {
+    drop $net $x $y_from L {1 1}
+}
+
+# NMOS row, odd tracks, wired up to the op-amp bus. The output pair MN5/MN6 and the CMFB loads
+# MN3/MN4 are mirrored about the middle of their group.
+set y_nmos [expr {$y + 1.4}]
+mos MS1 nmos 1 0.45 1
+mos MS2 nmos 1 0.45 1
+mos MS5 nmos 1 0.45 1
+mos MS6 nmos 1 0.45 1
+mos MS7 nmos 1 0.45 1
+mos MS8 nmos 1 0.45 1
+mos MS9 nmos 1 0.45 1
+mos MN5 nmos 96 1 8
+mos MN3 nmos 16 2 2
+mos MN4 nmos 16 2 2
+mos MN6 nmos 96 1 8
+mos MNC nmos 8 2 1
+mos MNR nmos 8 2 1
+set nmos_row {MS1 MS2 MS5 MS6 MS7 MS8 MS9 MN5 MN3 MN4 MN6 MNC MNR}
+set items {}
+foreach inst $nmos_row {
+    lappend items $inst [expr {$dev($inst,nf) <= 2 ? 4.8 : 2.0}]
+}
+set x_cc [pack $y_nmos 1 $x0 $items]
+set previous ""
+foreach inst $nmos_row {
+    if {$previous ne ""} {
+        bridge $previous $inst [expr {$y_nmos + 0.5}]
+    }
+    set previous $inst
+}
+
+# Miller capacitors beside the NMOS row
+set cc_side 18.0
+set cc_half [expr {$cc_side / 2.0 + 0.6}]
+foreach {inst top_net bottom_net} {CCP zp oap CCN zn oan} {
+    set x [expr {$x_cc + 2.0 + $cc_half}]
+    set x_top [grid [expr {$x - 5}] 1]
+    set x_bottom [grid [expr {$x + 5}] 1]
+    set exit [mim $inst $cc_side $x [expr {$y_nmos + $cc_half}] $x_top $x_bottom]
+    lappend cc_exits $top_net $x_top $bottom_net $x_bottom
+    set x_cc [expr {$x + $cc_half}]
+}
+set y_top $exit
+foreach inst $nmos_row {
+    set y_top [expr {max($y_top, [lindex $dev($inst,ring) 3])}]
+}
+
+# Each side's signal rows are kept together and the two sides apart, with the CMFB rows between.
+set ota_nets {vdd ibn pwr_on tail vgp xp oap zp senp sa1 sa2 cmc vcm cmr sb2 sb1 senn zn oan xn vgn
+    pwr_on_b vss}
+set y_bus [expr {$y_top + 1.4 + ([llength $ota_nets] - 1) * $pitch}]
+set y [bus M $y_bus $ota_nets]
+
+foreach {net x} $cc_exits {
+    drop $net $x $exit M {1 1}
+}
+foreach inst {MS1 MS2 MS5 MS6 MS7 MS8 MS9} net {xp xn tail cmc cmr sa2 sb2} {
+    hookup $inst M 1 pwr_on_b $net
+}
+hookup MN5 M 1 xp oap
+hookup MN3 M 1 cmc xp
+hookup MN4 M 1 cmc xn
+hookup MN6 M 1 xn oan
+hookup MNC M 1 cmc cmc
+hookup MNR M 1 cmr cmr
+ring_tap MS1 left [expr {$y_nmos + 0.5}] vss M 1
+
+# PMOS row, even tracks, wired down to the op-amp bus. The input pair MP1/MP2 sits side by side,
+# in the same orientation, in one well of its own between the output devices MP5/MP6; it is not
+# interdigitated. Each CMFB pair device has a well on its own source.
+set y_pmos [expr {$y_bus + 1.4}]
+mos MPD pmos 1 0.4 1
+mos MPB pmos 8 1 2
+mos MPC1 pmos 4 1 1
+mos MPC2 pmos 4 1 1
+mos MPC3 pmos 4 1 1
+mos MPC4 pmos 4 1 1
+mos MP5 pmos 96 1 16
+mos MP1 pmos 120 0.8 10
+mos MP2 pmos 120 0.8 10
+mos MP6 pmos 96 1 16
+mos MPT pmos 32 1 8
+mos MCA1 pmos 15 0.8 2
+mos MCA2 pmos 15 0.8 2
+mos MCB2 pmos 15 0.8 2
+mos MCB1 pmos 15 0.8 2
+pack $y_pmos 0 $x0 {MPD 2.4 MPB 4.8 MPC1 4.8 MPC2 4.8 MPC3 4.8 MPC4 4.8 MP5 4.8 MP1 4.0 MP2 2.4
+    MP6 4.0 MPT 2.4 MCA1 4.8 MCA2 4.8 MCB2 4.8 MCB1 4.8}
+set y_bridge [expr {$y_pmos + 0.5}]
+foreach {left right} {MPD MPB MPB MPC1 MPC1 MPC2 MPC2 MPC3 MPC3 MPC4 MPC4 MP5 MP1 MP2 MP6 MPT} {
+    bridge $left $right $y_bridge
+}
+ring_tap MPD left $y_bridge vdd M 0
+ring_tap MP6 left $y_bridge vdd M 0
+hookup MPD M 0 pwr_on ibn
+hookup MPB M 0 ibn ibn
+foreach inst {MPC1 MPC2 MPC3 MPC4} net {sa1 sa2 sb1 sb2} {
+    hookup $inst M 0 ibn $net
+}
+hookup MP5 M 0 ibn oap
+hookup MP1 M 0 vgp xp tail
+hookup MP2 M 0 vgn xn tail
+hookup MP6 M 0 ibn oan
+hookup MPT M 0 ibn tail
+hookup MCA1 M 0 senp cmc sa1
+hookup MCA2 M 0 vcm cmr sa2
+hookup MCB2 M 0 vcm cmr sb2
+hookup MCB1 M 0 senn cmc sb1
+
+# Side channel: one metal3 track per net that more than one bus carries
+set k 0
+foreach {net names} {vss {M L U} vgp {M U C} vgn {M U C} xp {M L} xn {M L} zp {M L} zn {M L}
+    oap {M L} oan {M L} senp {M L} senn {M L} sa1 {M L} sa2 {M L} sb1 {M L} sb2 {M L}} {
+    set x [expr {$x_side + $k * $pitch}]
+    set rows {}
+    foreach name $names {
+        lappend rows $row($name,$net)
+        stack 3 4 $x $row($name,$net) {1 0}
+        lappend taps($name,$net) $x
+    }
+    vwire 3 $x [tcl::mathfunc::min {*}$rows] [tcl::mathfunc::max {*}$rows]
+    incr k
+}
+set x_label [expr {$x_side + $k * $pitch + 0.4}]
+
+# ports on the op-amp bus and C2's bus, at the left end of their rows
+foreach {name net} {M vdd M vss M ibn M pwr_on M pwr_on_b M vcm M oap M oan C outp C outn} {
+    lappend taps($name,$net) $x_label
+    tag $net 4 $x_label $row($name,$net)
+}
+draw_buses
+
+select top cell
+puts "integ2: [box values]"
+gds write $out
+quit -noprompt

@@ -1,0 +1,94 @@
+"""Command bench: the delay at a fixed code over temperature and supply.
+
+    python3 -m olegd.drift
+
+The filter is trimmed at the corner's process with 27 C and 3.3 V, as a part is trimmed once in
+test, then run at that code at both ends of the temperature and supply ranges.
+"""
+
+import os
+import re
+import sys
+
+from olegd.logicbench import BenchError, flatten, run_deck, spiceinit
+
+TRIM = (27.0, 3.3)
+CASES = {"cold": (-20.0, 3.3), "hot": (85.0, 3.3), "low_supply": (27.0, 3.0), "high_supply": (27.0, 3.6)}
+TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def retarget(header, temp, vdd):
+    """The corner's header with its temperature and supply replaced."""
+    if len(TEMP_LINE.findall(header)) != 1 or len(VDD_LINE.findall(header)) != 1:
+        raise BenchError("the header must hold exactly one .temp line and one .param vdd line")
+    header = TEMP_LINE.sub(f".temp {temp:g}", header)
+    return VDD_LINE.sub(f".param vdd={vdd:g}", header)
+
+
+def departures(reference, delays):
+    """Each case's departure from the trimmed delay in percent, and the largest in size."""
+    if not reference > 0:
+        raise BenchError(f"trimmed delay {reference!r} is not positive")
+    pct = {}
+    for name, delay in delays.items():
+        if not delay > 0:
+            raise BenchError(f"{name}: delay {delay!r} is not positive")
+        pct[name] = (delay / reference - 1) * 100
+    if not pct:
+        raise BenchError("no cases")
+    return pct, max(abs(value) for value in pct.values())
+
+
+def one_number(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one '{name} = ' line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"'{name} = {found[0]}' is not a number") from None
+
+
+def main():
+    root = os.getcwd()
+    try:
+        folder, header_path, netlist = (os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"drift: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        with open(header_path) as handle:
+            corner_header = handle.read()
+        spiceinit(folder)
+
+        def header_at(name, temp, vdd):
+            path = os.path.join(folder, f"header_{name}.spice")
+            with open(path, "w") as handle:
+                handle.write(retarget(corner_header, temp, vdd))
+            return path
+
+        trim_header = header_at("trim", *TRIM)
+        code = int(one_number(run_deck(folder, "search", flatten(root, "benches/search.sp", None),
+                                       trim_header, netlist), "code"))
+        reference = one_number(run_deck(folder, "trim", flatten(root, "benches/drift.sp", code),
+                                        trim_header, netlist), "delay_us")
+        delays = {}
+        for name, (temp, vdd) in CASES.items():
+            delays[name] = one_number(run_deck(folder, name, flatten(root, "benches/drift.sp", code),
+                                               header_at(name, temp, vdd), netlist), "delay_us")
+        pct, worst = departures(reference, delays)
+    except (OSError, BenchError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"delay_trim_us = {reference:.5f}")
+    for name, value in pct.items():
+        print(f"{name}_pct = {value:.3f}")
+    print(f"worst_pct = {worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

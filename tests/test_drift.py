@@ -1,0 +1,55 @@
+import pytest
+
+from olegd import drift
+from olegd.logicbench import BenchError
+
+HEADER = """* run at slow, 3.0 V, -20 C
+.lib /kit/cornerMOShv.lib mos_ss
+.temp -20
+.param vdd=3.0
+.param vddd=1.08
+"""
+
+
+def test_header_takes_the_trim_temperature_and_supply():
+    text = drift.retarget(HEADER, 27, 3.3)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert ".temp -20" not in text and ".param vdd=3.0" not in text
+    assert ".param vddd=1.08" in text and "mos_ss" in text
+
+
+@pytest.mark.parametrize("broken", [HEADER.replace(".temp -20\n", ""), HEADER.replace(".param vdd=3.0\n", ""),
+                                    HEADER + ".temp 85\n"])
+def test_header_without_one_temperature_or_supply_fails(broken):
+    with pytest.raises(BenchError):
+        drift.retarget(broken, 27, 3.3)
+
+
+def test_known_departures():
+    pct, worst = drift.departures(0.75, {"cold": 0.735, "hot": 0.765})
+    assert pct["cold"] == pytest.approx(-2.0)
+    assert pct["hot"] == pytest.approx(2.0)
+    assert worst == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("delays", [{"cold": 0.72, "hot": 0.76}, {"cold": 0.76, "hot": 0.72}])
+def test_worst_departure_is_the_largest_of_either_sign_in_either_order(delays):
+    _, worst = drift.departures(0.75, delays)
+    assert worst == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("reference, delays", [(0.0, {"cold": 0.75}), (0.75, {"cold": -0.1}),
+                                               (0.75, {"cold": float("nan")}), (0.75, {})])
+def test_bad_delays_fail(reference, delays):
+    with pytest.raises(BenchError):
+        drift.departures(reference, delays)
+
+
+@pytest.mark.parametrize("log", ["", "delay_us = 0.75\ndelay_us = 0.76\n", "delay_us = nan-ish\n"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(BenchError):
+        drift.one_number(log, "delay_us")
+
+
+def test_one_figure_is_read():
+    assert drift.one_number("x\ndelay_us = 0.7512\n", "delay_us") == pytest.approx(0.7512)

@@ -2,14 +2,14 @@
 
 olegd is a fourth-order Bessel lowpass filter at transistor level, with 0.75 us of group delay and a 450 kHz corner, built from sg13_hv devices on IHP SG13G2 at 3.0 to 3.6 V. It smooths the excitation DAC of a bio-impedance patch that measures in bursts, so it wakes in a few microseconds, holds its delay within 1% after a 6-bit trim and draws almost nothing while asleep.
 
-The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated ladder. Every resistor is a unit of two rppd resistors and a Czarnul quad of triode NMOS devices, tuned by the gate voltages vc1 and vc2. The trim code moves vc1 and vc2 in opposite directions about a sum that a replica of a quad device holds, so each unit follows 1/Vc over the whole code range. A wake sequencer in SystemVerilog powers the analog up, runs a fast-charge phase and raises ready.
+The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated ladder. Every resistor is a unit of two rppd resistors and a Czarnul quad of triode NMOS devices, tuned by the gate voltages vc1 and vc2. The trim code moves vc1 and vc2 in opposite directions about a sum that a replica of a quad device holds, so each unit follows 1/Vc over the whole code range. vcgen runs from its own constant-gm core, built from a quad-type device and the string's rppd units, so the replica's overdrive and Vc both scale with 1/(K R) and the unit's resistance follows rppd alone, not mobility or threshold. A part trimmed once at 27 C and 3.3 V then holds its delay within 2% over -20 to 85 C and 3.0 to 3.6 V. A wake sequencer in SystemVerilog powers the analog up, runs a fast-charge phase and raises ready.
 
 ```
  inp/inn ──[2 units]──► I1 (lossy, C1) ─► v1 ─► I2 (C2) ─► v2 ─► I3 (C3) ─► v3 ─► I4 (lossy, C4) ─► outp/outn
                           ▲   │  (loss unit)      ▲ │          ▲ │          ▲ │  (loss unit)
                           └─v2┘                   v1 v3        v2 v4        v3 v4
- ibias ─► bias (mirror, fast-charge, power-down) ─► ibn lines to the op-amps, vcgen and vcmbuf
- vcm ───► vcmbuf ─► vcmb ─► vcgen (replica, rppd string, two tree muxes, PMOS followers) ─► vc1, vc2 to all units
+ ibias ─► bias (mirror, fast-charge, power-down) ─► ibn lines to the op-amps and vcmbuf
+ vcm ───► vcmbuf ─► vcmb ─► vcgen (constant-gm core, replica, rppd string, two tree muxes, PMOS followers) ─► vc1, vc2 to all units
  vcm ───► CMFB references of the four op-amps
  clk, rst_n, en ─► bessel_ctrl ─► pwr_on, fast_charge ─► level shifters ─► analog ; ready ◄─
  trim[5:0] ─► level shifters ─► vcgen muxes
@@ -18,36 +18,65 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 | block | source | role |
 |---|---|---|
 | `ota` | xschem/ota.sch | two-stage Miller op-amp, PMOS input pair, differential-difference CMFB to vcm, 310 uA |
-| `rmos` | xschem/rmos.sch | one R-MOSFET unit, 2 rppd and a quad of 8/4.5 um devices |
-| `vcgen` | xschem/vcgen.sch, string and muxes typed out by scripts/gen_vcgen.py | replica, 318-segment rppd string, two 64-way muxes, two PMOS followers |
+| `rmos` | xschem/rmos.sch | one R-MOSFET unit, 2 rppd of 107 um and a quad of 12/4.5 um devices |
+| `vcgen` | xschem/vcgen.sch, string, core resistor and muxes typed out by scripts/gen_vcgen.py | constant-gm core, replica, geometric rppd string (0.9% of Vc a code), two 64-way muxes, two PMOS followers |
 | `vcmbuf` | xschem/vcmbuf.sch | buffered copy of vcm that sinks the replica's current |
 | `bias` | xschem/bias.sch | mirror of the 10 uA reference, fast-charge switch, power-down |
 | `lvlshift` | xschem/lvlshift.sch | 1.2 V to vdd level shifter, static |
-| `integ_lossy`, `integ_lossless`, `filter`, `bessel_core` | spice/ | integrators, the leapfrog and the analog macro |
+| `integ2` | spice/integ2.spice, drawn by layout/integ2.tcl | I2 as drawn: op-amp with CMFB, two units with common-centroid quads, C2 |
+| `integ_lossy`, `integ_lossless`, `integ2_place`, `filter`, `bessel_core` | spice/ | integrators, the drawn I2 with its loop probe, the leapfrog and the analog macro |
 | `bessel_ctrl` | rtl/bessel_ctrl.sv | wake sequencer on vddd |
 
-## Results at the typical corner
+## Pins
 
-Every figure is from the schematic (leaf cells netlisted from xschem, with the kit's junction areas and estimated wire loads), at tt, 3.3 V and 27 C, from the bench named beside it in the whole sign-off run (`signoff run signoff/bessel.toml`, as `.ci/run` makes it). The same run holds every row at each of its corners, and the delay, DC gain and THD over fixed-seed mismatch samples.
-
-| figure | limit | result | bench |
+| pin | direction | function | in power-down |
 |---|---|---|---|
-| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7474 us at code 40 | ac |
-| delay departure below 400 kHz | 25 ns at most | 20.1 ns | ac |
-| DC gain | -0.2 to 0.2 dB | -0.07 dB | ac |
-| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -72.5 dB | thd |
-| settling from the enable edge | 10 us at most | 3.17 us (ready at 5.94 us) | wake |
-| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7456 us | main |
-| active power | 6 mW at most | 4.54 mW | supply |
-| least differential loop phase margin | 55 deg at least | 86.5 deg | loop |
-| least common-mode loop phase margin | 45 deg at least | 59.4 deg | loop |
-| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 508 uV rms, missed | noise |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees about 30 kOhm to the filter. The benches model the DAC as 50 Ohm a side, and the DC gain row is judged from the DAC's own source | high impedance (quads off) |
+| outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
+| vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
+| ibias | in | 10 uA reference current into the bias mirror | opened |
+| trim0 to trim5 | in, vddd | 6-bit delay trim, one code moves the delay by 0.83% to 0.91% | inputs only |
+| en, clk, rst_n | in, vddd | wake sequencer: enable, clock and reset | en low is power-down |
+| ready | out, vddd | output settled after wake | low |
+| vdd, vddd, vss | supply | 3.0 to 3.6 V analog, 1.2 V logic, ground | |
+
+The trim code is chosen at test, at 27 C and 3.3 V, by bisection on the 100 kHz group delay and then the nearer neighbour, as `benches/trim_search.ctl` does.
+
+## Results
+
+Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7484 us (code 34) | 0.7471 us (code 57) | 0.7499 us (code 11) | ac |
+| delay departure below 400 kHz | 25 ns at most | 4.1 ns | 6.7 ns | 8.5 ns | ac |
+| DC gain from the DAC source | -0.2 to 0.2 dB | -0.09 dB | -0.06 dB | -0.14 dB | ac |
+| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -65.0 dB | -68.2 dB | -65.1 dB | thd |
+| settling from the enable edge | 10 us at most | 3.11 us | 2.97 us | 3.23 us | wake |
+| ready after the output has settled | 0 us at least | 2.83 us | 2.97 us | 2.71 us | wake |
+| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7478 us | 0.7472 us | 0.7484 us | main |
+| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.27% | 0.68% | 1.82% | drift |
+| active power | 6 mW at most | 4.47 mW | | | supply |
+| power-down current | 2 uA at most | | | 0.035 uA | supply |
+| least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
+| least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
+| largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
+| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 551 uV rms, missed | | | noise |
+| THD (stretch) | -65 dB at most | -65.0 dB, missed | -68.2 dB | -65.1 dB | thd |
+
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7485 to 0.7531 us and the DC gain within -0.068 to -0.142 dB, and THD over five samples is -60.4 dB at worst. With the DAC's common mode 50 mV below vcm the DC gain falls to -0.24 dB at fast, which is listed in `signoff/pending`. The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
 
 ![Gain and group delay of the trimmed filter at tt](doc/ac_tt.png)
 
-The plot is made by `scripts/plot_ac.py` from the ac bench's rawfile at tt (schematic); the band marks 0.75 us within 1%, and the lines mark 400 and 450 kHz.
+The plot is made by `scripts/plot_ac.py` from the ac bench's rawfile at tt; the band marks 0.75 us within 1%, and the lines mark 400 and 450 kHz.
 
-The power-down current is judged at the fast corner (ff, 3.6 V, 85 C), where the supply bench gives 0.037 uA with the sequencer in d_cosim, which draws no current, so that figure leaves the logic out. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
+I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own by `signoff run signoff/integ2.toml`: the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules (`olegd/rules.py`, in KLayout's Python). It measures 206 by 147 um.
+
+![Layout of I2](doc/integ2_layout.png)
+
+The picture is made by `scripts/plot_layout.py` from the GDS that `make layout` builds.
+
+The power-down current counts every pin, the outputs' load among them. The sequencer runs in d_cosim, which draws no current, so that figure leaves the logic out. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
 
 ## Setting up and running
 
@@ -56,6 +85,8 @@ The project needs the machine's ngspice 45 (with d_cosim and Icarus' ivlng), xsc
 ```
 make sim BENCH=main CORNER=tt     # netlists the cells, builds the d_cosim library, simulates the filter at typical
 make test                         # the tests of the measurement code
+make layout                       # I2's GDS into build/layout
+make crossings                    # the crossings, outside CI, into doc/crossings.md
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does.

@@ -1,12 +1,12 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix. Figures name the run that gave them.
+Each entry is a failure met while building the filter, with its cause and the fix. Figures name the run that gave them, and all are from the schematic unless they say the drawn I2 is extracted. The first cut's entries come first; the corners, the drift at a fixed code and the drawn integrator follow.
 
 ## Filter and benches
 
 **The filter trimmed at code 56 at typical.** The first unit (Rp of 118 um) gave 100.8 kOhm at code 32, but the filter's 100 kHz delay came out long, and the trim search stopped at code 56 of 63 (ac bench, tt). The cause is the unit's output conductance, F/Req with F near 10, which loads every summing node and acts through the op-amp's finite bandwidth like extra integrating capacitance. Rp was shortened to 104 um, so the unit is about 92 kOhm at code 32 and typical trims at code 40 (ac bench, tt), with slow at 28 and fast at 55.
 
-**One code moves the delay by 1.4%, not 0.8%.** At code 40 the neighbouring codes give 0.7528 and 0.7420 us (ac bench, tt). Vc moves by 0.79% a code, but F also falls as Vc rises, so the loading term moves with the code and the delay follows roughly 1/Vc squared. Half a step is 0.72% of the 1% budget. It stays open until F is lowered (see the review table).
+**The code step was read as twice its size.** At code 40 the neighbouring codes gave 0.7528 and 0.7420 us (ac bench, tt), and the first note took that 1.4% as one code. The two neighbours are two codes apart, so one code was 0.72% and half a step 0.36%. The present string's step is given below.
 
 **Control scripts loaded as a new circuit.** `source` of a file of control commands made ngspice read it as a deck, so the trim search ran on an empty circuit. The shared control steps are now pulled in with `.include` inside the `.control` block, which ngspice expands as text.
 
@@ -61,3 +61,27 @@ Each entry is a failure met while building the first transistor-level cut, with 
 ## Measurement code
 
 **A loop with more than a full turn of lag could have read as stable.** To read the common-mode margins of the lossy integrators, the first version folded every crossing phase into one turn, so a differential loop with over 360 deg of lag at its crossing would have shown a positive margin. Only a loop flagged as having an open-loop right-half-plane pole now has its phase shifted, once, by a whole turn when it starts above +90 deg; every other crossing is read as it is, and a test holds a 40 ns delay in the loop to a negative margin.
+
+## Corners, drift and the drawn integrator
+
+**The delay followed temperature at a fixed code.** The first cut fed its replica a fixed 46 uA, so the quads' mean overdrive went as the square root of 1/K, and the unit's Req moved by -12.5% at -20 C and +20.6% at 85 C from 27 C (one unit at code 40, tt, scratch DC runs of vcgen with rmos). vcgen now runs from a constant-gm core: MA and MB are quad-type devices and Rd is a chain of the string's own rppd units, so the core's current goes as 1/(K Rd^2). The replica's overdrive and the string's Vc then both go as 1/(K Rd), and Req as Rp Rd / Rstring. The same runs gave -0.71% and +1.16% with the first sizing.
+
+**MA's width sets the residue of the temperature drift.** MA works at the core's current, so its inversion level decides how well its K follows the quads'. With MA 2/4.5 the unit's Req moved -1.4% and +2.1% over -20 to 85 C, with 1/4.5 it moved +0.95% and -0.57%, and 1.3/4.5 is between them (scratch DC runs, tt, one unit at code 31). The drift bench then gives 1.32% at tt, 0.69% at slow and 1.77% at fast, the largest of -20 C, 85 C, 3.0 V and 3.6 V after a trim at 27 C and 3.3 V. Most of what is left is the op-amp's bandwidth, which changes the summing-node loading with temperature.
+
+**The string's heads made Req follow rppd by 12% for a 10% sheet change.** Each 195 ohm segment holds 35 ohm of head resistance that the resistor corners don't scale, so the string moved less than Rp and the core's resistor (res corners wcs and bcs at tt devices: +12.2% and -12.2%). Rd is now 205 units of the string's own segment, typed out by scripts/gen_vcgen.py in the same cell, and the same runs give +9.6% and -9.5%.
+
+**The replica feed and the follower loads had no room at 3.0 V.** The first cut's replica node sat at 2.83 V at tt (0.47 V from vdd at 3.3 V, 0.18 V at 3.0 V), and vc1 at code 63 came within 0.14 V of vdd at slow. The quads are now 12/4.5, so the same conductance needs less overdrive, and the core scales the overdrive with 1/K instead of a fixed current. The replica node has 0.33 V of room at ss, 85 C and 3.0 V, and vc1 at code 63 sits 0.42 V under vdd at slow (vcgen bench). The feeds and loads are 4 um long.
+
+**The core took 5 us to start.** MS3 first fed current from pb into g, but with g already held at 0.65 V by MA it had almost no gate drive, and pb crept down at 0.1 V/us (bias_wake bench, tt). MS3 now pulls pb to vss, and vc1 - vc2 settles within 0.1% 0.6 us after fast_charge falls.
+
+**The trim range was too narrow and its step uneven.** The first string spanned 1.64:1 in equal steps, while the corners and crossings spread 1.83:1. With Req following rppd alone, the corners and crossings still spread about 1.47:1 in delay (rppd and MIM each +-10%). The string is now geometric: each code moves Vc by 0.9% (scripts/gen_vcgen.py), which gives 0.83% to 0.91% of delay a code (half a step at most 0.46%), and 1.76:1 over the 64 codes. Rp of 107 um centres it: tt trims at code 33, slow at 56, fast at 10, and the crossings at codes 7 to 57 (ac bench). Two tries moved the centre the wrong way (82 and 97 um), because a longer Rp raises Req and so moves the trim to higher codes.
+
+**vcgen's netlist kept an old string.** xschem writes the string cell inline into vcgen's netlist, and the Makefile rebuilt vcgen's netlist only from vcgen.sch, so two ac runs simulated the previous string. vcgen's netlist now depends on the string's schematic and symbol.
+
+**The summing-node loading bent the delay curve.** Each unit's output conductance, about F/Req, acts through the op-amp's gain-bandwidth as extra integrating capacitance at its summing node. Reducing every capacitor by c for each unit at its node (four at I1, two elsewhere) gave 20.4, 12.0, 8.8, 4.5 and 2.3 ns of flatness at c = 0, 100, 140, 180 and 220 fF (ac bench, tt). The group delay at 400 kHz matches the ideal Bessel response (747.5 ns) between 140 and 180 fF, so c is 160 fF, and flatness is 4.1, 4.3 and 12.5 ns at tt, slow and fast. The gain at 450 kHz is still -2.8 dB against the ideal -3.0 dB, which no row judges.
+
+**THD lost 8 dB to the smaller overdrive.** The quads' S fell from 0.89 to 0.58 V to give the replica and followers room, and the unit's HD3 goes as 1/(A S)^2. THD is -64.7 dB at tt and the unit -57.8 dB (thd and unit benches, tt), against -72.5 and -64.2 dB before. The binding row is -55 dB.
+
+**The DAC's common mode moves the DC gain more.** The DC gain moves by about 2/(A S) per volt of common-mode offset at the input units, and A S fell with S. With the DAC 50 mV below vcm the DC gain is -0.19 dB at tt and -0.24 dB at fast (ac bench at dac_cm_offset -0.05, project row dc_gain_dac_cm), against -0.09 and -0.14 dB at vcm. A larger S would cost the headroom above, so this stays open.
+
+**The common-mode break of I2 was a dangling node in the drawn cell.** The extracted netlist is flat and names the op-amp's sense node xota_senp, so the source that the loop bench placed at xota.senp joined nothing, and the margin read "below one". The bench now names the extracted node.
