@@ -15,9 +15,9 @@ Vpwrb pwrb 0 0
 Rpwrb pwrb pwr_on_b 1k
 
 * vc1 and vc2 at code 32, tt, from the vcgen bench on the schematic
-Vvc1 vc1s 0 2.518
+Vvc1 vc1s 0 2.526
 Rvc1 vc1s vc1 1k
-Vvc2 vc2s 0 2.208
+Vvc2 vc2s 0 2.202
 Rvc2 vc2s vc2 1k
 
 * ibn: one output of the bias cell's mirror, 10/4 NMOS copies of a diode fed 10 uA

@@ -9,7 +9,6 @@ cut, which read its netlists and waveforms and ran it at the corners and crossin
 Figures are from the whole sign-off run (`signoff run signoff/bessel.toml`) with I2 extracted and the
 other blocks from their schematics, unless a row names another run.
 
-
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 27 27
@@ -25,15 +24,16 @@ other blocks from their schematics, unless a row names another run.
      - high
      - A near 12 with S near 0.58 V at typical (unit of 214 squares of rppd and 12/4.5 quad devices). S
        is held down by the headroom of row 20.
-     - unit bench: -57.8 dB per unit at tt (stretch row unit_hd3, -65 dB, missed). thd row: -65.0 dB at
-       tt, -68.2 dB at slow, -65.1 dB at fast, and -60.4 dB in the worst of five mismatch samples.
+     - unit bench: -57.8 dB per unit at tt (stretch row unit_hd3, -65 dB, missed). thd row: -64.8 dB at
+       tt, -68.1 dB at slow, -65.0 dB at fast, and -58.2 dB in the worst of five mismatch samples.
    * - 2
      - DC gain follows a common-mode difference between units; with vcm made from the bias current it
        moves by about 0.6 dB over corners.
      - high
-     - vcm is a pin shared with the DAC.
-     - ac bench dc_gain: -0.09 dB at tt, -0.06 dB at slow, -0.14 dB at fast. With the DAC 50 mV below
-       vcm: -0.19, -0.15 and -0.24 dB (row dc_gain_dac_cm, missed at fast and listed).
+     - vcm is a pin shared with the DAC. The input units are 1.2% stronger than the rest, which takes
+       back the gain lost to the op-amps' finite gain across the units' output conductance.
+     - ac bench dc_gain, from the DAC source: +0.01 dB at tt, +0.04 dB at slow, -0.05 dB at fast. With
+       the DAC 50 mV either side of vcm: -0.15 to +0.16 dB over the three corners (row dc_gain_dac_cm).
    * - 3
      - The sequencer's clocked flops break the 2 uA sleep row, and d_cosim draws no current.
      - high
@@ -80,7 +80,7 @@ other blocks from their schematics, unless a row names another run.
      - Quad devices of 6 um2 pass the DC gain over ten mismatch samples only 11% of the time.
      - medium
      - Quad devices of 54 um2, in common centroid with dummies in the drawn I2.
-     - dc_gain_mismatch row, ten seeds at tt: -0.142 dB at worst. layout/integ2.tcl draws each quad in
+     - dc_gain_mismatch row, ten seeds at tt: -0.043 to +0.051 dB. layout/integ2.tcl draws each quad in
        one mirrored row, checked by LVS in signoff/integ2.toml.
    * - 11
      - CI takes 20 to 25 minutes on 8 cores with little margin.

@@ -97,11 +97,27 @@ def run_crossing(corner):
     return " ".join(command), result, seconds
 
 
+def extracted_cells(corner):
+    """Cells that signoff simulated from their extracted layout, by the netlists it copied."""
+    folder = os.path.join(ROOT, OUT, corner, "netlists")
+    if not os.path.isdir(folder):
+        return None
+    return sorted(name.removesuffix(".spice") for name in os.listdir(folder)
+                  if name.endswith(".spice") and not name.endswith(".schematic.spice"))
+
+
 def crossing_section(corner, about, command, result, seconds, rows):
     benches = [bench for _, bench in BENCHES]
     figures, problems, verdicts = parse(result.stdout, benches)
+    extracted = extracted_cells(corner)
+    if extracted is None:
+        netlists = "The run left no netlists, so the views simulated are not known."
+    elif extracted:
+        netlists = f"Extracted layout: {', '.join(extracted)}. Every other cell is the schematic."
+    else:
+        netlists = "Every cell is the schematic."
     lines = [f"## {corner}", "", f"{about}. Made by `{command}` in {seconds / 60:.1f} min "
-             f"(exit {result.returncode}).", ""]
+             f"(exit {result.returncode}). {netlists}", ""]
     missed = []
 
     # figures as printed, each beside the rows that judge it (a row with its own sweep judges only those runs)
@@ -187,7 +203,8 @@ def main():
         "specification's ranges, where process, passives and temperature pull the same way: each block's "
         "shortest bench is run once at each of them, outside CI, and every row that its bench carries is "
         "judged there, stretch rows and typical-only rows included. The corners are defined in "
-        "crossings/crossings.toml. Every figure is from the schematic (leaf cells netlisted from xschem).",
+        "crossings/crossings.toml. Each section names the cells simulated from their extracted layout, "
+        "and the rest are schematics netlisted from xschem.",
         "",
         f"Run of {date}, on {state}. The circuit is still being changed, so these figures are one run's "
         "record and move with the design; `make crossings` makes them again.",

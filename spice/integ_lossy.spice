@@ -1,9 +1,8 @@
-* Lossy integrator: (pp - pn) in, own output subtracted; the summing nodes are pins for extra units
-.subckt integ_lossy pp pn vgp vgn outp outn vcm ibn vc1 vc2 pwr_on pwr_on_b vdd vss
+* Lossy integrator: own output subtracted; the summing nodes are pins for the input units
+.subckt integ_lossy vgp vgn outp outn vcm ibn vc1 vc2 pwr_on pwr_on_b vdd vss
 + cap_side=16.58u
 
-* input unit and loss unit, the loss crossed
-Xplus pp pn vgp vgn vc1 vc2 vss rmos
+* loss unit, crossed
 Xloss outp outn vgn vgp vc1 vc2 vss rmos
 
 * op-amp

@@ -19,6 +19,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 |---|---|---|
 | `ota` | xschem/ota.sch | two-stage Miller op-amp, PMOS input pair, differential-difference CMFB to vcm, 310 uA |
 | `rmos` | xschem/rmos.sch | one R-MOSFET unit, 2 rppd of 107 um and a quad of 12/4.5 um devices |
+| `rmos_in` | xschem/rmos_in.sch | the input unit, Rp of 105.7 um, 1.2% stronger to take back the DC gain lost to the op-amps' finite gain |
 | `vcgen` | xschem/vcgen.sch, string, core resistor and muxes typed out by scripts/gen_vcgen.py | constant-gm core, replica, geometric rppd string (0.9% of Vc a code), two 64-way muxes, two PMOS followers |
 | `vcmbuf` | xschem/vcmbuf.sch | buffered copy of vcm that sinks the replica's current |
 | `bias` | xschem/bias.sch | mirror of the 10 uA reference, fast-charge switch, power-down |
@@ -31,7 +32,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 
 | pin | direction | function | in power-down |
 |---|---|---|---|
-| inp, inn | in | DAC output, common mode at vcm. Each side sees about 30 kOhm to the filter. The benches model the DAC as 50 Ohm a side, and the DC gain row is judged from the DAC's own source | high impedance (quads off) |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees about 30 kOhm to the filter. The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm | high impedance (quads off) |
 | outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
 | vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
 | ibias | in | 10 uA reference current into the bias mirror | opened |
@@ -50,10 +51,10 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 |---|---|---|---|---|---|
 | group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7484 us (code 34) | 0.7471 us (code 57) | 0.7499 us (code 11) | ac |
 | delay departure below 400 kHz | 25 ns at most | 4.1 ns | 6.7 ns | 8.5 ns | ac |
-| DC gain from the DAC source | -0.2 to 0.2 dB | -0.09 dB | -0.06 dB | -0.14 dB | ac |
-| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -65.0 dB | -68.2 dB | -65.1 dB | thd |
-| settling from the enable edge | 10 us at most | 3.11 us | 2.97 us | 3.23 us | wake |
-| ready after the output has settled | 0 us at least | 2.83 us | 2.97 us | 2.71 us | wake |
+| DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.04 dB | -0.05 dB | ac |
+| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -64.8 dB | -68.1 dB | -65.0 dB | thd |
+| settling from the enable edge | 10 us at most | 3.10 us | 2.96 us | 3.23 us | wake |
+| ready after the output has settled | 0 us at least | 2.84 us | 2.98 us | 2.71 us | wake |
 | tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7478 us | 0.7472 us | 0.7484 us | main |
 | delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.27% | 0.68% | 1.82% | drift |
 | active power | 6 mW at most | 4.47 mW | | | supply |
@@ -62,9 +63,9 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
 | output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 551 uV rms, missed | | | noise |
-| THD (stretch) | -65 dB at most | -65.0 dB, missed | -68.2 dB | -65.1 dB | thd |
+| THD (stretch) | -65 dB at most | -64.8 dB, missed | -68.1 dB | -65.0 dB, missed | thd |
 
-Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7485 to 0.7531 us and the DC gain within -0.068 to -0.142 dB, and THD over five samples is -60.4 dB at worst. With the DAC's common mode 50 mV below vcm the DC gain falls to -0.24 dB at fast, which is listed in `signoff/pending`. The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7468 to 0.7531 us and the DC gain within -0.043 to +0.051 dB, and THD over five samples is -58.2 dB at worst. With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.15 to +0.16 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
 
 ![Gain and group delay of the trimmed filter at tt](doc/ac_tt.png)
 

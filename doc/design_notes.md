@@ -82,6 +82,6 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **THD lost 8 dB to the smaller overdrive.** The quads' S fell from 0.89 to 0.58 V to give the replica and followers room, and the unit's HD3 goes as 1/(A S)^2. THD is -64.7 dB at tt and the unit -57.8 dB (thd and unit benches, tt), against -72.5 and -64.2 dB before. The binding row is -55 dB.
 
-**The DAC's common mode moves the DC gain more.** The DC gain moves by about 2/(A S) per volt of common-mode offset at the input units, and A S fell with S. With the DAC 50 mV below vcm the DC gain is -0.19 dB at tt and -0.24 dB at fast (ac bench at dac_cm_offset -0.05, project row dc_gain_dac_cm), against -0.09 and -0.14 dB at vcm. A larger S would cost the headroom above, so this stays open.
+**The DC gain sat low at fast, and a DAC common mode 50 mV off vcm took it past -0.2 dB.** With the DAC 50 mV below vcm the DC gain was -0.19 dB at tt and -0.24 dB at fast, against -0.09 and -0.14 dB at vcm (ac bench at dac_cm_offset -0.05, row dc_gain_dac_cm). Three attempts were made. First, the design as above gave -0.241 dB at fast. Second, a replica feed 10% stronger raised S, but fast still gave -0.242 dB and slow ran out of codes (code 63 at 0.762 us), so the overdrive is not the cause. The low baseline is: each unit's output conductance, about F/Req with F near 12, hangs on a summing node that the op-amp holds only to its finite gain (73 dB at fast), and with four units at I1 that costs about 1% of gain, more at fast where the op-amp's gain is lower. Third, the two input units are drawn 1.2% stronger than the rest (rmos_in, Rp of 105.7 um), which puts the DC gain at +0.01, +0.04 and -0.05 dB at tt, slow and fast, and -0.15 to +0.16 dB with the DAC 50 mV either side of vcm (ac bench, tt, slow and fast).
 
 **The common-mode break of I2 was a dangling node in the drawn cell.** The extracted netlist is flat and names the op-amp's sense node xota_senp, so the source that the loop bench placed at xota.senp joined nothing, and the margin read "below one". The bench now names the extracted node.
