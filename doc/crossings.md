@@ -3,7 +3,7 @@
 
 The sign-off holds every row at tt, slow and fast. The crossings below are the other ends of the specification's ranges, where process, passives and temperature pull the same way: each block's shortest bench is run once at each of them, outside CI, and every row that its bench carries is judged there, stretch rows and typical-only rows included. The corners are defined in crossings/crossings.toml. Each section names the cells simulated from their extracted layout, and the rest are schematics netlisted from xschem.
 
-Run of 2026-12-24 07:46 UTC, on commit 518b7ae, with local changes in benches/integ.sp, scripts/crossings.py. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
+Run of 2026-12-24 08:13 UTC, on commit 9c9b00f. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
 
 | crossing | corner | missed |
 |---|---|---|
@@ -16,7 +16,7 @@ Run of 2026-12-24 07:46 UTC, on commit 518b7ae, with local changes in benches/in
 
 ## ss_hot_high_3v0
 
-ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 2.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 2.8 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -72,38 +72,38 @@ ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | t_bias_after_fc_us | -1.6115 |  |
 | filter | ac | gd100 | 7.4199e-07..9.4937e-07 |  |
 | filter | ac | code | 58 |  |
-| filter | ac | delay_below_us | 0.75482 |  |
+| filter | ac | delay_below_us | 0.75483 |  |
 | filter | ac | delay_above_us | 0.74199 |  |
-| filter | ac | delay_us | 0.74837 | delay |
-| filter | ac | delay_dev_ns | 5.5659 | delay_flatness |
-| filter | ac | dc_gain_db | -0.066282 | dc_gain |
-| filter | ac | source_loss_db | -0.012992 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.466e-07..9.8195e-07 |  |
+| filter | ac | delay_us | 0.74838 | delay |
+| filter | ac | delay_dev_ns | 5.5606 | delay_flatness |
+| filter | ac | dc_gain_db | 0.029604 | dc_gain |
+| filter | ac | source_loss_db | -0.013136 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4674e-07..9.8213e-07 |  |
 | filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75962 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.7466 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75307 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.7 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.14734 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013103 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.4471e-07..9.1857e-07 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75976 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74674 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75321 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.83 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.051072 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01325 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.446e-07..9.1841e-07 |  |
 | filter | ac | code (dac_cm_offset=0.05) | 54 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.7575 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74471 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75107 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.965 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.025725 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.012859 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75739 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7446 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75096 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 21.046 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12116 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.012999 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
 | unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.4713 dB (at most -65) at ss_hot_high_3v0 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.317741 V (at least 0.35) at ss_hot_high_3v0 |
 | vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0834798 V (at least 0.05) at ss_hot_high_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.147339 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=-0.05; 2 values from -0.14734 to 0.025725 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.74837 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.56589 ns (at most 25) at ss_hot_high_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0662822 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121158 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.051072 to 0.12116 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.748377 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.56065 ns (at most 25) at ss_hot_high_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0296045 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
 
 What missed here:
 
@@ -112,7 +112,7 @@ What missed here:
 
 ## ss_hot_high_3v6
 
-ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 2.3 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -166,40 +166,40 @@ ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | t_vd_settle_us | 2.6168 |  |
 | bias | bias_wake | t_vd_after_fc_us | 0.61676 |  |
 | bias | bias_wake | t_bias_after_fc_us | 0.14026 |  |
-| filter | ac | gd100 | 7.3722e-07..9.4299e-07 |  |
+| filter | ac | gd100 | 7.3723e-07..9.43e-07 |  |
 | filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.75642 |  |
+| filter | ac | delay_below_us | 0.75643 |  |
 | filter | ac | delay_above_us | 0.74355 |  |
-| filter | ac | delay_us | 0.74995 | delay |
-| filter | ac | delay_dev_ns | 5.4953 | delay_flatness |
-| filter | ac | dc_gain_db | -0.066742 | dc_gain |
-| filter | ac | source_loss_db | -0.012998 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4168e-07..9.7522e-07 |  |
+| filter | ac | delay_us | 0.74996 | delay |
+| filter | ac | delay_dev_ns | 5.49 | delay_flatness |
+| filter | ac | dc_gain_db | 0.02919 | dc_gain |
+| filter | ac | source_loss_db | -0.013142 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4182e-07..9.754e-07 |  |
 | filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75458 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74168 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74809 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 14.975 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.14568 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01311 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.4003e-07..9.1254e-07 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75473 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74182 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74823 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.103 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.049362 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013257 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3992e-07..9.1238e-07 |  |
 | filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75917 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74634 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75272 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.899 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.025005 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.012866 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75906 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74623 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75261 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.981 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12049 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013007 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
 | unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.6817 dB (at most -65) at ss_hot_high_3v6 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.913254 V (at least 0.35) at ss_hot_high_3v6 |
 | vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0826968 V (at least 0.05) at ss_hot_high_3v6 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.14568 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=-0.05; 2 values from -0.14568 to 0.025005 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749948 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.49531 ns (at most 25) at ss_hot_high_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0667417 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.120491 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.049362 to 0.12049 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749956 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.49003 ns (at most 25) at ss_hot_high_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0291899 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
 
 What missed here:
 
@@ -207,7 +207,7 @@ What missed here:
 
 ## ff_cold_low_3v0
 
-ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 2.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 2.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -302,7 +302,7 @@ What missed here:
 
 ## ff_cold_low_3v6
 
-ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 2.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 2.8 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -397,7 +397,7 @@ What missed here:
 
 ## slow
 
-slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner slow --samples 0 -j 2 --out build/crossings/slow` in 2.9 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner slow --samples 0 -j 2 --out build/crossings/slow` in 3.6 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -492,7 +492,7 @@ What missed here:
 
 ## ff_hot_low_3v0
 
-ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 2.0 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 2.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|

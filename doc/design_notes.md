@@ -74,7 +74,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The core took 5 us to start.** MS3 first fed current from pb into g, but with g already held at 0.65 V by MA it had almost no gate drive, and pb crept down at 0.1 V/us (bias_wake bench, tt). MS3 now pulls pb to vss, and vc1 - vc2 settles within 0.1% 0.6 us after fast_charge falls.
 
-**The trim range was too narrow and its step uneven.** The first string spanned 1.64:1 in equal steps, while the corners and crossings spread 1.83:1. With Req following rppd alone, the corners and crossings still spread about 1.47:1 in delay (rppd and MIM each +-10%). The string is now geometric: each code moves Vc by 0.9% (scripts/gen_vcgen.py), which gives 0.83% to 0.91% of delay a code (half a step at most 0.46%), and 1.76:1 over the 64 codes. Rp of 107 um centres it: tt trims at code 33, slow at 56, fast at 10, and the crossings at codes 7 to 57 (ac bench). Two tries moved the centre the wrong way (82 and 97 um), because a longer Rp raises Req and so moves the trim to higher codes.
+**The trim range was too narrow and its step uneven.** The first string spanned 1.64:1 in equal steps, while the corners and crossings spread 1.83:1. With Req following rppd alone, the corners and crossings still spread about 1.47:1 in delay (rppd and MIM each +-10%). The string is now geometric: each code moves Vc by 0.9% (scripts/gen_vcgen.py), which gives 0.83% to 0.91% of delay a code (half a step at most 0.46%), and 1.76:1 over the 64 codes. Rp of 107 um centres it: with I2 extracted, tt trims at code 34, slow at 57, fast at 11, and the crossings at codes 8 to 58 (ac bench, doc/crossings.md). Two tries moved the centre the wrong way (82 and 97 um), because a longer Rp raises Req and so moves the trim to higher codes.
 
 **vcgen's netlist kept an old string.** xschem writes the string cell inline into vcgen's netlist, and the Makefile rebuilt vcgen's netlist only from vcgen.sch, so two ac runs simulated the previous string. vcgen's netlist now depends on the string's schematic and symbol.
 
@@ -83,5 +83,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 **THD lost 8 dB to the smaller overdrive.** The quads' S fell from 0.89 to 0.58 V to give the replica and followers room, and the unit's HD3 goes as 1/(A S)^2. THD is -64.7 dB at tt and the unit -57.8 dB (thd and unit benches, tt), against -72.5 and -64.2 dB before. The binding row is -55 dB.
 
 **The DC gain sat low at fast, and a DAC common mode 50 mV off vcm took it past -0.2 dB.** With the DAC 50 mV below vcm the DC gain was -0.19 dB at tt and -0.24 dB at fast, against -0.09 and -0.14 dB at vcm (ac bench at dac_cm_offset -0.05, row dc_gain_dac_cm). Three attempts were made. First, the design as above gave -0.241 dB at fast. Second, a replica feed 10% stronger raised S, but fast still gave -0.242 dB and slow ran out of codes (code 63 at 0.762 us), so the overdrive is not the cause. The low baseline is: each unit's output conductance, about F/Req with F near 12, hangs on a summing node that the op-amp holds only to its finite gain (73 dB at fast), and with four units at I1 that costs about 1% of gain, more at fast where the op-amp's gain is lower. Third, the two input units are drawn 1.2% stronger than the rest (rmos_in, Rp of 105.7 um), which puts the DC gain at +0.01, +0.04 and -0.05 dB at tt, slow and fast, and -0.15 to +0.16 dB with the DAC 50 mV either side of vcm (ac bench, tt, slow and fast).
+
+**Mismatch moves the trimmed code by up to 12 codes.** Over ten fixed-seed samples at tt the search lands at codes 28 to 52, and over five at slow at 51 to 63, where one sample reaches only 0.7649 us at code 63 (ac bench at slow with five samples). Each sample still trims inside the delay row at tt. Followers of 40/4 in place of 20/2 and core devices of 2.6/9 in place of 1.3/4.5 gave the same codes sample for sample (ac bench at slow, five samples), so neither the followers' nor the core's thresholds are the cause. It is listed as open.
 
 **The common-mode break of I2 was a dangling node in the drawn cell.** The extracted netlist is flat and names the op-amp's sense node xota_senp, so the source that the loop bench placed at xota.senp joined nothing, and the margin read "below one". The bench now names the extracted node.
