@@ -86,7 +86,7 @@ other blocks from their schematics, unless a row names another run.
      - CI takes 20 to 25 minutes on 8 cores with little margin.
      - medium
      - Short THD transient, only measured nodes saved, the faults aimed at short benches.
-     - .ci/run prints its wall time; the last clean-clone run is given in the README.
+     - .ci/run prints its wall time: 1320 s on 8 cores in the last clean-clone run, both configurations and the tests.
    * - 12
      - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp the extra
        capacitance distorts the ladder, and trim can't restore the ratios.

@@ -32,7 +32,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 
 | pin | direction | function | in power-down |
 |---|---|---|---|
-| inp, inn | in | DAC output, common mode at vcm. Each side sees about 30 kOhm to the filter. The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm | high impedance (quads off) |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm | high impedance (quads off) |
 | outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
 | vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
 | ibias | in | 10 uA reference current into the bias mirror | opened |
@@ -90,4 +90,4 @@ make layout                       # I2's GDS into build/layout
 make crossings                    # the crossings, outside CI, into doc/crossings.md
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does.
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone took 1320 s on 8 cores and ended SIGNOFF OPEN for bessel, with only the model and logic items open, and SIGNOFF PASS for integ2.
