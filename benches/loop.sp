@@ -71,36 +71,18 @@ foreach stage 1 2 3 4
 end
 
 * vcm buffer, single ended
-alter @v.xdut.vprobe[acmag] = 1
-ac dec 20 1k 2g
-let vl = v(xdut.vcmbo)
-let il = i(v.xdut.vprobe)
-write loop_vcm_v.raw vl il
-destroy all
-alter @v.xdut.vprobe[acmag] = 0
-alter @i.xdut.iprobe[acmag] = 1
-ac dec 20 1k 2g
-let vl = v(xdut.vcmbo)
-let il = i(v.xdut.vprobe)
-write loop_vcm_i.raw vl il
-destroy all
-alter @i.xdut.iprobe[acmag] = 0
+set vs = v.xdut.vprobe
+set is = i.xdut.iprobe
+set lv = xdut.vcmbo
+set name = vcm
+.include $ROOT/benches/loop_single.ctl
 
 * vcgen's constant-gm core, single ended
-alter @v.xdut.vcgm[acmag] = 1
-ac dec 20 1k 2g
-let vl = v(xdut.cgm_d)
-let il = i(v.xdut.vcgm)
-write loop_cgm_v.raw vl il
-destroy all
-alter @v.xdut.vcgm[acmag] = 0
-alter @i.xdut.icgm[acmag] = 1
-ac dec 20 1k 2g
-let vl = v(xdut.cgm_d)
-let il = i(v.xdut.vcgm)
-write loop_cgm_i.raw vl il
-destroy all
-alter @i.xdut.icgm[acmag] = 0
+set vs = v.xdut.vcgm
+set is = i.xdut.icgm
+set lv = xdut.cgm_d
+set name = cgm
+.include $ROOT/benches/loop_single.ctl
 
 * closed-loop common-mode kicks
 tran 2n 9u 0 2n

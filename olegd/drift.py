@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from olegd.logicbench import BenchError, flatten, run_deck, spiceinit
+from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_code
 
 TRIM = (27.0, 3.3)
 CASES = {"cold": (-20.0, 3.3), "hot": (85.0, 3.3), "low_supply": (27.0, 3.0), "high_supply": (27.0, 3.6)}
@@ -53,11 +53,7 @@ def one_number(text, name):
 def main():
     root = os.getcwd()
     try:
-        folder, header_path, netlist = (os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"drift: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header_path, netlist = bench_environment()
         with open(header_path) as handle:
             corner_header = handle.read()
         spiceinit(folder)
@@ -69,8 +65,7 @@ def main():
             return path
 
         trim_header = header_at("trim", *TRIM)
-        code = int(one_number(run_deck(folder, "search", flatten(root, "benches/search.sp", None),
-                                       trim_header, netlist), "code"))
+        code = trim_code(root, folder, trim_header, netlist)
         reference = one_number(run_deck(folder, "trim", flatten(root, "benches/drift.sp", code),
                                         trim_header, netlist), "delay_us")
         delays = {}

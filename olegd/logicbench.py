@@ -66,6 +66,23 @@ def spiceinit(folder):
         handle.write("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
 
 
+def bench_environment():
+    """The run folder, corner header and netlist that signoff hands a command bench."""
+    try:
+        return tuple(os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+
+
+def trim_code(root, folder, header, netlist):
+    """The code that benches/search.sp finds, in an ngspice session of its own."""
+    found = re.findall(r"^code = (\d+)\s*$", run_deck(folder, "search", flatten(root, "benches/search.sp", None),
+                                                       header, netlist), re.M)
+    if len(found) != 1:
+        raise BenchError("search printed no trim code")
+    return int(found[0])
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("main", "wake"):
         print("usage: python3 -m olegd.logicbench main|wake", file=sys.stderr)
@@ -73,21 +90,13 @@ def main(argv):
     kind = argv[1]
     root = os.getcwd()
     try:
-        folder, header, netlist = (os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"logicbench: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = bench_environment()
         if not os.path.isfile(os.path.join(root, VVP)):
             raise BenchError(f"{VVP} is missing; run make cosim")
         shutil.copy(os.path.join(root, VVP), os.path.join(folder, "bessel_ctrl.vvp"))
         spiceinit(folder)
 
-        found = re.findall(r"^code = (\d+)\s*$", run_deck(folder, "search", flatten(root, "benches/search.sp", None),
-                                                           header, netlist), re.M)
-        if len(found) != 1:
-            raise BenchError("search printed no trim code")
-        code = int(found[0])
+        code = trim_code(root, folder, header, netlist)
         run_deck(folder, kind, flatten(root, f"benches/{kind}.sp", code), header, netlist)
     except (OSError, BenchError) as error:
         print(f"logicbench: {error}", file=sys.stderr)
