@@ -10,6 +10,7 @@ CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/integ2.spice
+NETLISTS += build/netlist/bessel_ctrl.spice
 
 XSCHEM := HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x \
 	--tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc -o build/netlist
@@ -44,6 +45,15 @@ build/netlist/integ2.spice: spice/integ2.spice build/netlist/ota.spice build/net
 	{ cat spice/integ2.spice; \
 	  sed -e '/cparasitic/d' -e 's/^\.subckt ota /.subckt ota_drawn /' build/netlist/ota.spice; \
 	  sed -e '/cparasitic/d' -e 's/^\.subckt rmos /.subckt rmos_drawn /' build/netlist/rmos.spice; } > $@
+
+# Sequencer as the kit's standard cells, which the supply bench simulates
+build/ctrl/bessel_ctrl.v: rtl/bessel_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
+
+build/netlist/bessel_ctrl.spice: build/ctrl/bessel_ctrl.v scripts/ctrl_spice.py
+	mkdir -p build/netlist
+	$(PYTHON) scripts/ctrl_spice.py $< $@
 
 layout: build/layout/integ2.gds
 
@@ -83,3 +93,21 @@ thd-breakdown: netlist
 	  --samples 0 -j 2 --out $(THD_BREAKDOWN)/ota
 	signoff sim crossings/crossings.toml unit ota_distortion --corner slow --samples 5 -j 2 \
 	  --out $(THD_BREAKDOWN)/mismatch
+
+# Datasheet plots from the last whole sign-off run; not part of all
+.PHONY: plots
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/bessel doc
+
+# Records on the model, three runs at a time; not part of all
+.PHONY: model-records
+
+model-records: netlist layout
+	$(PYTHON) scripts/model_records.py
+
+# The datasheet's table of rows from the last whole sign-off run; not part of all
+.PHONY: datasheet-table
+
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/bessel doc/datasheet.md

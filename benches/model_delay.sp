@@ -1,0 +1,16 @@
+* model_delay: 100 kHz group delay of the filter at the model's code
+.param code=32
+.include $ROOT/benches/common_core.inc
+
+Vinp srcp 0 dc 1.2 ac 0.5
+Vinn srcn 0 dc 1.2 ac 0.5 180
+Vpwr pwr_on 0 {vddd}
+Vfast fast_charge 0 0
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+.include $ROOT/benches/delay100.ctl
+echo "delay = $delay100"
+.endc
+.end

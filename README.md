@@ -58,7 +58,10 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7478 us | 0.7472 us | 0.7484 us | main |
 | delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.27% | 0.68% | 1.82% | drift |
 | active power | 6 mW at most | 4.47 mW | | | supply |
-| power-down current | 2 uA at most | | | 0.035 uA | supply |
+| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.008% | 0.003% | model |
+| sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
+| sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
+| power-down current, logic included | 2 uA at most | | | 0.65 uA | supply |
 | least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
 | least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
@@ -67,9 +70,9 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 
 Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7468 to 0.7531 us and the DC gain within -0.043 to +0.051 dB, and THD over five samples is -58.2 dB at worst. With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.15 to +0.16 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
 
-![Gain and group delay of the trimmed filter at tt](doc/ac_tt.png)
+![Gain and group delay of the trimmed filter at each corner](doc/datasheet_ac.png)
 
-The plot is made by `scripts/plot_ac.py` from the ac bench's rawfile at tt; the band marks 0.75 us within 1%, and the lines mark 400 and 450 kHz.
+The plot is made by `make plots` (`scripts/plot_datasheet.py`) from the ac bench's rawfiles of the last whole sign-off run, beside the ideal fourth-order Bessel response. The band marks 0.75 us within 1%, and the lines mark 100, 400 and 450 kHz. The same command draws the wake transient and the worst corner's THD spectrum for the datasheet.
 
 I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own by `signoff run signoff/integ2.toml`: the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules (`olegd/rules.py`, in KLayout's Python). It measures 206 by 147 um.
 
@@ -77,17 +80,19 @@ I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own 
 
 The picture is made by `scripts/plot_layout.py` from the GDS that `make layout` builds.
 
-The power-down current counts every pin, the outputs' load among them. The sequencer runs in d_cosim, which draws no current, so that figure leaves the logic out. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
+The power-down current counts every pin, the outputs' load and the clock, reset and enable inputs among them. The supply bench simulates the sequencer as the kit's standard cells, synthesised by Yosys from `rtl/bessel_ctrl.sv` at every build (`scripts/synth_ctrl.tcl`, then `scripts/ctrl_spice.py`), with the clock running through the sleep window, because d_cosim draws no current. The other logic benches keep the sequencer in d_cosim. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
 
 ## Setting up and running
 
-The project needs the machine's ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make sim BENCH=main CORNER=tt     # netlists the cells, builds the d_cosim library, simulates the filter at typical
 make test                         # the tests of the measurement code
 make layout                       # I2's GDS into build/layout
 make crossings                    # the crossings, outside CI, into doc/crossings.md
+make model-records                # the model's trim, drift and yield records into doc/model_records.md
+make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone took 1320 s on 8 cores and ended SIGNOFF OPEN for bessel, with only the model and logic items open, and SIGNOFF PASS for integ2.

@@ -87,3 +87,11 @@ Each entry is a failure met while building the filter, with its cause and the fi
 **Mismatch moves the trimmed code by up to 12 codes.** Over ten fixed-seed samples at tt the search lands at codes 28 to 52, and over five at slow at 51 to 63, where one sample reaches only 0.7649 us at code 63 (ac bench at slow with five samples). Each sample still trims inside the delay row at tt. Followers of 40/4 in place of 20/2 and core devices of 2.6/9 in place of 1.3/4.5 gave the same codes sample for sample (ac bench at slow, five samples), so neither the followers' nor the core's thresholds are the cause. It is listed as open.
 
 **The common-mode break of I2 was a dangling node in the drawn cell.** The extracted netlist is flat and names the op-amp's sense node xota_senp, so the source that the loop bench placed at xota.senp joined nothing, and the margin read "below one". The bench now names the extracted node.
+
+## The model
+
+**The first cut of the model read the delay 1% short.** With every unit characterised with both sides at 1.2 V, the model's 100 kHz delay at code 34 was 0.7412 us against the transistors' 0.7485 us (tt). A check of each integrator's KCL against the filter's own node voltages showed each unit carrying 0.4% to 0.75% less current in place than the model gave it (probe sources in a scratch copy of the netlist, tt, code 34). The op-amps hold their outputs 2.9 mV below vcm, I1's summing node sits between that and the DAC's common mode, and 3 mV of common mode moves the quad's Req by about 0.6%, because it moves S and so Ga + Gb but not Ga - Gb. The model bench now reads the common modes from the filter's operating point and characterises each kind of unit where it sits: the input units between the DAC and I1's summing node, I1's other two units between the op-amp outputs and that node, and the rest between op-amp outputs and summing nodes. It also takes the coupling that the extracted I2 adds between each output and its summing node (16 fF a side). The model then agrees with the transistors to 0.003% at tt, 0.008% at slow and 0.003% at fast (model bench).
+
+**The op-amp noise deck latched at the rail.** Closing the op-amp under test with an inductor from each output to the opposite input fed its common mode back as well, and the outputs went to 3.29 V and pulled vcm to 2.87 V through the load. The DC loop now goes through controlled sources that return only the differential output and hold the input common mode at 1.2 V, so vcm and the units' bias are untouched.
+
+**The trim spread under mismatch comes from vcgen's string mirror.** Searches of the trim code at tt with the kit's mismatch models, and with mismatch switched off (mm_ok=0) in every device but one group, gave these codes against 34 without mismatch (seeds 7, 10 and 1, search deck): vcgen alone 38, 30 and 41, the op-amps 36, 35 and 36, vcmbuf 33, 32 and 34, and the bias, the units and the capacitors 34 each time. Within vcgen, MA and MSK alone gave 33 and 41 (seeds 7 and 10), and the followers, the replica with its feed, and the string with its muxes gave 34 or 35. MSK copies the core's current into the string, so its mismatch against MA scales Vc, and the unit's Req with it. Both are 1.2 to 1.3 um by 4.5 um. The model's own record agrees that the units and capacitors move the code by only one (doc/model_records.md). Scaling MA, MB and MSK up at the same W/L is the fix, not yet made, because the core's start-up and its temperature drift depend on those devices.
