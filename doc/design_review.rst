@@ -38,8 +38,10 @@ other blocks from their schematics, unless a row names another run.
      - The sequencer's clocked flops break the 2 uA sleep row, and d_cosim draws no current.
      - high
      - Flops held in reset and the clock stopped by the kit's clock gate while en is low.
-     - supply bench sleep_ua: 0.035 uA at fast without the logic, every pin counted. The logic as
-       standard cells is not simulated yet and is listed.
+     - supply bench sleep_ua at fast, with the sequencer synthesised onto the kit's standard cells and
+       simulated as transistors, the clock running and every pin counted: 0.65 uA, of which the logic
+       draws 0.59 uA (0.648 uA in all in the whole sign-off run of commit d4f6598; the split from signoff sim of the supply bench at fast). The logic alone is over its 0.5 uA
+       budget share, and the row's 2 uA holds.
    * - 4
      - No gate headroom for the quads at slow with the bulk at vss.
      - high
@@ -75,7 +77,11 @@ other blocks from their schematics, unless a row names another run.
      - A model that assumes a threshold misses the delay by 2% for 10 mV.
      - medium
      - The model takes the unit's Req at every code from a DC run of rmos with vcgen.
-     - Not built yet: the model bench is listed.
+     - model bench: the model characterises each kind of unit at its in-place common modes over every
+       code, prints the Req it used beside its code and the transistors', and agrees with the
+       transistors on the 100 kHz delay to 0.003% at tt, 0.008% at slow and 0.003% at fast, and to
+       0.008% or better at every crossing (doc/model_records.md). The planted fault
+       model_quad_gates_swapped moves the figure to 608% at tt.
    * - 10
      - Quad devices of 6 um2 pass the DC gain over ten mismatch samples only 11% of the time.
      - medium
@@ -86,7 +92,7 @@ other blocks from their schematics, unless a row names another run.
      - CI takes 20 to 25 minutes on 8 cores with little margin.
      - medium
      - Short THD transient, only measured nodes saved, the faults aimed at short benches.
-     - .ci/run prints its wall time: 1320 s on 8 cores in the last clean-clone run, both configurations and the tests.
+     - .ci/run prints its wall time: 1579 s on 8 cores in the last clean-clone run (commit d4f6598), both configurations, the tests and the three planted faults of bessel.
    * - 12
      - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp the extra
        capacitance distorts the ladder, and trim can't restore the ratios.

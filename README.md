@@ -61,7 +61,7 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.008% | 0.003% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
-| power-down current, logic included | 2 uA at most | | | 0.65 uA | supply |
+| power-down current, logic included | 2 uA at most | | | 0.648 uA | supply |
 | least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
 | least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
@@ -80,7 +80,7 @@ I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own 
 
 The picture is made by `scripts/plot_layout.py` from the GDS that `make layout` builds.
 
-The power-down current counts every pin, the outputs' load and the clock, reset and enable inputs among them. The supply bench simulates the sequencer as the kit's standard cells, synthesised by Yosys from `rtl/bessel_ctrl.sv` at every build (`scripts/synth_ctrl.tcl`, then `scripts/ctrl_spice.py`), with the clock running through the sleep window, because d_cosim draws no current. The other logic benches keep the sequencer in d_cosim. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
+The power-down current counts every pin, the outputs' load and the clock, reset and enable inputs among them. The supply bench simulates the sequencer as the kit's standard cells, synthesised by Yosys from `rtl/bessel_ctrl.sv` at every build (`scripts/synth_ctrl.tcl`, then `scripts/ctrl_spice.py`), with the clock running through the sleep window, because d_cosim draws no current. The other logic benches keep the sequencer in d_cosim. The datasheet for integration is doc/datasheet.md. The rows not met yet, and the parts not built yet, are in `signoff/pending`.
 
 ## Setting up and running
 
@@ -95,4 +95,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone took 1320 s on 8 cores and ended SIGNOFF OPEN for bessel, with only the model and logic items open, and SIGNOFF PASS for integ2.
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone, of commit d4f6598, took 1579 s on 8 cores and ended SIGNOFF PASS for both bessel and integ2. The project's own open items (the trim spread under mismatch, the drift at the hot, low-supply grid corner, the vc1 headroom at one crossing and the isolated p-well) are listed in `signoff/pending`.
