@@ -95,3 +95,5 @@ Each entry is a failure met while building the filter, with its cause and the fi
 **The op-amp noise deck latched at the rail.** Closing the op-amp under test with an inductor from each output to the opposite input fed its common mode back as well, and the outputs went to 3.29 V and pulled vcm to 2.87 V through the load. The DC loop now goes through controlled sources that return only the differential output and hold the input common mode at 1.2 V, so vcm and the units' bias are untouched.
 
 **The trim spread under mismatch comes from vcgen's string mirror.** Searches of the trim code at tt with the kit's mismatch models, and with mismatch switched off (mm_ok=0) in every device but one group, gave these codes against 34 without mismatch (seeds 7, 10 and 1, search deck): vcgen alone 38, 30 and 41, the op-amps 36, 35 and 36, vcmbuf 33, 32 and 34, and the bias, the units and the capacitors 34 each time. Within vcgen, MA and MSK alone gave 33 and 41 (seeds 7 and 10), and the followers, the replica with its feed, and the string with its muxes gave 34 or 35. MSK copies the core's current into the string, so its mismatch against MA scales Vc, and the unit's Req with it. Both are 1.2 to 1.3 um by 4.5 um. The model's own record agrees that the units and capacitors move the code by only one (doc/model_records.md). Scaling MA, MB and MSK up at the same W/L is the fix, not yet made, because the core's start-up and its temperature drift depend on those devices.
+
+**The supply bench ran past signoff's 30 minutes with the sequencer as transistors.** With the clock running for the whole 60 us at fast, every clock edge cost the whole filter about 40 time steps. The bench now holds the clock low from 10 to 50 us, where no figure is taken, and keeps it running through the wake and the sleep window. Active power takes the logic's share from whole clock cycles after ready. Each supply run takes about 12 minutes (signoff sim of the supply bench at tt and fast).
