@@ -16,7 +16,10 @@ OUT = "build/crossings"
 CORES = 2
 
 # block, bench
-BENCHES = [("vcgen", "vcgen"), ("ota", "ota"), ("rmos", "unit"), ("bias", "bias_wake"), ("filter", "ac")]
+BENCHES = [("vcgen", "vcgen"), ("ota", "ota"), ("rmos", "unit"), ("bias", "bias_wake"), ("filter", "ac"),
+           ("filter", "thd")]
+SAMPLES = 5
+SAMPLE_FIGURES = ("thd_db", "hd2_db", "hd3_db")
 
 CROSSINGS = [
     ("ss_hot_high_3v0", "ss devices, 85 C, high passives, 3.0 V"),
@@ -166,6 +169,69 @@ def crossing_section(corner, about, command, result, seconds, rows):
     return lines, names, broken
 
 
+def sample_figures(folder):
+    """Trim code and harmonics of one THD run folder, from its deck's log and its post script's log."""
+    figures = {}
+    for log, names in (("run.log", ("code",)), ("post.log", SAMPLE_FIGURES)):
+        with open(os.path.join(folder, log)) as handle:
+            text = handle.read()
+        for name in names:
+            found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not found:
+                raise ValueError(f"{folder}/{log} prints no {name}")
+            figures[name] = float(found[-1])
+    return figures
+
+
+def worst_crossing(nominal_thd):
+    """The crossing whose nominal THD is highest (least negative)."""
+    return max(nominal_thd, key=nominal_thd.get)
+
+
+def run_samples(corner):
+    """The THD bench over the fixed-seed mismatch samples at one crossing."""
+    out = os.path.join(OUT, f"{corner}_thd_samples")
+    command = ["signoff", "sim", CONFIG, "thd", "--corner", corner, "--samples", str(SAMPLES),
+               "-j", str(CORES), "--out", out]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    with open(os.path.join(ROOT, OUT, f"{corner}_thd_samples.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    runs = []
+    for name in ["nominal"] + [f"sample {index}" for index in range(1, SAMPLES + 1)]:
+        folder = corner if name == "nominal" else f"{corner}_{name.replace(' ', '_')}"
+        try:
+            runs.append((name, sample_figures(os.path.join(ROOT, out, "spec", "thd", folder))))
+        except (OSError, ValueError) as error:
+            runs.append((name, str(error)))
+    return " ".join(command), result, seconds, runs
+
+
+def samples_section(corner, command, result, seconds, runs, limit):
+    lines = [f"## THD over mismatch at {corner}", "",
+             f"The crossing with the highest nominal THD, over {SAMPLES} fixed-seed mismatch samples. Made by "
+             f"`{command}` in {seconds / 60:.1f} min (exit {result.returncode}).", "",
+             "| run | code | THD (dB) | HD2 (dB) | HD3 (dB) |", "|---|---|---|---|---|"]
+    missed = []
+    for name, figures in runs:
+        if isinstance(figures, str):
+            lines.append(f"| {name} | | did not run: {figures} | | |")
+            missed.append(f"{name} did not run")
+            continue
+        lines.append(f"| {name} | {figures['code']:g} | {figures['thd_db']:.1f} | {figures['hd2_db']:.1f} | "
+                     f"{figures['hd3_db']:.1f} |")
+        if figures["thd_db"] > limit:
+            missed.append(f"{name} at {figures['thd_db']:.1f} dB")
+    lines.append("")
+    if missed:
+        lines.append(f"Against the THD row's {limit:g} dB: " + ", ".join(missed) + ".")
+    else:
+        lines.append(f"Every run meets the THD row's {limit:g} dB.")
+    lines.append("")
+    return lines, missed
+
+
 def tree_state():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "spice", "scripts", "benches"],
@@ -186,14 +252,31 @@ def main():
     sections = []
     summary = []
     failed = False
+    nominal_thd = {}
     for corner, about in CROSSINGS:
         print(f"crossings: {corner}", flush=True)
         command, result, seconds = run_crossing(corner)
         lines, missed, broken = crossing_section(corner, about, command, result, seconds, rows)
+        thd = parse(result.stdout, ["thd"])[0]["thd"].get(f"{corner}:thd_db")
+        if thd is not None:
+            nominal_thd[corner] = float(thd)
         sections += lines
         failed = failed or broken
         summary.append(f"| {corner} | {about} | {', '.join(missed) or 'none'} |")
         print(f"crossings: {corner} in {seconds / 60:.1f} min, missed: {', '.join(missed) or 'none'}", flush=True)
+
+    if nominal_thd:
+        worst = worst_crossing(nominal_thd)
+        print(f"crossings: {worst}, THD over {SAMPLES} samples", flush=True)
+        command, result, seconds, runs = run_samples(worst)
+        lines, missed = samples_section(worst, command, result, seconds, runs, rows["thd"]["max"])
+        sections += lines
+        failed = failed or any("did not run" in text for text in missed)
+        summary.append(f"| {worst}, {SAMPLES} samples | THD bench over mismatch | "
+                       f"{', '.join(missed) or 'none'} |")
+    else:
+        failed = True
+        summary.append("| THD over mismatch | not run | no crossing printed a THD figure |")
 
     doc = [
         "<!-- generated by scripts/crossings.py (make crossings); edit the script, not this file -->",
