@@ -1,4 +1,6 @@
 * drift: 100 kHz group delay of the filter at a code trimmed elsewhere
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 

@@ -1,4 +1,6 @@
 * main: the whole circuit with its sequencer, a 100 kHz tone running through wake-up
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 .include $ROOT/benches/logic.inc

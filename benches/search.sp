@@ -1,4 +1,6 @@
 * search: trim code of the filter, for the benches whose sequencer rules out more than one analysis
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 

@@ -1,4 +1,6 @@
 * thd: harmonic distortion of the trimmed filter, 100 kHz, 1.65 Vpp differential
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 

@@ -1,4 +1,6 @@
 * wake: enable edge to a settled output, constant differential input, sequencer in d_cosim
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 .include $ROOT/benches/logic.inc

@@ -182,3 +182,45 @@ other blocks from their schematics, unless a row names another run.
      - low
      - The pending item and the design note are corrected; the half-step budget stays at 0.5%.
      - Row 8's figures, from the ac bench's neighbours.
+   * - 28
+     - The delay at a fixed code drifts by up to 2.2% over the grid of temperature and supply, and
+       most of it is the ladder's kappa, not the unit: at ff devices, low passives and 3.0 V, equal
+       delay needs Req 4.2% apart at -20 and 85 C as the op-amps' unity-gain frequency falls from
+       42 to 33 MHz.
+     - high
+     - The on-chip calibration loop of later work must hold kappa as well as Req (row 29).
+     - Not built yet. The model's record of the fixed-code drift over the full grid
+       (doc/model_records.md) shows the case; the item fixed_code_drift_grid is in signoff/pending.
+   * - 29
+     - A replica that times only Req Ccal would leave kappa's 4.2% exposed.
+     - high
+     - The replica's summing node carries the ladder's weighted load as a fraction of Ccal, on a copy
+       of the op-amp; the op-amps' bias follows 1/(K R) if the model leaves more than 0.25%.
+     - Not built yet: the calibration loop is later work.
+   * - 30
+     - Mismatch outside the replica is not calibrated: the op-amps and vcmbuf move the trimmed code
+       by 1 to 2 codes each, and one replica unit 1.05% of delay at 3 sigma.
+     - high
+     - In calibration mode the trim pins carry a signed offset, set once at test after a calibration.
+     - Not built yet: the calibration loop is later work.
+   * - 31
+     - An automatic calibration after each falling en needs a clock that the host may stop and keeps
+       the analog on far above the sleep row.
+     - high
+     - Calibration runs only on request (a rising cal_en while en is low), reports busy and needs the
+       clock only while busy is high; a rising en aborts it and keeps the old code.
+     - Not built yet: the calibration loop is later work.
+   * - 32
+     - A sign-only half-step search truncates, half steps alternate near 0.32% and 0.58%, and a
+       result of 127 wraps one code line to 0.
+     - medium
+     - Ccal sized half a half step short, the largest half step measured over all 127 codes, and the
+       offset sum clamped to 0 to 126 with a flag.
+     - Not built yet: the calibration loop is later work.
+   * - 33
+     - The calibration's transistor runs (one whole-circuit calibration is 6 to 18 minutes) do not
+       fit in CI at every corner, end and mismatch sample.
+     - medium
+     - The grid is judged on the model; the transistors get a block bench of the replica at every
+       corner and one whole-circuit calibration at each of the three corners.
+     - Not built yet: the calibration loop is later work. .ci/run prints its wall time.

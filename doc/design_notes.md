@@ -34,6 +34,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **Mirroring the reference diode into the loads would cancel the CMFB.** The reference half's current moves against the sensing half. The reference diode only matches drain voltages and is mirrored nowhere.
 
+**The op-amps' common-mode offset moves the trimmed code by several codes.** Over the ten fixed seeds at tt the op-amp's output common mode sits -24.5 to +20.8 mV from vcm (ota bench, cm_error_mv, sigma 16.9 mV), and each millivolt of common mode at a quad moves its Req by about 0.2%, so the op-amps alone spread the trimmed code by about four codes. With mismatch left on in one group of the op-amp's devices at a time (the kit's mm_ok set to 0 on every other device of a scratch copy of the netlist, ota bench at tt, ten seeds), the sigma of cm_error_mv was 14.0 mV for the CMFB diode MNC, 8.5 mV for the first-stage loads MN3 and MN4, 10.8 mV for the CMFB tail sources MPC1 to MPC4, 5.4 mV for the first-stage tail MPT, 1.5 mV for the CMFB pairs, and under 0.05 mV for the input pair, the second stage, MPB and the resistors. The CMFB's degenerated pairs give only about 26 uS a side, so a 1% error in the currents that MNC, MN3, MN4, the MPC sources and MPT set is about 4 mV of common mode. Each of those devices would need about 16 times its area to bring the op-amps' share under one code, and MNC's gate node already sets the common-mode loop's second pole near its 6.3 MHz crossing, so the fix is a redesign of the CMFB with its loop compensated again, and of I2's layout, which draws the op-amp. It is not made yet, and the item is listed in signoff/pending.
+
 ## Trim generator, vcm buffer and bias
 
 **A code bit stayed low in the block bench.** A `.param` can't be read inside `.control`, so an `alter` that used it failed and left both complements of b5 low, which opened both last-level gates. The bench now copies the supply from the first operating point.
