@@ -84,7 +84,8 @@ UNITS = [
 
 @dataclass
 class Filter:
-    """The three unit kinds, the four op-amps and capacitors, and optional per-part spreads."""
+    """The three unit kinds, the four op-amps and capacitors, and optional per-part spreads. A unit's
+    spread is one factor, or one at each code where it comes from the gate voltages and common modes."""
     input_unit: Unit
     first_unit: Unit
     unit: Unit
@@ -96,8 +97,8 @@ class Filter:
 
     def __post_init__(self):
         self.kinds = {"input": self.input_unit, "first": self.first_unit, "unit": self.unit}
-        self.forward_scale = np.ones(len(UNITS)) if self.forward_scale is None else np.asarray(self.forward_scale)
-        self.load_scale = np.ones(len(UNITS)) if self.load_scale is None else np.asarray(self.load_scale)
+        self.forward_scale = _unit_scale(self.forward_scale)
+        self.load_scale = _unit_scale(self.load_scale)
         self.cap_scale = np.ones(4) if self.cap_scale is None else np.asarray(self.cap_scale)
 
     def matrix(self, code, f):
@@ -109,8 +110,8 @@ class Filter:
         node = -s * np.array(self.caps) * self.cap_scale / 2
         for index, (k, driver, sign, kind) in enumerate(UNITS):
             unit = self.kinds[kind]
-            node[k] += unit.y22(code, f) * self.load_scale[index]
-            forward = sign * unit.y21(code, f) * self.forward_scale[index]
+            node[k] += unit.y22(code, f) * self.load_scale[index, code]
+            forward = sign * unit.y21(code, f) * self.forward_scale[index, code]
             if driver == "in":
                 source[k] += forward
             else:
@@ -153,6 +154,18 @@ class Filter:
             for name in parts:
                 parts[name].append(np.sqrt(power[name]))
         return {name: np.array(values) for name, values in parts.items()}
+
+
+def _unit_scale(scale):
+    """A factor for every unit at every code, given one a unit or one a unit and code (None is 1)."""
+    if scale is None:
+        return np.ones((len(UNITS), CODES))
+    scale = np.asarray(scale, dtype=float)
+    if scale.shape == (len(UNITS),):
+        return np.repeat(scale[:, None], CODES, axis=1)
+    if scale.shape != (len(UNITS), CODES) or not np.all(np.isfinite(scale)):
+        raise ModelError(f"a unit scale must be finite, one a unit or one a unit and code, not {scale.shape}")
+    return scale
 
 
 def _interpolate(x, y, f):

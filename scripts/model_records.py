@@ -4,6 +4,7 @@
 import concurrent.futures
 import datetime
 import os
+import re
 import subprocess
 import sys
 import time
@@ -11,27 +12,45 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from crossings import CONFIG, CROSSINGS, ROOT, parse, tree_state  # noqa: E402
 
+sys.path.insert(0, ROOT)
+from olegd.logicbench import BenchError  # noqa: E402
+from olegd.records import (BIAS_STEP, CAP_POOL, DRAWS, INPUT_POOL, OPAMP_POOL, SEED,  # noqa: E402
+                           UNIT_POOL, VCGEN_POOL, mismatch_figures)
+
 DOC = "doc/model_records.md"
 OUT = "build/records"
 JOBS = 3
+# the transistors' trimmed code over fixed seeds, beside the model's yield record
+TRANSISTORS = "signoff/bessel.toml"
+SAMPLES = 10
 
 TRIM = [("tt", "typical corner: tt devices, 27 C, typical passives, 3.3 V"),
         ("fast", "fast corner: ff devices, 85 C, low passives, 3.6 V")] + CROSSINGS
 DRIFT = ["tt", "slow", "fast"]
 
 
-def run(bench, corner):
-    out = os.path.join(OUT, f"{bench}_{corner}")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
+def run(bench, corner, config=CONFIG, samples=0):
+    name = f"{bench}_{corner}" if not samples else f"{bench}_{corner}_samples"
+    out = os.path.join(OUT, name)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
+               "--out", out]
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
-    with open(os.path.join(ROOT, OUT, f"{bench}_{corner}.log"), "w") as handle:
+    with open(os.path.join(ROOT, OUT, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
+    record = {"command": " ".join(command), "exit": result.returncode, "minutes": (time.monotonic() - start) / 60}
+    if samples:
+        try:
+            values = mismatch_figures(result.stdout, bench, corner, ("code", "delay_us"))
+            record.update(values=values, problems=[])
+        except BenchError as error:
+            record.update(values={}, problems=[str(error)])
+        return record
     figures, problems, _ = parse(result.stdout, [bench])
-    values = {key.split(":", 1)[1]: value for key, value in figures[bench].items()}
-    return {"command": " ".join(command), "exit": result.returncode, "minutes": (time.monotonic() - start) / 60,
-            "values": values, "problems": problems[bench]}
+    record.update(values={key.split(":", 1)[1]: value for key, value in figures[bench].items()},
+                  problems=problems[bench])
+    return record
 
 
 def status(record):
@@ -83,43 +102,130 @@ def drift_section(records):
 
 def yield_section(records):
     record = records[("model_yield", "tt")]
+    transistors = records[("ac", "tt")]
     values = record["values"]
     lines = ["## Trim yield over mismatch draws", "",
-             f"Made by `{record['command']}` in {record['minutes']:.1f} min (exit {record['exit']}). "
-             "One ngspice run at tt with the kit's mismatch models holds 200 instances of rmos, 100 of rmos_in and "
-             "100 of each drawn capacitor. Each of the 200 draws (seed 1) gives every unit and capacitor of the "
-             "model the spread of an instance picked at random, and the model trims the draw by the written "
-             "procedure. vcgen, the op-amps and the bias are nominal in the draws.", ""]
-    if status(record):
-        return lines + [status(record), ""]
-    lines += ["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in values.items()] + [""]
-    return lines
+             f"Each of the {DRAWS} draws (seed {SEED}) gives every block of the model an instance of its own, "
+             "picked at random from pools that ngspice simulates once at tt with the kit's mismatch models, and "
+             f"the model trims the draw by the written procedure. The pools hold {UNIT_POOL} rmos, {INPUT_POOL} "
+             f"rmos_in and {CAP_POOL} of each drawn capacitor, {VCGEN_POOL} instances of vcgen with its vcm buffer "
+             f"and bias, and {OPAMP_POOL} op-amps. Each "
+             "instance is measured against a nominal one in the same bench: a unit's forward and output "
+             "conductance, a capacitor's value, vc1 and vc2 at every code with the four op-amp bias line "
+             "currents, and an op-amp's DC gain, gain-bandwidth and output common mode.", "",
+             "A draw moves every unit's conductances by their sensitivities to vc1, vc2 and the common modes at "
+             "its two sides, which a nominal bench characterises at every code. The common mode at each "
+             "summing node follows from the op-amp outputs that drive its units, because no DC flows into an "
+             "op-amp input. A bias line moves its op-amp through the op-amp's change for a "
+             f"{BIAS_STEP * 100:g}% step of its line current.", "",
+             f"The model's figures were made by `{record['command']}` in {record['minutes']:.1f} min "
+             f"(exit {record['exit']}). The transistors' were made by the record script itself, by "
+             f"`{transistors['command']}` in {transistors['minutes']:.1f} min (exit {transistors['exit']}): "
+             f"the ac bench over the fixed seeds 1 to {SAMPLES}, the filter's schematic with I2 extracted. "
+             "Sigma is the sample standard deviation, as signoff prints it for a mismatch run.", ""]
+    broken = [text for text in (status(record), status(transistors)) if text]
+    if broken:
+        return lines + [f"Not made: {text}." for text in broken] + [""]
+
+    def spread(name):
+        low, high, sigma = transistors["values"].get(name, ("missing",) * 3)
+        return low, high, sigma
+
+    codes, delays = spread("code"), spread("delay_us")
+    lines += ["| figure | model | transistors |", "|---|---|---|",
+              f"| draws or samples | {values.get('draws', 'missing')} | {SAMPLES} |",
+              f"| code without mismatch | {values.get('nominal_code', 'missing')} | |",
+              f"| least code | {values.get('code_min', 'missing')} | {codes[0]} |",
+              f"| greatest code | {values.get('code_max', 'missing')} | {codes[1]} |",
+              f"| code sigma | {values.get('code_sigma', 'missing')} | {codes[2]} |",
+              f"| least trimmed delay (us) | {values.get('delay_min_us', 'missing')} | {delays[0]} |",
+              f"| greatest trimmed delay (us) | {values.get('delay_max_us', 'missing')} | {delays[1]} |",
+              f"| draws inside 0.7425 to 0.7575 us (%) | {values.get('yield_pct', 'missing')} | |", "",
+              "The model's code sigma with one group of blocks drawn and the rest nominal, from the same picks:", "",
+              "| group | code sigma |", "|---|---|"]
+    for name, about in (("units", "units and capacitors"), ("vcgen", "vcgen with its vcm buffer and bias line"),
+                        ("opamps", "op-amps"), ("bias", "bias lines of the op-amps")):
+        lines.append(f"| {about} | {values.get(f'code_sigma_{name}', 'missing')} |")
+    lines += ["", "The pools' own spread:", "", "| figure | value |", "|---|---|"]
+    lines += [f"| {name} | {values.get(name, 'missing')} |" for name in
+              ("unit_sigma_pct", "input_unit_sigma_pct", "vc_sigma_pct", "vc_mean_sigma_mv", "bias_line_sigma_pct",
+               "opamp_cm_sigma_mv", "opamp_gain_sigma_pct", "opamp_gbw_sigma_pct")]
+    return lines + [""]
 
 
-def main():
+SECTIONS = {
+    "trim": ("## Trim code at every corner and crossing", [("model", corner) for corner, _ in TRIM], trim_section),
+    "drift": ("## Delay at a fixed code over temperature and supply", [("model_drift", corner) for corner in DRIFT],
+              drift_section),
+    "yield": ("## Trim yield over mismatch draws", [("model_yield", "tt"), ("ac", "tt")], yield_section),
+}
+
+
+def run_job(job):
+    bench, corner = job
+    if bench == "ac":
+        return run(bench, corner, TRANSISTORS, SAMPLES)
+    return run(bench, corner)
+
+
+def replace_section(text, heading, lines):
+    """The document with the section under heading replaced, up to the next heading of its level."""
+    match = re.search(rf"^{re.escape(heading)}\n.*?(?=^## |\Z)", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"model-records: {DOC} has no section '{heading}' to replace")
+    return text[:match.start()] + "\n".join(lines) + "\n" + text[match.end():]
+
+
+def main(argv):
+    chosen = argv[1:] or list(SECTIONS)
+    unknown = [name for name in chosen if name not in SECTIONS]
+    if unknown:
+        print(f"usage: {argv[0]} [{' '.join(SECTIONS)}]...", file=sys.stderr)
+        return 2
     date = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
     state = tree_state()
-    jobs = [("model", corner) for corner, _ in TRIM] + [("model_drift", corner) for corner in DRIFT]
-    jobs.append(("model_yield", "tt"))
+    jobs = [job for name in chosen for job in SECTIONS[name][1]]
     records = {}
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        futures = {pool.submit(run, *job): job for job in jobs}
+    with concurrent.futures.ThreadPoolExecutor(min(JOBS, len(jobs))) as pool:
+        futures = {pool.submit(run_job, job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             records[futures[future]] = future.result()
             print(f"model-records: {futures[future]} done", flush=True)
-
     failed = [f"{bench} at {corner}" for (bench, corner), record in records.items() if status(record)]
-    doc = ["<!-- generated by scripts/model_records.py (make model-records); edit the script, not this file -->",
-           "# Records on the model", "",
-           f"Run of {date} on {state}, {JOBS} runs at a time. Every figure here comes from the model "
-           "(olegd/model.py) characterised by block simulations at that corner, except the transistor code and "
-           "delay of the trim table, which come from the filter's schematic with I2 extracted.", ""]
-    doc += trim_section(records) + drift_section(records) + yield_section(records)
-    doc += ["## Runs that failed", ""] + ([f"- {name}" for name in failed] or ["None."]) + [""]
-    with open(os.path.join(ROOT, DOC), "w") as handle:
-        handle.write("\n".join(doc))
+
+    sections = {}
+    for name in chosen:
+        heading, section_jobs, write = SECTIONS[name]
+        lines = write(records)
+        failures = [f"{bench} at {corner}" for bench, corner in section_jobs if status(records[(bench, corner)])]
+        ran = ("Runs that failed: " + ", ".join(failures) + ".") if failures else "Every run of this section ran."
+        lines += [ran, ""]
+        sections[name] = lines
+
+    path = os.path.join(ROOT, DOC)
+    if chosen == list(SECTIONS):
+        doc = ["<!-- generated by scripts/model_records.py (make model-records); edit the script, not this file -->",
+               "# Records on the model", "",
+               f"Run of {date} on {state}, {JOBS} runs at a time. Every figure here comes from the model "
+               "(olegd/model.py) characterised by block simulations at that corner, except the transistor code and "
+               "delay of the trim table and the transistors' column of the yield table, which come from the "
+               "filter's schematic with I2 extracted. `python3 scripts/model_records.py yield` (or trim, or drift) "
+               "makes one section again and leaves the others as they are.", ""]
+        for name in SECTIONS:
+            doc += sections[name]
+        text = "\n".join(doc)
+    else:
+        with open(path) as handle:
+            text = handle.read()
+        for name in chosen:
+            heading = SECTIONS[name][0]
+            lines = sections[name]
+            lines[1:1] = ["", f"This section was made again on its own, by the run of {date} on {state}."]
+            text = replace_section(text, heading, lines)
+    with open(path, "w") as handle:
+        handle.write(text.rstrip() + "\n")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
