@@ -162,7 +162,7 @@ def _unit_scale(scale):
         return np.ones((len(UNITS), CODES))
     scale = np.asarray(scale, dtype=float)
     if scale.shape == (len(UNITS),):
-        return np.repeat(scale[:, None], CODES, axis=1)
+        scale = np.repeat(scale[:, None], CODES, axis=1)
     if scale.shape != (len(UNITS), CODES) or not np.all(np.isfinite(scale)):
         raise ModelError(f"a unit scale must be finite, one a unit or one a unit and code, not {scale.shape}")
     return scale

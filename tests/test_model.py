@@ -210,3 +210,23 @@ def test_trim_by_function_matches_trim_by_table():
     code = model.trim(lambda c: looked.append(c) or delays[c])
     assert code == model.trim(delays)
     assert len(set(looked)) <= 9
+
+
+def test_unit_scale_per_code_acts_at_its_own_code():
+    flat = ideal_filter()
+    per_code = np.ones((len(model.UNITS), 64))
+    per_code[:, 5] = 1.1
+    scaled = model.Filter(flat.input_unit, flat.first_unit, flat.unit, flat.opamps, flat.caps, per_code, per_code)
+    # every conductance 10% up at code 5 alone shortens its delay by 1/1.1
+    assert scaled.delay(5) == pytest.approx(flat.delay(5) / 1.1, rel=1e-6)
+    assert scaled.delay(4) == pytest.approx(flat.delay(4), rel=1e-12)
+    one_each = model.Filter(flat.input_unit, flat.first_unit, flat.unit, flat.opamps, flat.caps,
+                            np.full(len(model.UNITS), 1.1), np.full(len(model.UNITS), 1.1))
+    assert one_each.delay(5) == pytest.approx(scaled.delay(5), rel=1e-12)
+
+
+def test_unit_scale_of_the_wrong_shape_fails():
+    flat = ideal_filter()
+    for wrong in (np.ones(len(model.UNITS) - 1), np.ones((len(model.UNITS), 63)), np.full(len(model.UNITS), np.nan)):
+        with pytest.raises(model.ModelError):
+            model.Filter(flat.input_unit, flat.first_unit, flat.unit, flat.opamps, flat.caps, wrong)

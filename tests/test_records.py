@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from olegd import records
+from olegd import model, records
 from olegd.logicbench import BenchError
 
 HEADER = """* tt
@@ -43,3 +43,272 @@ def test_pool_rejects_a_missing_instance():
     vectors = {"i(vunit0c)": np.array([1e-6]), "i(vunit0d)": np.array([-1e-6])}
     with pytest.raises(BenchError):
         records.pool(vectors, "unit", 2)
+
+
+def test_seeded_sets_the_one_seed():
+    header = ".option seed=1 method=gear reltol=1e-4\n.temp 27\n"
+    assert ".option seed=102 method=gear" in records.seeded(header, 102)
+    with pytest.raises(BenchError):
+        records.seeded(".temp 27\n", 5)
+    with pytest.raises(BenchError):
+        records.seeded(header + ".option seed=3\n", 5)
+
+
+# unit sensitivities
+
+CODES = np.arange(64)
+SLOPES = {"vc1": 2.0, "vc2": -1.5, "drive": 0.8, "sum": -0.6}
+
+
+def source_pair(vectors, name, conductance, current=0.0):
+    """Output-side sources that read a conductance over the 2 STEP drive and a common-mode current."""
+    vectors[f"i(v{name}c)"] = current + conductance * 2 * records.STEP
+    vectors[f"i(v{name}d)"] = current - conductance * 2 * records.STEP
+
+
+def sensitivity_run(base, sign=1.0, codes=64):
+    """Every case of every kind: conductance base(code) moved by SLOPES per volt, and a common-mode
+    current that rises 30 uA/V with the input side and falls 20 uA/V with the output side."""
+    vectors = {}
+    base = base[:codes]
+    for kind in records.KINDS:
+        source_pair(vectors, f"{kind}_base", base)
+        for name, slope in SLOPES.items():
+            for way, step in (("up", records.SHIFT), ("down", -records.SHIFT)):
+                current = {"drive": 30e-6 * step, "sum": -20e-6 * step}.get(name, 0.0)
+                source_pair(vectors, f"{kind}_{name}_{way}", base * (1 + sign * slope * step), current)
+    return vectors
+
+
+def test_sensitivities_recover_known_slopes_at_every_code():
+    base = 5e-6 * (1 + 0.01 * CODES)
+    found = records.sensitivities(sensitivity_run(base), sensitivity_run(-12 * base))
+    for kind in records.KINDS:
+        for name, slope in SLOPES.items():
+            assert np.allclose(found[kind].forward[name], slope, rtol=1e-9)
+            assert np.allclose(found[kind].load[name], slope, rtol=1e-9)
+        assert np.allclose(found[kind].cm_drive, 30e-6) and np.allclose(found[kind].cm_sum, -20e-6)
+    # a step the other way reads as the opposite slope
+    flipped = records.sensitivities(sensitivity_run(base, sign=-1), sensitivity_run(base))
+    assert np.allclose(flipped["unit"].forward["vc1"], -2.0)
+
+
+def test_sensitivity_factor_adds_each_shift():
+    base = np.full(64, 5e-6)
+    unit = records.sensitivities(sensitivity_run(base), sensitivity_run(base))["unit"]
+    factor = unit.factor("forward", {"vc1": 0.01, "vc2": 0.0, "drive": -0.005, "sum": 0.002})
+    assert np.allclose(factor, 1 + 2.0 * 0.01 + 0.8 * -0.005 + -0.6 * 0.002)
+
+
+def test_sensitivities_reject_a_missing_case_or_a_short_sweep():
+    base = np.full(64, 5e-6)
+    broken = sensitivity_run(base)
+    del broken["i(vfirst_sum_downd)"]
+    with pytest.raises(BenchError):
+        records.sensitivities(broken, sensitivity_run(base))
+    with pytest.raises(BenchError):
+        records.sensitivities(sensitivity_run(base, codes=40), sensitivity_run(base, codes=40))
+    zero = sensitivity_run(base)
+    source_pair(zero, "input_base", np.zeros(64))
+    with pytest.raises(BenchError):
+        records.sensitivities(zero, sensitivity_run(base))
+
+
+def test_sensitivity_include_saves_what_is_read():
+    text = records.sensitivity_include()
+    for kind in records.KINDS:
+        for case in ["base"] + [f"{name}_{way}" for name in records.SHIFTS for way in ("up", "down")]:
+            assert f".save i(v{kind}_{case}c) i(v{kind}_{case}d)" in text
+    assert "Xinput_base input_basea input_baseb input_basec input_based input_baseg1 input_baseg2 0 rmos_in" in text
+    assert "Vunit_vc2_downg2 unit_vc2_downg2 vc2 -0.005" in text
+
+
+# common mode at the summing nodes
+
+def even_sensitivity(drive=10e-6, held=-10e-6):
+    flat = {name: np.zeros(64) for name in records.SHIFTS}
+    return records.Sensitivity(flat, flat, np.full(64, drive), np.full(64, held))
+
+
+def test_summing_nodes_follow_their_drivers():
+    # op-amp output shifts from one mismatch sample of the filter (seed 1, tt, operating point):
+    # the summing nodes sat at 0.91, -10.8 and -5.3 mV for I2 to I4, and at a quarter of v1 + v2 for
+    # I1, whose input units come from the DAC
+    outputs = [-14.6e-3, 5.5e-3, 16.4e-3, -27.1e-3]
+    even = {kind: even_sensitivity() for kind in records.KINDS}
+    shifts = records.summing_shifts(outputs, even)
+    assert np.allclose([shift[0] for shift in shifts], [-2.275e-3, 0.9e-3, -10.8e-3, -5.35e-3])
+
+
+def test_summing_node_weights_units_by_conductance_in_both_orders():
+    uneven = {"input": even_sensitivity(), "first": even_sensitivity(30e-6, -30e-6), "unit": even_sensitivity()}
+    first = records.summing_shifts([0.01, 0.0, 0.0, 0.0], uneven)[0]
+    second = records.summing_shifts([0.0, 0.01, 0.0, 0.0], uneven)[0]
+    assert np.allclose(first, 0.01 * 30 / 80) and np.allclose(second, first)
+    heavier_input = {"input": even_sensitivity(30e-6, -30e-6), "first": even_sensitivity(), "unit": even_sensitivity()}
+    assert np.allclose(records.summing_shifts([0.01, 0.0, 0.0, 0.0], heavier_input)[0], 0.01 * 10 / 80)
+
+
+def test_summing_node_without_conductance_fails():
+    dead = {kind: even_sensitivity(0.0, 0.0) for kind in records.KINDS}
+    with pytest.raises(BenchError):
+        records.summing_shifts([0.0] * 4, dead)
+
+
+# vcgen pool
+
+def vcgen_run(indices, codes=64, swap=False):
+    vectors = {}
+    for index in indices:
+        vc = 0.3 * 1.009 ** np.arange(codes) * (1 + 0.01 * index)
+        high, low = 2.4 + vc / 2, 2.4 - vc / 2
+        vectors[f"vc1x{index}"], vectors[f"vc2x{index}"] = (low, high) if swap else (high, low)
+        for line in range(4):
+            vectors[f"i(vline{line}x{index})"] = np.full(codes, -10e-6 * (1 + 0.001 * line))
+    return vectors
+
+
+def test_vcgen_pool_reads_each_instance():
+    vc1, vc2, lines = records.vcgen_pool(vcgen_run([10, 11]), [10, 11])
+    assert vc1.shape == (2, 64)
+    assert np.allclose(vc1[1] - vc2[1], 0.3 * 1.009 ** np.arange(64) * 1.11)
+    assert np.allclose(lines[0], 10e-6 * np.array([1, 1.001, 1.002, 1.003]))
+
+
+def test_vcgen_pool_rejects_missing_short_or_crossed_sweeps():
+    with pytest.raises(BenchError):
+        records.vcgen_pool(vcgen_run([0]), [0, 1])
+    with pytest.raises(BenchError):
+        records.vcgen_pool(vcgen_run([0], codes=63), [0])
+    with pytest.raises(BenchError):
+        records.vcgen_pool(vcgen_run([0], swap=True), [0])
+    broken = vcgen_run([0])
+    broken["vc1x0"] = broken["vc1x0"].copy()
+    broken["vc1x0"][7] = np.nan
+    with pytest.raises(BenchError):
+        records.vcgen_pool(broken, [0])
+
+
+def test_vcgen_include_numbers_from_the_batch_start():
+    text = records.vcgen_include(20, 2)
+    assert "Xvcgenx21 " in text and "Xvcgenx22" not in text and "Xvcgenx19" not in text
+    assert ".save v(vc1x20) v(vc2x20)" in text and ".save i(vline3x21)" in text
+
+
+# op-amp pool
+
+def opamp_run(opamps, common_modes):
+    frequency = np.logspace(3, np.log10(2e6), 67)
+    operating, ac = {}, {"frequency": frequency.astype(complex)}
+    for index, (opamp, cm) in enumerate(zip(opamps, common_modes)):
+        gain = opamp.gain(frequency)
+        ac[f"inpx{index}"], ac[f"innx{index}"] = np.full(67, 0.5 + 0j), np.full(67, -0.5 + 0j)
+        ac[f"outpx{index}"], ac[f"outnx{index}"] = gain / 2, -gain / 2
+        operating[f"outpx{index}"], operating[f"outnx{index}"] = np.array([cm + 0.004]), np.array([cm - 0.004])
+        operating[f"inpx{index}"] = operating[f"innx{index}"] = np.array([1.2])
+    return operating, ac
+
+
+def test_opamp_pool_fits_each_instance_in_either_order():
+    low, high = model.Opamp(10 ** (73 / 20), 80e6), model.Opamp(10 ** (76 / 20), 90e6)
+    for order in ((low, high), (high, low)):
+        gain, gbw, cm = records.opamp_pool(*opamp_run(order, (1.19, 1.21)), 2)
+        assert np.allclose(gain, [opamp.dc_gain for opamp in order], rtol=1e-6)
+        assert np.allclose(gbw, [opamp.gbw for opamp in order], rtol=1e-6)
+        assert np.allclose(cm, [1.19, 1.21])
+
+
+def test_opamp_pool_rejects_a_missing_instance_or_frequency():
+    operating, ac = opamp_run([model.Opamp(1e4, 80e6)], [1.2])
+    with pytest.raises(BenchError):
+        records.opamp_pool(operating, ac, 2)
+    del ac["frequency"]
+    with pytest.raises(BenchError):
+        records.opamp_pool(operating, ac, 1)
+
+
+# draws
+
+R = 100e3
+
+
+def nominal_filter():
+    band = np.array([1e3, 1e5, 1e6, 3e6])
+    flat = np.ones(len(band), dtype=complex)
+    unit = model.Unit(np.full(64, 1 / (2 * R)) * 1.009 ** np.arange(64), np.full(64, -1e-6), band, flat, flat)
+    caps = [c * 7.5e-12 for c in (1.0598, 0.5116, 0.3181, 0.1104)]
+    return model.Filter(unit, unit, unit, [model.Opamp(5e3, 85e6)] * 4, caps)
+
+
+def spread_of(vc1=0.0, output_cm=0.0, gain=1.0):
+    ones = np.ones(1)
+    return records.Spread({"unit": ones, "input": ones}, {"unit": ones, "input": ones}, {(1e-5, 1e-5): np.ones(4)},
+                          np.full((1, 64), vc1), np.zeros((1, 64)), np.ones((1, 4)), np.full(1, gain), np.ones(1),
+                          np.full(1, output_cm), 0.5, 0.5, 0.001)
+
+
+def picks():
+    return records.Picks([0] * len(model.UNITS), [((1e-5, 1e-5), np.zeros(4, dtype=int))] * 4, 0, [0] * 4)
+
+
+def test_compose_scales_every_unit_by_its_vc1_sensitivity():
+    base = np.full(64, 5e-6)
+    sensitivity = records.sensitivities(sensitivity_run(base), sensitivity_run(base))
+    drawn = records.compose(nominal_filter(), spread_of(vc1=0.01), sensitivity, picks(), records.GROUPS)
+    assert np.allclose(drawn.forward_scale, 1 + 2.0 * 0.01)
+    # vcgen left out: nothing moves
+    alone = records.compose(nominal_filter(), spread_of(vc1=0.01), sensitivity, picks(), ("opamps",))
+    assert np.allclose(alone.forward_scale, 1)
+
+
+def test_compose_moves_units_by_the_op_amp_common_mode():
+    base = np.full(64, 5e-6)
+    sensitivity = records.sensitivities(sensitivity_run(base), sensitivity_run(base))
+    drawn = records.compose(nominal_filter(), spread_of(output_cm=0.01, gain=1.5), sensitivity, picks(),
+                            ("opamps",))
+    # input units: DAC side held, summing node at half the output shift (equal conductances both ways)
+    node = 0.01 * 30e-6 * 2 / (20e-6 * 4)
+    assert np.allclose(drawn.forward_scale[0], 1 - 0.6 * node)
+    assert np.allclose(drawn.forward_scale[4], 1 + 0.8 * 0.01 - 0.6 * 0.01 * 30 / 20)
+    assert drawn.opamps[2].dc_gain == pytest.approx(5e3 * 1.5)
+
+
+def test_a_draw_with_no_spread_trims_as_the_nominal_model():
+    nominal = nominal_filter()
+    base = np.full(64, 5e-6)
+    sensitivity = records.sensitivities(sensitivity_run(base), sensitivity_run(base))
+    drawn = records.compose(nominal, spread_of(), sensitivity, picks(), records.GROUPS)
+    assert drawn.delay(20) == pytest.approx(nominal.delay(20), rel=1e-12)
+
+
+# code spread, the model's and the transistors'
+
+def test_code_spread_in_both_orders():
+    assert records.code_spread([30, 39]) == (30, 39, pytest.approx(6.364, abs=1e-3))
+    assert records.code_spread([39, 30]) == (30, 39, pytest.approx(6.364, abs=1e-3))
+    with pytest.raises(BenchError):
+        records.code_spread([34])
+    with pytest.raises(BenchError):
+        records.code_spread([34, np.nan])
+
+
+SIM = """ac tt: code=34, delay_us=0.74845
+ac tt mismatch: gd100=7.002e-07..8.5714e-07(sigma 3.24e-08), code=28..52(sigma 7.6), delay_us=0.7468..0.7531(sigma 0.00172)
+row delay_mismatch, met on the schematic: 0.7531 us
+"""
+
+
+def test_mismatch_figures_read_from_signoff():
+    figures = records.mismatch_figures(SIM, "ac", "tt", ("code", "delay_us"))
+    assert figures == {"code": ("28", "52", "7.6"), "delay_us": ("0.7468", "0.7531", "0.00172")}
+
+
+@pytest.mark.parametrize("broken", [SIM.replace("ac tt mismatch", "ac slow mismatch"),
+                                    SIM + SIM.splitlines()[1] + "\n",
+                                    SIM.replace("code=28..52(sigma 7.6)", "code=28..52"),
+                                    SIM.replace("code=28..52", "code=2x..52"),
+                                    SIM.replace("code=28..52", "code=52..28"),
+                                    SIM.replace("code=28..52(sigma 7.6), ", "")])
+def test_mismatch_figures_missing_or_garbled_fail(broken):
+    with pytest.raises(BenchError):
+        records.mismatch_figures(broken, "ac", "tt", ("code", "delay_us"))
