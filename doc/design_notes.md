@@ -97,3 +97,15 @@ Each entry is a failure met while building the filter, with its cause and the fi
 **The trim spread under mismatch comes from vcgen's string mirror.** Searches of the trim code at tt with the kit's mismatch models, and with mismatch switched off (mm_ok=0) in every device but one group, gave these codes against 34 without mismatch (seeds 7, 10 and 1, search deck): vcgen alone 38, 30 and 41, the op-amps 36, 35 and 36, vcmbuf 33, 32 and 34, and the bias, the units and the capacitors 34 each time. Within vcgen, MA and MSK alone gave 33 and 41 (seeds 7 and 10), and the followers, the replica with its feed, and the string with its muxes gave 34 or 35. MSK copies the core's current into the string, so its mismatch against MA scales Vc, and the unit's Req with it. Both are 1.2 to 1.3 um by 4.5 um. The model's own record agrees that the units and capacitors move the code by only one (doc/model_records.md). Scaling MA, MB and MSK up at the same W/L is the fix, not yet made, because the core's start-up and its temperature drift depend on those devices.
 
 **The supply bench ran past signoff's 30 minutes with the sequencer as transistors.** With the clock running for the whole 60 us at fast, every clock edge cost the whole filter about 40 time steps. The bench now holds the clock low from 10 to 50 us, where no figure is taken, and keeps it running through the wake and the sleep window. Active power takes the logic's share from whole clock cycles after ready. Each supply run takes about 12 minutes (signoff sim of the supply bench at tt and fast).
+
+**The yield record drew only the units and capacitors.** With vcgen, the op-amps and the bias nominal, its 200 draws trimmed at codes 33 to 34, while the transistors' ac bench over seeds 1 to 10 trims at codes 28 to 52 with a sigma of 7.6 codes. The record now draws every block from pools that ngspice simulates once with the kit's mismatch models: 50 instances of vcgen with its vcm buffer and bias (vc1 and vc2 at every code, and the four op-amp bias line currents) and 100 op-amps (DC gain and gain-bandwidth by the model's own fit, and output common mode), besides the units and capacitors. A nominal bench gives each unit kind's sensitivity to vc1, vc2 and the common modes at its two sides at every code, and each summing node's common mode follows from the op-amp outputs that drive its units, because no DC flows into an op-amp input. The model now trims its draws at codes 20 to 54 with a sigma of 6.15 codes, against 28 to 52 and 7.59 codes on the transistors (`python3 scripts/model_records.py yield`, tt, doc/model_records.md). Drawn alone, vcgen gives 5.22 codes of sigma, the op-amps 2.72, the units and capacitors 0.25 and the op-amps' bias lines 0.16.
+
+**Every batch of the vcgen pool drew the same ten instances.** The pool runs ten instances at a time, because the operating point of many self-biased cores needs gmin stepping (about 60 s for ten, and 244 s for twenty in one run). Every run took the header's seed 1, so the five batches repeated one set of ten, and the pool read 1.59% of Vc sigma and 4.07 codes of trim sigma. Each batch now has a seed of its own, as does the op-amp pool, and Vc sigma is 2.51%.
+
+**The op-amps' common-mode error moves the trim by about three codes.** Each op-amp holds its output common mode to vcm only within its CMFB's offset, 14.8 mV sigma in the record's pool and 16.4 mV over 46 seeds of the filter's own operating point (the model bench's filter deck with the mismatch models, tt, code 32, scratch copies). At every seed each summing node sat within 0.1 mV of the mean of the outputs that drive its units. We put each seed's measured shifts (vcgen's Vc and mean, and the four output common modes) into the model with everything else nominal, and it trimmed seeds 1 to 10 at codes 39, 31, 40, 41, 29, 35, 52, 30, 42 and 28, against the transistors' 39, 30, 39, 41, 29, 35, 52, 30, 42 and 28 (ac bench, tt, 10 samples). The record's smaller sigma therefore comes from its pools, not its equations: the 50 vcgen instances spread Vc by 2.51%, the 46 seeds in place by 2.95%, and a sigma from ten samples is itself uncertain by about a quarter.
+
+**The op-amp bench loaded the op-amp more lightly than I4 does.** It drove one op-amp through plain rppd resistors for the units, a 7.1 kOhm shunt for their output conductance and one 0.83 pF square for C4, where the filter draws two 12.99 um squares (0.51 pF a side). It read 75.3 dB and 86.2 MHz at tt, against 73.8 dB and 86.3 MHz for I4 in the filter (scratch AC runs of the ac deck at codes 11, 34, 57 and 63, tt). The bench now measures each op-amp in the running filter at code 32, as its output over its summing-node voltage, and prints the least of the four. I4, which also drives the output load, has the least DC gain, and the drawn I2 the least gain-bandwidth. The trim code moves these gains by under 0.04 dB (codes 11 to 63, tt). Rows ota_dc_gain (70 dB) and ota_gbw (30 MHz) hold with 73.78, 75.25 and 71.74 dB and 81.69, 82.81 and 79.20 MHz at tt, slow and fast (`signoff sim signoff/bessel.toml ota bias_wake --corner tt,slow,fast`). The bench no longer breaks the op-amp's loops, because the loop bench judges both margins of every integrator in place.
+
+**The sequencer bench is removed.** It timed pwr_on, the fall of fast_charge and ready from en, through level shifters on vdd, and no row used it. The ctrl testbench checks the sequence and its counts, and the same sequencer in d_cosim drives the level shifters inside bessel_core in the wake and main benches at every corner, whose rows judge the settled output and the delay after ready. The wake bench also prints ready_us. ready stays on vddd in the design, so the bench's shifter on ready timed a path that the chip does not have.
+
+**vcgen's wake gets a row.** The bias_wake bench times vc1 - vc2 from pwr_on to within 0.1% of its final value. The wake bench can't see it, because the filter's DC gain does not depend on Vc, and a late Vc would show only in the main bench, as a delay error of 1% after ready. Row vc_wake holds it to 3 us, the wake budget's 2 us of fast-charge and 1 us for the bias and op-amps, and it is 2.60, 2.68 and 2.46 us at tt, slow and fast (same run as above). vcgen's constant-gm core is self-biased, so the row also shows that it starts from power-down.

@@ -56,19 +56,48 @@ Made by `signoff sim crossings/crossings.toml model_drift --corner fast --sample
 
 ## Trim yield over mismatch draws
 
-Made by `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` in 1.2 min (exit 0). One ngspice run at tt with the kit's mismatch models holds 200 instances of rmos, 100 of rmos_in and 100 of each drawn capacitor. Each of the 200 draws (seed 1) gives every unit and capacitor of the model the spread of an instance picked at random, and the model trims the draw by the written procedure. vcgen, the op-amps and the bias are nominal in the draws.
+This section was made again on its own, by the run of 2026-12-24 20:04 UTC on commit 3383197.
+
+Each of the 200 draws (seed 1) gives every block of the model an instance of its own, picked at random from pools that ngspice simulates once at tt with the kit's mismatch models, and the model trims the draw by the written procedure. The pools hold 200 rmos, 100 rmos_in and 100 of each drawn capacitor, 50 instances of vcgen with its vcm buffer and bias, and 100 op-amps. Each instance is measured against a nominal one in the same bench: a unit's forward and output conductance, a capacitor's value, vc1 and vc2 at every code with the four op-amp bias line currents, and an op-amp's DC gain, gain-bandwidth and output common mode.
+
+A draw moves every unit's conductances by their sensitivities to vc1, vc2 and the common modes at its two sides, which a nominal bench characterises at every code. The common mode at each summing node follows from the op-amp outputs that drive its units, because no DC flows into an op-amp input. A bias line moves its op-amp through the op-amp's change for a 2% step of its line current.
+
+The model's figures were made by `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` in 6.1 min (exit 0). The transistors' were made by the record script itself, by `signoff sim signoff/bessel.toml ac --corner tt --samples 10 -j 1 --out build/records/ac_tt_samples` in 21.1 min (exit 0): the ac bench over the fixed seeds 1 to 10, the filter's schematic with I2 extracted. Sigma is the sample standard deviation, as signoff prints it for a mismatch run.
+
+| figure | model | transistors |
+|---|---|---|
+| draws or samples | 200 | 10 |
+| code without mismatch | 34 | |
+| least code | 20 | 28 |
+| greatest code | 54 | 52 |
+| code sigma | 6.15 | 7.59 |
+| least trimmed delay (us) | 0.74687 | 0.74684 |
+| greatest trimmed delay (us) | 0.75318 | 0.75314 |
+| draws inside 0.7425 to 0.7575 us (%) | 100 | |
+
+The model's code sigma with one group of blocks drawn and the rest nominal, from the same picks:
+
+| group | code sigma |
+|---|---|
+| units and capacitors | 0.25 |
+| vcgen with its vcm buffer and bias line | 5.22 |
+| op-amps | 2.72 |
+| bias lines of the op-amps | 0.16 |
+
+The pools' own spread:
 
 | figure | value |
 |---|---|
-| nominal_code | 34 |
-| draws | 200 |
-| code_min | 33 |
-| code_max | 34 |
-| delay_min_us | 0.74677 |
-| delay_max_us | 0.75321 |
 | unit_sigma_pct | 0.313 |
 | input_unit_sigma_pct | 0.377 |
-| yield_pct | 100 |
+| vc_sigma_pct | 2.513 |
+| vc_mean_sigma_mv | 7.48 |
+| bias_line_sigma_pct | 1.09 |
+| opamp_cm_sigma_mv | 14.84 |
+| opamp_gain_sigma_pct | 0.33 |
+| opamp_gbw_sigma_pct | 0.842 |
+
+Every run of this section ran.
 
 ## Runs that failed
 
