@@ -104,7 +104,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The op-amps' common-mode error moves the trim by about three codes.** Each op-amp holds its output common mode to vcm only within its CMFB's offset, 14.8 mV sigma in the record's pool and 16.4 mV over 46 seeds of the filter's own operating point (the model bench's filter deck with the mismatch models, tt, code 32, scratch copies). At every seed each summing node sat within 0.12 mV of the mean of the outputs that drive its units (with I1's input units at the DAC's common mode). We put each seed's measured shifts (vcgen's Vc and mean, and the four output common modes) into the model with everything else nominal, and it trimmed seeds 1 to 10 at codes 39, 31, 40, 41, 29, 35, 52, 30, 42 and 28, against the transistors' 39, 30, 39, 41, 29, 35, 52, 30, 42 and 28 (ac bench, tt, 10 samples). The record's smaller sigma therefore comes from its pools, not its equations: the 50 vcgen instances spread Vc by 2.51%, the 46 seeds in place by 2.95%, and a sigma from ten samples is itself uncertain by about a quarter.
 
-**The op-amp bench loaded the op-amp more lightly than I4 does.** It drove one op-amp through plain rppd resistors for the units, a 7.1 kOhm shunt for their output conductance and one 0.83 pF square for C4, where the filter draws two 12.99 um squares (0.51 pF a side). It read 75.3 dB and 86.2 MHz at tt, against 73.8 dB and 86.3 MHz for I4 in the filter (scratch AC runs of the ac deck at codes 11, 34, 57 and 63, tt). The bench now measures each op-amp in the running filter at code 32, as its output over its summing-node voltage, and prints the least of the four. I4, which also drives the output load, has the least DC gain, and the drawn I2 the least gain-bandwidth. The trim code moves these gains by under 0.04 dB (codes 11 to 63, tt). Rows ota_dc_gain (70 dB) and ota_gbw (30 MHz) hold with 73.78, 75.25 and 71.74 dB and 81.69, 82.81 and 79.20 MHz at tt, slow and fast (`signoff sim signoff/bessel.toml ota bias_wake --corner tt,slow,fast`). The bench no longer breaks the op-amp's loops, because the loop bench judges both margins of every integrator in place.
+**The op-amp bench loaded the op-amp more lightly than I4 does.** It drove one op-amp through plain rppd resistors for the units, a 7.1 kOhm shunt for their output conductance and one 0.83 pF square for C4, where the filter draws two 12.99 um squares (0.51 pF a side). It read 75.3 dB and 86.2 MHz at tt, against 73.8 dB and 86.3 MHz for I4 in the filter (scratch AC runs of the ac deck at codes 11, 34, 57 and 63, tt). The bench now measures each op-amp in the running filter at code 32, as its output over its summing-node voltage, and prints the least of the four. I4, which also drives the output load, has the least DC gain, and the drawn I2 the least gain-bandwidth. The trim code moves these gains by under 0.04 dB (codes 11 to 63, tt). Rows ota_dc_gain (70 dB) and ota_gbw (30 MHz) hold with 73.78, 75.25 and 71.74 dB and 81.69, 82.81 and 79.20 MHz at tt, slow and fast (`signoff sim signoff/bessel.toml ota bias_wake --corner tt,slow,fast`). The bench no longer breaks the op-amp's loops, because the loop bench judges both margins of every integrator in place. The model bench prints higher op-amp gains (77.9 dB for I4 at tt), because its single-pole fit over 10 kHz to 1 MHz extrapolates A0 rather than reading it at 10 Hz. Its delay is set by the gain in that band, and it still agrees with the transistors to 0.0034% at tt (model bench, tt).
 
 **The sequencer bench is removed.** It timed pwr_on, the fall of fast_charge and ready from en, through level shifters on vdd, and no row used it. The ctrl testbench checks the sequence and its counts, and the same sequencer in d_cosim drives the level shifters inside bessel_core in the wake and main benches at every corner, whose rows judge the settled output and the delay after ready. The wake bench also prints ready_us. ready stays on vddd in the design, so the bench's shifter on ready timed a path that the chip does not have.
 
