@@ -1,4 +1,6 @@
 * ac: group delay, flatness and DC gain of the trimmed filter
+* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
+.option klu
 .param code=32
 .param dac_cm_offset=0
 .include $ROOT/benches/common_core.inc
