@@ -93,12 +93,6 @@ thd-breakdown: netlist
 	  --samples 0 -j 2 --out $(THD_BREAKDOWN)/ota
 	signoff sim crossings/crossings.toml unit ota_distortion --corner slow --samples 5 -j 2 \
 	  --out $(THD_BREAKDOWN)/mismatch
-	signoff sim crossings/crossings.toml unit --corner ff_cold_low_3v6 --samples 0 -j 2 \
-	  --out $(THD_BREAKDOWN)/cold_unit
-	signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 \
-	  --out $(THD_BREAKDOWN)/cold_thd
-	signoff sim crossings/crossings.toml ota_distortion --corner ff_cold_low_3v6 --at swing_vpk=0.825 \
-	  --samples 0 -j 2 --out $(THD_BREAKDOWN)/cold_ota
 
 # Datasheet plots from the last whole sign-off run; not part of all
 .PHONY: plots

@@ -111,3 +111,11 @@ Each entry is a failure met while building the filter, with its cause and the fi
 **The sequencer bench is removed.** It timed pwr_on, the fall of fast_charge and ready from en, through level shifters on vdd, and no row used it. The ctrl testbench checks the sequence and its counts, and the same sequencer in d_cosim drives the level shifters inside bessel_core in the wake and main benches at every corner, whose rows judge the settled output and the delay after ready. The wake bench also prints ready_us. ready stays on vddd in the design, so the bench's shifter on ready timed a path that the chip does not have.
 
 **vcgen's wake gets a row.** The bias_wake bench times vc1 - vc2 from pwr_on to within 0.1% of its final value. The wake bench can't see it, because the filter's DC gain does not depend on Vc, and a late Vc would show only in the main bench, as a delay error of 1% after ready. Row vc_wake holds it to 3 us, the wake budget's 2 us of fast-charge and 1 us for the bias and op-amps, and it is 2.60, 2.68 and 2.46 us at tt, slow and fast (same run as above). vcgen's constant-gm core is self-biased, so the row also shows that it starts from power-down.
+
+## Mismatch at the corners
+
+**vcgen's core set most of the trim spread.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. MA, MB and MSK now have 36 times their first area (MA 7/27, MB four fingers of 7/27, MSK 6.58/27), the core mirror, the replica feed and the follower loads are 8 um long at twice their width, and vcmbuf's pair is 40/4 and its mirror load 8/8. MA's width is 7 um rather than the 7.8 um of the same W/L, which keeps the drift of Req over temperature and the corners' codes where they were. Over the ten fixed seeds the trimmed code then spreads over codes 46 to 63 at slow (sigma 4.99 codes, every delay within 0.7472 to 0.7526 us) and 4 to 15 at fast (sigma 3.23 codes, 0.7482 to 0.7520 us), against 50 to 63 (sigma 5.67, worst 0.8445 us) and 6 to 26 (sigma 6.43) before (ac bench with ten samples at slow and fast). The nominal codes are 53 at slow and 9 at fast.
+
+**The aim of a code sigma under one code is not reached.** What is left is mostly the op-amps' common-mode offset (see the op-amp section): the model's yield record gives the op-amps alone 2.72 codes of sigma on the design before this change, and they cannot be enlarged without a redesign of the CMFB and of I2's layout. The two attempts so far on vcgen are the followers and core devices doubled (no change, an earlier entry) and the enlargement above. The item is listed in signoff/pending with these figures, and every sample still trims inside the delay row at slow and fast (row delay_mismatch_corners).
+
+**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 6 with -59.3 dB of THD, all third harmonic, but over five fixed seeds two samples trim at code 0 and give -54.4 and -54.9 dB (third harmonic up to -55.1 dB, second up to -59.9 dB; thd bench at fast with temp -20 and five samples, after vcgen's enlargement). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs to the bottom of the range, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen's enlargement, left the worst sample at -54.4 dB (-54.5 dB before). The row is listed in signoff/pending.
