@@ -188,20 +188,19 @@ other blocks from their schematics, unless a row names another run.
        and 5 missed the delay row (worst 0.844 us); the code's sigma was 5.3 codes at slow and 5.7 at
        fast, and the locked mismatch rows run at tt, where every sample trims.
      - high
-     - vcgen's MA, MB and MSK have 36 times their first area at nearly the same W/L, its mirror,
-       replica feed and follower loads twice the length and width, and vcmbuf's pair and mirror load
-       are four and sixteen times larger. The op-amps' common-mode offset, which needs a redesign of
-       the drawn op-amp's CMFB, is left (signoff/pending, trim_code_sigma).
-     - Row delay_mismatch_corners, ten seeds at slow and fast: codes 46 to 63 and 0.7472 to 0.7526 us
-       at slow, codes 4 to 15 and 0.7482 to 0.7520 us at fast (ac bench); code sigma 4.99 and 3.23
-       codes against the aim of one.
+     - Not fixed yet. vcgen's MA, MB and MSK at 36 times their area met the row at slow and fast but
+       slowed vcgen's start to 8.5 us, so the change was not kept. The op-amps' common-mode offset
+       (2.72 codes of sigma in the model) needs a redesign of the drawn op-amp's CMFB.
+     - Row delay_mismatch_corners, ten seeds at slow and fast: 0.8445 us at slow (three of ten past
+       the row), 0.7471 to 0.7528 us at fast (ac bench). Listed in signoff/pending with two recorded
+       attempts.
    * - 25
      - The DAC's common mode moves the delay and bends it: with the DAC 50 mV off vcm the trim moves by
        about 0.08% of delay a millivolt and the flatness reaches 27.3 ns at slow and 27.9 ns at fast.
      - medium
      - Not built yet: a common-mode hold at I1's summing nodes. The pin table states the
        sensitivity, about 0.08% of delay a millivolt.
-     - Listed in signoff/pending (dac_cm_flatness): 27.1 ns at slow (+50 mV) and 27.8 ns at fast
+     - Listed in signoff/pending (dac_cm_flatness): 27.3 ns at slow (+50 mV) and 27.9 ns at fast
        (-50 mV), ac bench at dac_cm_offset -0.05 and +0.05. The DC gain at those points holds (row
        dc_gain_dac_cm).
    * - 26
@@ -215,8 +214,7 @@ other blocks from their schematics, unless a row names another run.
      - The record's yield section (make model-records, doc/model_records.md): the model's 200 draws
        trim at codes 20 to 54 (sigma 6.15 codes) against the transistors' 28 to 52 (sigma 7.59) over the
        ten seeds of the ac bench at tt, and it splits the spread into vcgen 5.22, op-amps 2.72, units
-       and capacitors 0.25 and bias lines 0.16 codes. Run on the design before vcgen's devices were
-       enlarged.
+       and capacitors 0.25 and bias lines 0.16 codes.
    * - 27
      - Three benches (ota, bias_wake, sequencer) were run by no row, so the op-amp's own gain and
        bandwidth were judged nowhere.
@@ -228,7 +226,7 @@ other blocks from their schematics, unless a row names another run.
        level shifters at every corner.
      - Rows ota_dc_gain (70 dB at least), ota_gbw (30 MHz at least) and vc_wake (3 us at most) at tt,
        slow and fast: 73.8, 75.3 and 71.7 dB; 81.7, 82.8 and 79.2 MHz; 2.60, 2.68 and 2.46 us at tt, slow and fast
-       (signoff sim of the ota and bias_wake benches, before vcgen's devices were enlarged).
+       (signoff sim of the ota and bias_wake benches).
    * - 28
      - The delay at a fixed code drifts by up to 2.2% over the grid of temperature and supply, and
        most of it is the ladder's kappa, not the unit: at ff devices, low passives and 3.0 V, equal
@@ -273,9 +271,9 @@ other blocks from their schematics, unless a row names another run.
      - Not built yet: the calibration loop is later work. .ci/run prints its wall time.
    * - 34
      - THD misses at the cold fast crossing over mismatch: at ff devices, -20 C, low passives and
-       3.6 V two of five samples give -54.5 dB, with the trim at the bottom of its range.
+       3.6 V two of five samples give -54.5 dB, with the trim near the bottom of its range.
      - high
      - Not fixed yet. The low samples are those with the least S, set mostly by the op-amps'
        common-mode offset (row 24); vcgen's enlargement did not move the worst sample.
-     - Row thd_mismatch_cold (thd bench at fast with temp -20, five seeds): -59.3 dB nominal at code
-       6, -54.4 dB in the worst sample at code 0. Listed in signoff/pending.
+     - Row thd_mismatch_cold (thd bench at fast with temp -20, five seeds): -59.2 dB nominal at code
+       8, -54.49 and -54.55 dB in the two worst samples at codes 5 and 2. Listed in signoff/pending.

@@ -34,28 +34,27 @@ T {core loop, gd (mirror output) to g (diode), joined one level up where the loo
 C {iopin.sym} -700 -60 0 0 {name=p24 lab=gd}
 C {iopin.sym} -700 -30 0 0 {name=p25 lab=g}
 
-T {core mirror 80/8, 7 uA; long for output resistance, since the feeds below copy it at another Vds.
-Four times the area of 40/4 at the same W/L, so that its offset moves the core current by half as much} -100 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -760 0 0 {name=MPA l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {core mirror 40/4, 7 uA; long for output resistance, since the feeds below copy it at another Vds} -100 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -760 0 0 {name=MPA l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -790 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -760 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 20 -730 0 1 {name=l3 lab=pb}
 C {lab_pin.sym} 20 -760 0 1 {name=l4 lab=vdd}
 
-T {replica feed, 40 fingers, about 28 uA: 7 uA for the string, 21 uA for the replica; 8 um long as the mirror} 120 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -760 0 0 {name=M3 l=8u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica feed, 20 fingers, about 28 uA: 7 uA for the string, 21 uA for the replica} 120 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -760 0 0 {name=M3 l=4u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -790 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -760 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} 220 -730 0 1 {name=l11 lab=r}
 C {lab_pin.sym} 220 -760 0 1 {name=l12 lab=vdd}
 
-T {follower loads, 7 uA each, 80/8 as the core mirror} 500 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -760 0 0 {name=M4 l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower loads, 7 uA each, 40/4 as the core mirror} 500 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -760 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -790 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -760 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 620 -730 0 1 {name=l15 lab=vc1}
 C {lab_pin.sym} 620 -760 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -760 0 0 {name=M5 l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -760 0 0 {name=M5 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -790 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 -760 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 820 -730 0 1 {name=l19 lab=vc2}
@@ -182,28 +181,26 @@ C {sg13g2_pr/cap_cpara.sym} 1600 -160 0 0 {name=C5 model=cparasitic C=20f spicep
 C {lab_pin.sym} 1600 -190 0 1 {name=l108 lab=vcmb}
 C {lab_pin.sym} 1600 -130 0 1 {name=l109 lab=vss}
 
-T {constant-gm core: MA 7/27 runs at about 0.5 V of overdrive, so that it follows the quads' K and not weak inversion;
-MB is four such fingers over Rd (205 string units, 40 kOhm), which sets 7 uA at tt. A millivolt between MA and MB moves
-the core current by about 0.8% and the delay by 1.5%, so MA, MB and MSK have 36 times the area of the first 1.3/4.5.
-The width of 7 um (not 7.8, the same W/L as 1.3/4.5) keeps the drift of Req over -20 to 85 C and the codes at the corners} -100 -1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1060 0 0 {name=MA l=27u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {constant-gm core: MA 1.3/4.5 runs at 0.5 V of overdrive, so that it follows the quads' K and not weak inversion;
+MB is four such fingers over Rd (205 string units, 40 kOhm), which sets 7 uA at tt. MA's width was chosen by the drift of Req
+over -20 to 85 C, where 1.3 um leaves under 1% (a wider MA tracks less and 1 um overshoots)} -100 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1060 0 0 {name=MA l=4.5u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1090 0 1 {name=l200 lab=g}
 C {lab_pin.sym} -20 -1060 0 0 {name=l201 lab=g}
 C {lab_pin.sym} 20 -1030 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 20 -1060 0 1 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1060 0 0 {name=MB l=27u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1060 0 0 {name=MB l=4.5u w=5.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -1090 0 1 {name=l204 lab=pb}
 C {lab_pin.sym} 180 -1060 0 0 {name=l205 lab=g}
 C {lab_pin.sym} 220 -1030 0 1 {name=l206 lab=sb}
 C {lab_pin.sym} 220 -1060 0 1 {name=l207 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1060 0 0 {name=MPB l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1060 0 0 {name=MPB l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -1090 0 1 {name=l208 lab=vdd}
 C {lab_pin.sym} 380 -1060 0 0 {name=l209 lab=pb}
 C {lab_pin.sym} 420 -1030 0 1 {name=l210 lab=gd}
 C {lab_pin.sym} 420 -1060 0 1 {name=l211 lab=vdd}
-T {string sink, a copy of MA trimmed to 0.94 of the core current so the top codes keep 75 mV on vc2's pair;
-its mismatch to MA scales Vc and moves the delay by about twice its current error} 560 -1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1060 0 0 {name=MSK l=27u w=6.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {string sink, a copy of MA trimmed to 0.94 of the core current so the top codes keep 75 mV on vc2's pair} 560 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1060 0 0 {name=MSK l=4.5u w=1.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -1090 0 1 {name=l212 lab=bot}
 C {lab_pin.sym} 580 -1060 0 0 {name=l213 lab=g}
 C {lab_pin.sym} 620 -1030 0 1 {name=l214 lab=vss}
@@ -236,9 +233,9 @@ C {lab_pin.sym} 1620 -1090 0 1 {name=l232 lab=su}
 C {lab_pin.sym} 1580 -1060 0 0 {name=l233 lab=pwr_on_b}
 C {lab_pin.sym} 1620 -1030 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 1620 -1060 0 1 {name=l235 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1750 -160 0 0 {name=C6 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1750 -160 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1750 -190 0 1 {name=l110 lab=pb}
 C {lab_pin.sym} 1750 -130 0 1 {name=l111 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 -160 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1900 -160 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 -190 0 1 {name=l112 lab=g}
 C {lab_pin.sym} 1900 -130 0 1 {name=l113 lab=vss}

@@ -29,26 +29,25 @@ C {lab_pin.sym} 180 -560 0 0 {name=l6 lab=ibn}
 C {lab_pin.sym} 220 -530 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -560 0 1 {name=l8 lab=vdd}
 
-T {input pair 40/4, own well at tail, gates only on vcm; 1 mV here moves the delay by 0.3%} 160 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -360 0 0 {name=M3 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair 20/2, own well at tail, gates only on vcm} 160 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -360 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 180 -360 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 220 -330 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 220 -360 0 1 {name=l12 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -360 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -360 0 0 {name=M4 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 380 -360 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 -330 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 420 -360 0 1 {name=l16 lab=tail}
 
-T {mirror load 8/8, diode on the inn side so that d1 drives the output; 16 times the area of 2/2,
-whose offset was most of the buffer's} 160 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -160 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load 2/2, diode on the inn side so that d1 drives the output} 160 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -160 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 180 -160 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 220 -130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 -160 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=l21 lab=d2}
 C {lab_pin.sym} 380 -160 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} 420 -130 0 1 {name=l23 lab=vss}

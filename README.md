@@ -32,7 +32,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 
 | pin | direction | function | in power-down |
 |---|---|---|---|
-| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm | high impedance (quads off) |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm. The delay moves by about 0.08% a millivolt of DAC common mode away from vcm, and 50 mV off vcm takes the flatness to 27.3 ns at slow and 27.9 ns at fast, past the 25 ns row (open in `signoff/pending`) | high impedance (quads off) |
 | outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
 | vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
 | ibias | in | 10 uA reference current into the bias mirror | opened |
@@ -62,6 +62,10 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
 | power-down current, logic included | 2 uA at most | | | 0.648 uA | supply |
+| least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.7 dB | ota |
+| least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 81.7 MHz | 82.8 MHz | 79.2 MHz | ota |
+| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.60 us | 2.68 us | 2.46 us | bias_wake |
+| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7468 to 0.7531 us | 0.7472 to 0.8445 us, missed | 0.7471 to 0.7528 us | ac |
 | least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
 | least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
@@ -95,4 +99,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone, of commit d4f6598, took 1579 s on 8 cores and ended SIGNOFF PASS for both bessel and integ2. The project's own open items (the trim spread under mismatch, the drift at the hot, low-supply grid corner, the vc1 headroom at one crossing and the isolated p-well) are listed in `signoff/pending`.
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone, of commit d4f6598, took 1579 s on 8 cores and ended SIGNOFF PASS for both bessel and integ2. The figures in the table come from that run, except the op-amp, bias_wake and mismatch rows at slow and fast, which come from `signoff sim` of those benches at each corner on the present design. Two rows are open and listed in `signoff/pending`, so the present design ends SIGNOFF OPEN: the delay over ten mismatch samples at slow and THD over five mismatch samples at the cold fast crossing. So are the project's own items (the flatness with the DAC's common mode 50 mV off vcm, the trimmed code's spread under mismatch, the drift at the hot, low-supply grid corner, the vc1 headroom at one crossing and the isolated p-well).

@@ -31,7 +31,7 @@ Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a qu
 | vddd | supply | 1.08 to 1.32 V logic supply | |
 | vss | supply | ground | |
 
-The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
+The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, because it shifts the common mode of I1's summing nodes and so the resistance of I1's units. The trim takes out a fixed offset, but with the DAC 50 mV off vcm the delay's flatness below 400 kHz reaches 27.3 ns at slow (+50 mV) and 27.9 ns at fast (-50 mV), past the 25 ns of the flatness row (ac bench at dac_cm_offset -0.05 and +0.05). With the DAC 50 mV off vcm the DC gain row still holds, but the flatness row is only shown with the DAC at vcm, and the item is open in signoff/pending until a common-mode hold at I1's inputs is built. The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
 
 ## Operation
 
@@ -99,7 +99,9 @@ A part is trimmed once, so the delay it keeps over temperature and supply matter
 
 ## Mismatch
 
-Ten fixed-seed mismatch samples at tt each trim by the written procedure and meet the delay and DC gain rows, and five meet the THD row. The trimmed code moves by up to 12 codes between samples, far more than the units and capacitors explain: the model's 200 draws of unit and capacitor mismatch move it by one code (doc/model_records.md). At slow, one of five samples reaches code 63 with 0.7649 us, outside the delay row. Searches with mismatch switched on one block at a time put nearly all of it in the mirror of vcgen that sets the string current (MA and MSK, doc/design_notes.md). Enlarging that pair is the fix, not yet made, and the item is listed in signoff/pending.
+Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at tt (codes 28 to 52) and at fast (codes 6 to 26, 0.7471 to 0.7528 us), but at slow three samples reach code 63 and stay long, the worst at 0.8445 us (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). Most of the spread comes from vcgen's constant-gm core and from the op-amps' common-mode offset: the CMFB holds each op-amp's output within about 17 mV rms of vcm (ota bench over ten seeds at tt), and a millivolt of common mode at a quad moves its resistance by about 0.2%. The model's yield record splits the spread by block (doc/model_records.md). Enlarging the core's devices narrowed the spread enough to meet the row at slow, but slowed vcgen's start from power-down to 8.5 us, so it was not kept (doc/design_notes.md).
+
+The same offset limits THD where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the nominal filter gives -59.2 dB, but the two samples that trim lowest (codes 5 and 2) give -54.49 and -54.55 dB against the -55 dB row (thd bench, row thd_mismatch_cold). These items are open in signoff/pending.
 
 ## Noise
 

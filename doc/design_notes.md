@@ -114,8 +114,13 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 ## Mismatch at the corners
 
-**vcgen's core set most of the trim spread.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. MA, MB and MSK now have 36 times their first area (MA 7/27, MB four fingers of 7/27, MSK 6.58/27), the core mirror, the replica feed and the follower loads are 8 um long at twice their width, and vcmbuf's pair is 40/4 and its mirror load 8/8. MA's width is 7 um rather than the 7.8 um of the same W/L, which keeps the drift of Req over temperature and the corners' codes where they were. Over the ten fixed seeds the trimmed code then spreads over codes 46 to 63 at slow (sigma 4.99 codes, every delay within 0.7472 to 0.7526 us) and 4 to 15 at fast (sigma 3.23 codes, 0.7482 to 0.7520 us), against 50 to 63 (sigma 5.67, worst 0.8445 us) and 6 to 26 (sigma 6.43) before (ac bench with ten samples at slow and fast). The nominal codes are 53 at slow and 9 at fast.
+**vcgen's core sets most of the trim spread, and enlarging it slowed its start.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. Over the ten fixed seeds the present design trims at codes 50 to 63 at slow (sigma 5.67 codes, three samples past the delay row, the worst at 0.8445 us) and 6 to 26 at fast (sigma 6.43 codes, every delay within 0.7471 to 0.7528 us), from the ac bench with ten samples at each corner.
 
-**The aim of a code sigma under one code is not reached.** What is left is mostly the op-amps' common-mode offset (see the op-amp section): the model's yield record gives the op-amps alone 2.72 codes of sigma on the design before this change, and they cannot be enlarged without a redesign of the CMFB and of I2's layout. The two attempts so far on vcgen are the followers and core devices doubled (no change, an earlier entry) and the enlargement above. The item is listed in signoff/pending with these figures, and every sample still trims inside the delay row at slow and fast (row delay_mismatch_corners).
+The attempts on the row delay_mismatch_corners so far:
 
-**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 6 with -59.3 dB of THD, all third harmonic, but over five fixed seeds two samples trim at code 0 and give -54.4 and -54.9 dB (third harmonic up to -55.1 dB, second up to -59.9 dB; thd bench at fast with temp -20 and five samples, after vcgen's enlargement). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs to the bottom of the range, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen's enlargement, left the worst sample at -54.4 dB (-54.5 dB before). The row is listed in signoff/pending.
+1. Followers of 40/4 and core devices of 2.6/9 (an earlier entry): the same codes sample for sample.
+2. MA, MB and MSK at 36 times their area (MA 7/27, MB four fingers of 7/27, MSK 6.58/27), the core mirror, replica feed and follower loads at twice the length and width, and vcmbuf's pair at 40/4 and mirror load at 8/8. The codes then spread over 46 to 63 at slow (sigma 4.99 codes, every delay within 0.7472 to 0.7526 us) and 4 to 15 at fast (sigma 3.23, 0.7482 to 0.7520 us), and the drift row improved to 1.50% at fast. But vc1 - vc2 then settled 8.4 to 8.7 us after pwr_on at tt, slow and fast (bias_wake bench, row vc_wake, 3 us at most, 2.5 to 2.7 us before), because the core's gates carry 36 times the capacitance, so the delay would still be moving for about 3 us after ready. The vcm buffer's loop margin also fell to 40.6 deg at fast (loop bench, vcm_pm_deg, no row yet), which a Miller capacitor of 35 by 35 um in place of 25 by 25 um brought back to 57.6 deg. The change was not kept.
+
+What is left after attempt 2 is mostly the op-amps' common-mode offset (see the op-amp section), which the model's yield record puts at 2.72 codes of sigma on its own. A third attempt needs the core's start-up sped up for its larger devices (a stronger start-up pull on pb and g, or a larger fast-charge current) and the op-amps' CMFB offset cut, so the row is listed in signoff/pending.
+
+**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The one attempt so far, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The row is listed in signoff/pending.
