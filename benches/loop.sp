@@ -1,6 +1,4 @@
 * loop: in-place loop gain of the four integrators and the vcm buffer, by double injection
-* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
-.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 

@@ -1,6 +1,4 @@
 * supply: active power with the tone running, then sleep current after power-down
-* KLU, for speed on the large mux netlist; never in a .noise deck, where it breaks the analysis
-.option klu
 .param code=32
 .include $ROOT/benches/common_core.inc
 
