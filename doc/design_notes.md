@@ -22,6 +22,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **Vectors made with `let` are written as v(name) or i(name).** The rawfile reader now also finds them by their bare names.
 
+**KLU left the loop bench's operating point unconverged.** With `.option klu` added to the loop bench, its operating point at tt failed gmin and source stepping and fell back to a transient, and the supply bench, given a second klu line, did not finish its transient at tt in 90 minutes (clean-clone CI run of commit b0ed700). Both benches are back to the settings they had, and KLU stays in the ac, thd, wake, main, search and drift decks, where it gave the same figures as the default solver (ac at tt, thd at fast and -20 C, wake and main at tt) in about 35% less time for ac and 20% less for thd.
+
 ## Op-amp
 
 **The common-mode loop could not be broken at the output pins.** The first common-mode run read -66 dB, because the CMFB loop closes inside the cell. The sense resistors give the bench a place to inject.
