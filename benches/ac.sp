@@ -18,6 +18,12 @@ save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
+* the search's record, for the unclipped code: delays at the code and both neighbours
+.include $ROOT/benches/delay100.ctl
+let us = $delay100 * 1e6
+echo "code = $code" > trim.txt
+echo "delay_code_us = $&us" >> trim.txt
+
 * delay at both neighbouring codes
 let neighbour = max(0, $code - 1)
 set neighbour = "$&neighbour"
@@ -25,12 +31,14 @@ alterparam code = $neighbour
 .include $ROOT/benches/delay100.ctl
 let us = $delay100 * 1e6
 echo "delay_below_us = $&us"
+echo "delay_below_us = $&us" >> trim.txt
 let neighbour = min(63, $code + 1)
 set neighbour = "$&neighbour"
 alterparam code = $neighbour
 .include $ROOT/benches/delay100.ctl
 let us = $delay100 * 1e6
 echo "delay_above_us = $&us"
+echo "delay_above_us = $&us" >> trim.txt
 
 * full sweep at the chosen code, for the measurement module
 alterparam code = $code

@@ -67,7 +67,7 @@ set num_threads=1
 option rshunt=1e12
 
 * The blocks are linear and nothing can latch, so op is used. Vt is the model's vth of the
-* replica (xvg.xm14) at its own operating point, source at vcmb and bulk at vss. PSP's vth
+* replica's bottom unit (xvg.xm144) at its own operating point, source at vcmb and bulk at vss. PSP's vth
 * reads about 0.87 V at tt, below the 0.96 V often quoted for this bias, so ov2_min_quad
 * repeats the figure with quad M3, which sits in triode.
 op
@@ -82,32 +82,39 @@ alter vb5 dc = $vhi
 alter vb5n dc = 0
 op
 let vc_code32 = v(vc1) - v(vc2)
-let vt_code32 = @n.xvg.xm14.nsg13_hv_nmos[vth]
+let vt_code32 = @n.xvg.xm144.nsg13_hv_nmos[vth]
 let ov_mid = (v(vc1) + v(vc2)) / 2 - 1.2 - vt_code32
 echo "vc1_code32 = $&v(vc1)"
 echo "vc2_code32 = $&v(vc2)"
 echo "vc_code32 = $&vc_code32"
 echo "ov_mid = $&ov_mid"
 
-alter vb0 dc = $vhi
+* code 34, where the filter trims at tt
 alter vb1 dc = $vhi
+alter vb1n dc = 0
+op
+let vc_trim = v(vc1) - v(vc2)
+let vc_mean_trim = (v(vc1) + v(vc2)) / 2
+echo "vc_trim = $&vc_trim"
+echo "vc_mean_trim = $&vc_mean_trim"
+
+alter vb0 dc = $vhi
 alter vb2 dc = $vhi
 alter vb3 dc = $vhi
 alter vb4 dc = $vhi
 alter vb0n dc = 0
-alter vb1n dc = 0
 alter vb2n dc = 0
 alter vb3n dc = 0
 alter vb4n dc = 0
 op
 let vc_code63 = v(vc1) - v(vc2)
 let vdd_minus_vc1 = v(vdd) - v(vc1)
-let vt_replica = @n.xvg.xm14.nsg13_hv_nmos[vth]
+let vt_replica = @n.xvg.xm144.nsg13_hv_nmos[vth]
 let ov2_min = v(vc2) - 1.2 - vt_replica
 let vt_quad = @n.xunit.xm3.nsg13_hv_nmos[vth]
 let ov2_min_quad = v(vc2) - 1.2 - vt_quad
 let supply_ua = -i(vdd) * 1e6
-let replica_ua = @n.xvg.xm14.nsg13_hv_nmos[ids] * 1e6
+let replica_ua = @n.xvg.xm144.nsg13_hv_nmos[ids] * 1e6
 let vcmb_error_mv = (v(vcmb) - v(vcm)) * 1e3
 echo "vc1_code63 = $&v(vc1)"
 echo "vc2_code63 = $&v(vc2)"

@@ -1,6 +1,7 @@
 """Group delay, flatness and DC gain of the filter from an AC rawfile.
 
-    python3 -m olegd.measure ac.raw   prints delay_us, delay_dev_ns, dc_gain_db, source_loss_db
+    python3 -m olegd.measure ac.raw [trim.txt]   prints delay_us, delay_dev_ns, dc_gain_db, source_loss_db,
+                                                 and code_wanted from the trim search's record
 """
 
 import sys
@@ -12,6 +13,9 @@ from olegd import rawfile
 DELAY_AT_HZ = 100e3
 FLAT_BELOW_HZ = 400e3
 DC_BELOW_HZ = 100.0
+TARGET_US = 0.75
+CODES = 64
+TRIM_KEYS = ("code", "delay_code_us", "delay_below_us", "delay_above_us")
 PINS = ("v(inp)", "v(inn)")
 SOURCE = ("v(srcp)", "v(srcn)")
 
@@ -63,6 +67,39 @@ def ac_figures(freq, response, from_source):
     }
 
 
+def read_trim(path):
+    """The search's chosen code and the 100 kHz delays at it and its two neighbours, one "name = value" a line."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, _, value = line.partition("=")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: cannot read '{line.strip()}'") from None
+            if not np.isfinite(values[name.strip()]):
+                raise MeasureError(f"{path}: cannot read '{line.strip()}'")
+    missing = [key for key in TRIM_KEYS if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def code_wanted(code, delay_code, delay_below, delay_above, target=TARGET_US):
+    """The code that the delay asks for, unclipped: the trimmed code plus the remaining delay error over the
+    local step. The neighbours are code - 1 and code + 1, clipped to the string, so at either end the step is
+    taken over one code. The delay falls as the code rises."""
+    if code != int(code) or not 0 <= code < CODES:
+        raise MeasureError(f"code {code:g} is not one of the string's")
+    span = min(CODES - 1, code + 1) - max(0, code - 1)
+    step = (delay_below - delay_above) / span
+    if not step > 0:
+        raise MeasureError(f"the delay does not fall from code {code - 1:g} to {code + 1:g}")
+    return code + (delay_code - target) / step
+
+
 def differential_response(vectors, stimulus=PINS):
     for name in ("frequency", "v(outp)", "v(outn)") + tuple(stimulus):
         if name not in vectors:
@@ -75,8 +112,8 @@ def differential_response(vectors, stimulus=PINS):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m olegd.measure AC_RAWFILE", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m olegd.measure AC_RAWFILE [TRIM_RECORD]", file=sys.stderr)
         return 2
     try:
         plotname, vectors = rawfile.read(argv[1])
@@ -84,6 +121,10 @@ def main(argv):
             raise MeasureError(f"plot is '{plotname}', not an AC analysis")
         freq, at_pins = differential_response(vectors)
         figures = ac_figures(freq, at_pins, differential_response(vectors, SOURCE)[1])
+        if len(argv) == 3:
+            trim = read_trim(argv[2])
+            figures["code_wanted"] = code_wanted(trim["code"], trim["delay_code_us"], trim["delay_below_us"],
+                                                 trim["delay_above_us"])
     except (OSError, rawfile.RawfileError, MeasureError) as error:
         print(f"measure: {argv[1]}: {error}", file=sys.stderr)
         return 1

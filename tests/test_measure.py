@@ -166,3 +166,62 @@ def test_real_ngspice_rawfile(tmp_path):
     omega_tau = 2 * np.pi * 100e3 * TAU
     assert figures["delay_us"] == pytest.approx(TAU / (1 + omega_tau**2) * 1e6, rel=2e-3)
     assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(1000 / 1001), abs=1e-5)
+
+
+def test_code_wanted_inside_the_string():
+    # one code is 0.006 us here, so 0.0021 us of delay left is 0.35 of a code above code 40
+    assert measure.code_wanted(40, 0.7521, 0.7581, 0.7461) == pytest.approx(40.35, abs=1e-9)
+    assert measure.code_wanted(40, 0.7479, 0.7539, 0.7419) == pytest.approx(39.65, abs=1e-9)
+
+
+def test_code_wanted_past_the_top_code_is_not_clipped():
+    # at code 63 the step comes from codes 62 and 63 alone
+    assert measure.code_wanted(63, 0.8445, 0.8520, 0.8445) == pytest.approx(75.6, abs=1e-9)
+    assert measure.code_wanted(0, 0.7300, 0.7300, 0.7240) == pytest.approx(-3.3333333, abs=1e-6)
+
+
+def test_code_wanted_with_neighbours_swapped_fails():
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.code_wanted(40, 0.7521, 0.7461, 0.7581)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.code_wanted(40, 0.7521, 0.7500, 0.7500)
+
+
+@pytest.mark.parametrize("code", [64, -1, 12.5])
+def test_code_wanted_outside_the_string_fails(code):
+    with pytest.raises(measure.MeasureError, match="not one of"):
+        measure.code_wanted(code, 0.75, 0.76, 0.74)
+
+
+def test_trim_record_reads_and_feeds_main(tmp_path):
+    freq = sweep()
+    write_raw(tmp_path / "ac.raw", freq, filter_vectors(first_order(freq)))
+    record = tmp_path / "trim.txt"
+    record.write_text("code = 57\ndelay_code_us = 0.7530\ndelay_below_us = 0.7597\ndelay_above_us = 0.7467\n")
+    assert measure.read_trim(record)["code"] == 57
+    result = subprocess.run(["python3", "-m", "olegd.measure", str(tmp_path / "ac.raw"), str(record)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "code_wanted = 57.4615" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code = 57\ndelay_code_us = 0.7530\ndelay_below_us = 0.7597\n", "no delay_above_us"),
+    ("code = 57\ndelay_code_us = 0.7530\ndelay_below_us = 0.7597\ndelay_above_us = nan?x\n", "cannot read"),
+    ("", "no code"),
+    ("code = 57\ndelay_code_us = nan\ndelay_below_us = 0.7597\ndelay_above_us = 0.7467\n", "cannot read"),
+])
+def test_garbled_or_short_trim_record_fails(tmp_path, text, message):
+    record = tmp_path / "trim.txt"
+    record.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_trim(record)
+    freq = sweep()
+    write_raw(tmp_path / "ac.raw", freq, filter_vectors(first_order(freq)))
+    assert measure.main(["measure", str(tmp_path / "ac.raw"), str(record)]) == 1
+
+
+def test_missing_trim_record_fails(tmp_path):
+    freq = sweep()
+    write_raw(tmp_path / "ac.raw", freq, filter_vectors(first_order(freq)))
+    assert measure.main(["measure", str(tmp_path / "ac.raw"), str(tmp_path / "none.txt")]) == 1
