@@ -41,6 +41,13 @@ KINDS = {"input": ("rmos_in", "cm_in", "cm_s1"), "first": ("rmos", "cm_out", "cm
          "unit": ("rmos", "cm_out", "cm_sum")}
 SHIFTS = ("vc1", "vc2", "drive", "sum")
 GROUPS = ("units", "vcgen", "opamps", "bias")
+# what each code sigma draws: every block, each group alone, and the rest of the budget together
+DRAWN = {"all": GROUPS, **{name: (name,) for name in GROUPS}, "rest": ("units", "bias")}
+# mismatch budget, codes of trimmed-code sigma at each group's worst corner
+BUDGET = {"vcgen": 1.0, "opamps": 1.0, "loop": 0.3, "rest": 0.4}
+NOT_BUILT = ("loop",)
+TOTAL_SHARE = float(np.sqrt(sum(share ** 2 for share in BUDGET.values())))
+SPREAD = 3
 # library sections to swap for their mismatch versions, and how many lines carry each (lv and hv MOS)
 MISMATCH_LIBRARIES = [(r"\bmos_(tt|ss|ff)\b", r"mos_\1_mismatch", 2), (r"\bres_(typ|wcs|bcs)\b", r"res_\1_mismatch", 1),
                       (r"\bcap_(typ|wcs|bcs)\b", r"cap_\1_mismatch", 1)]
@@ -385,6 +392,76 @@ def code_spread(codes):
     return int(codes.min()), int(codes.max()), float(codes.std(ddof=1))
 
 
+def against_budget(sigmas):
+    """(group, code sigma, share, within) for each group of the budget, in its order. A group that is
+    not built has no sigma and no verdict (None), and every other group must have a sigma."""
+    rows = []
+    for name, share in BUDGET.items():
+        if name in NOT_BUILT:
+            rows.append((name, None, share, None))
+            continue
+        sigma = sigmas.get(name)
+        if sigma is None or not np.isfinite(sigma) or sigma < 0:
+            raise BenchError(f"no usable code sigma for the {name} group ({sigma})")
+        rows.append((name, float(sigma), share, bool(sigma <= share)))
+    return rows
+
+
+def spare_codes(nominal, sigma):
+    """Codes left between SPREAD sigma about the nominal code and each end of the string, below and
+    above. A negative figure is how far the spread runs past that end."""
+    if isinstance(nominal, bool) or not isinstance(nominal, (int, np.integer)) or not 0 <= nominal < model.CODES:
+        raise BenchError(f"the nominal code {nominal!r} is not a code of the string")
+    if not np.isfinite(sigma) or sigma < 0:
+        raise BenchError(f"the code sigma {sigma!r} is not a spread")
+    return float(nominal - SPREAD * sigma), float(model.CODES - 1 - nominal - SPREAD * sigma)
+
+
+def budget_names():
+    """Figures that the yield record prints for the corner table."""
+    names = ["nominal_code", "code_sigma", "share_total", "within_share_total", "spare_below", "spare_above"]
+    for name in BUDGET:
+        names.append(f"share_{name}")
+        if name not in NOT_BUILT:
+            names += [f"code_sigma_{name}", f"within_share_{name}"]
+    return names
+
+
+def yield_row(values):
+    """The corner table's figures, as numbers, from the text values that a yield run printed."""
+    row = {}
+    for name in budget_names():
+        try:
+            number = float(values[name])
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"the yield run printed no number for {name} ({values.get(name)!r})") from None
+        if not np.isfinite(number):
+            raise BenchError(f"the yield run printed {name} = {number}")
+        if (name == "nominal_code" or name.startswith("within")) and number != int(number):
+            raise BenchError(f"the yield run printed {name} = {number}, not a whole number")
+        if name.startswith("within") and number not in (0, 1):
+            raise BenchError(f"the yield run printed {name} = {number}, neither 0 nor 1")
+        row[name] = number
+    return row
+
+
+def worst_corners(rows):
+    """The corner of greatest code sigma for all blocks and each built group, and of least spare at
+    each end of the string, as (corner, value), from each corner's yield_row."""
+    if not rows:
+        raise BenchError("no corner to compare")
+    picks = [("code_sigma", max)] + [(f"code_sigma_{name}", max) for name in BUDGET if name not in NOT_BUILT]
+    picks += [("spare_below", min), ("spare_above", min)]
+    worst = {}
+    for name, choose in picks:
+        for corner, row in rows.items():
+            if name not in row or not np.isfinite(row[name]):
+                raise BenchError(f"{corner} has no usable {name}")
+        corner = choose(rows, key=lambda corner: rows[corner][name])
+        worst[name] = (corner, rows[corner][name])
+    return worst
+
+
 def run_sensitivity(root, folder, header, netlist):
     place = subfolder(folder, "sensitivity")
     spiceinit(place)
@@ -480,18 +557,19 @@ def yield_record(root, folder, header, netlist):
     # every draw picks its instances once, and each group of blocks is also drawn alone
     generator = np.random.default_rng(SEED)
     draws = [pick(spread, sizes, generator) for _ in range(DRAWS)]
-    codes = {name: [] for name in ("all",) + GROUPS}
+    codes = {name: [] for name in DRAWN}
     delays = []
     for picks in draws:
-        for name in codes:
-            filt = compose(nominal, spread, sensitivity, picks, GROUPS if name == "all" else (name,))
+        for name, groups in DRAWN.items():
+            filt = compose(nominal, spread, sensitivity, picks, groups)
             trimmed = model.trim(lambda c, filt=filt: filt.delay(c))
             codes[name].append(trimmed)
             if name == "all":
                 delays.append(filt.delay(trimmed))
     delays = np.array(delays)
     inside = (delays >= DELAY_LIMITS[0]) & (delays <= DELAY_LIMITS[1])
-    low, high, sigma = code_spread(codes["all"])
+    spreads = {name: code_spread(values) for name, values in codes.items()}
+    low, high, sigma = spreads["all"]
     vc = vc1 - vc2
     vc_nominal = vc1_nominal[0] - vc2_nominal[0]
 
@@ -500,8 +578,22 @@ def yield_record(root, folder, header, netlist):
     print(f"code_min = {low}")
     print(f"code_max = {high}")
     print(f"code_sigma = {sigma:.2f}")
-    for name in GROUPS:
-        print(f"code_sigma_{name} = {code_spread(codes[name])[2]:.2f}")
+    for name in GROUPS + ("rest",):
+        print(f"code_sigma_{name} = {spreads[name][2]:.2f}")
+
+    # budget and spare codes
+    for name, group_sigma, share, within in against_budget({name: part[2] for name, part in spreads.items()}):
+        print(f"share_{name} = {share:g}")
+        if group_sigma is None:
+            print(f"{name}: not built, no code sigma")
+        else:
+            print(f"within_share_{name} = {int(within)}")
+    print(f"share_total = {TOTAL_SHARE:g}")
+    print(f"within_share_total = {int(sigma <= TOTAL_SHARE)}")
+    below, above = spare_codes(code, sigma)
+    print(f"spare_below = {below:.2f}")
+    print(f"spare_above = {above:.2f}")
+
     print(f"delay_min_us = {delays.min() * 1e6:.5f}")
     print(f"delay_max_us = {delays.max() * 1e6:.5f}")
     print(f"yield_pct = {inside.mean() * 100:.1f}")

@@ -14,12 +14,13 @@ from crossings import CONFIG, CROSSINGS, ROOT, parse, tree_state  # noqa: E402
 
 sys.path.insert(0, ROOT)
 from olegd.logicbench import BenchError  # noqa: E402
-from olegd.records import (BIAS_STEP, CAP_POOL, DRAWS, INPUT_POOL, OPAMP_POOL, SEED,  # noqa: E402
-                           UNIT_POOL, VCGEN_POOL, mismatch_figures)
+from olegd.records import (BIAS_STEP, BUDGET, CAP_POOL, DRAWS, INPUT_POOL, NOT_BUILT, OPAMP_POOL,  # noqa: E402
+                           SEED, SPREAD, TOTAL_SHARE, UNIT_POOL, VCGEN_POOL, mismatch_figures, worst_corners,
+                           yield_row)
 
 DOC = "doc/model_records.md"
 OUT = "build/records"
-JOBS = 3
+JOBS = 2
 # the transistors' trimmed code over fixed seeds, beside the model's yield record
 TRANSISTORS = "signoff/bessel.toml"
 SAMPLES = 10
@@ -27,6 +28,9 @@ SAMPLES = 10
 TRIM = [("tt", "typical corner: tt devices, 27 C, typical passives, 3.3 V"),
         ("fast", "fast corner: ff devices, 85 C, low passives, 3.6 V")] + CROSSINGS
 DRIFT = ["tt", "slow", "fast"]
+YIELD = ["tt", "slow", "fast"] + [corner for corner, _ in CROSSINGS if corner != "slow"]
+GROUP_NAMES = {"vcgen": "vcgen, vcmbuf and bias line", "opamps": "op-amps", "loop": "I1 input common-mode loop",
+               "rest": "units, capacitors and op-amp bias lines"}
 
 
 def run(bench, corner, config=CONFIG, samples=0):
@@ -106,10 +110,10 @@ def yield_section(records):
     values = record["values"]
     lines = ["## Trim yield over mismatch draws", "",
              f"Each of the {DRAWS} draws (seed {SEED}) gives every block of the model an instance of its own, "
-             "picked at random from pools that ngspice simulates once at tt with the kit's mismatch models, and "
-             f"the model trims the draw by the written procedure. The pools hold {UNIT_POOL} rmos, {INPUT_POOL} "
-             f"rmos_in and {CAP_POOL} of each drawn capacitor, {VCGEN_POOL} instances of vcgen with its vcm buffer "
-             f"and bias, and {OPAMP_POOL} op-amps. Each "
+             "picked at random from pools that ngspice simulates once at the run's corner with the kit's mismatch "
+             f"models, and the model trims the draw by the written procedure. The pools hold {UNIT_POOL} rmos, "
+             f"{INPUT_POOL} rmos_in and {CAP_POOL} of each drawn capacitor, {VCGEN_POOL} instances of vcgen with its "
+             f"vcm buffer and bias, and {OPAMP_POOL} op-amps. Each "
              "instance is measured against a nominal one in the same bench: a unit's forward and output "
              "conductance, a capacitor's value, vc1 and vc2 at every code with the four op-amp bias line "
              "currents, and an op-amp's DC gain, gain-bandwidth and output common mode.", "",
@@ -117,12 +121,14 @@ def yield_section(records):
              "its two sides, which a nominal bench characterises at every code. The common mode at each "
              "summing node follows from the op-amp outputs that drive its units, because no DC flows into an "
              "op-amp input. A bias line moves its op-amp through the op-amp's change for a "
-             f"{BIAS_STEP * 100:g}% step of its line current.", "",
-             f"The model's figures were made by `{record['command']}` in {record['minutes']:.1f} min "
-             f"(exit {record['exit']}). The transistors' were made by the record script itself, by "
-             f"`{transistors['command']}` in {transistors['minutes']:.1f} min (exit {transistors['exit']}): "
-             f"the ac bench over the fixed seeds 1 to {SAMPLES}, the filter's schematic with I2 extracted. "
-             "Sigma is the sample standard deviation, as signoff prints it for a mismatch run.", ""]
+             f"{BIAS_STEP * 100:g}% step of its line current.", ""]
+    lines += budget_table(records)
+    lines += ["### Model and transistors at tt", "",
+              f"The model's figures were made by `{record['command']}` in {record['minutes']:.1f} min "
+              f"(exit {record['exit']}). The transistors' were made by the record script itself, by "
+              f"`{transistors['command']}` in {transistors['minutes']:.1f} min (exit {transistors['exit']}): "
+              f"the ac bench over the fixed seeds 1 to {SAMPLES}, the filter's schematic with I2 extracted. "
+              "Sigma is the sample standard deviation, as signoff prints it for a mismatch run.", ""]
     broken = [text for text in (status(record), status(transistors)) if text]
     if broken:
         return lines + [f"Not made: {text}." for text in broken] + [""]
@@ -141,23 +147,78 @@ def yield_section(records):
               f"| least trimmed delay (us) | {values.get('delay_min_us', 'missing')} | {delays[0]} |",
               f"| greatest trimmed delay (us) | {values.get('delay_max_us', 'missing')} | {delays[1]} |",
               f"| draws inside 0.7425 to 0.7575 us (%) | {values.get('yield_pct', 'missing')} | |", "",
-              "The model's code sigma with one group of blocks drawn and the rest nominal, from the same picks:", "",
-              "| group | code sigma |", "|---|---|"]
+              "The model's code sigma at tt with one group of blocks drawn and the rest nominal, from the same "
+              "picks:", "", "| group | code sigma |", "|---|---|"]
     for name, about in (("units", "units and capacitors"), ("vcgen", "vcgen with its vcm buffer and bias line"),
                         ("opamps", "op-amps"), ("bias", "bias lines of the op-amps")):
         lines.append(f"| {about} | {values.get(f'code_sigma_{name}', 'missing')} |")
-    lines += ["", "The pools' own spread:", "", "| figure | value |", "|---|---|"]
+    lines += ["", "The pools' own spread at tt:", "", "| figure | value |", "|---|---|"]
     lines += [f"| {name} | {values.get(name, 'missing')} |" for name in
               ("unit_sigma_pct", "input_unit_sigma_pct", "vc_sigma_pct", "vc_mean_sigma_mv", "bias_line_sigma_pct",
                "opamp_cm_sigma_mv", "opamp_gain_sigma_pct", "opamp_gbw_sigma_pct")]
     return lines + [""]
 
 
+def budget_table(records):
+    """The code sigma of each budget group at every corner, beside its share, and the spare codes."""
+    groups = [name for name in BUDGET if name not in NOT_BUILT]
+    lines = ["### Budget at every corner", "",
+             "The mismatch budget gives each group of blocks a share of the trimmed code's sigma, taken at "
+             f"that group's worst corner, and the shares add as squares to {TOTAL_SHARE:g} codes. A group's "
+             "sigma is taken with that group drawn and every other block nominal, and the rest (units, "
+             "capacitors and op-amp bias lines) is drawn as one group. The spare codes are those left between "
+             f"the nominal code and each end of the string, 0 and 63, after {SPREAD} sigma of all blocks, and a "
+             "negative figure is how far the spread runs past that end. A sigma marked over is above its share.",
+             "", "| corner | nominal code | all blocks, share " + f"{TOTAL_SHARE:.1f} | "
+             + " | ".join(f"{GROUP_NAMES[name]}, share {share:.1f}" for name, share in BUDGET.items())
+             + " | spare below | spare above |",
+             "|---" * (5 + len(BUDGET)) + "|"]
+    rows, failed = {}, []
+    for corner in YIELD:
+        record = records[("model_yield", corner)]
+        try:
+            row = None if status(record) else yield_row(record["values"])
+        except BenchError as error:
+            record["problems"].append(str(error))
+            row = None
+        if row is None:
+            failed.append(corner)
+            lines.append(f"| {corner} | {status(record)} |" + " |" * (3 + len(BUDGET)))
+            continue
+        rows[corner] = row
+
+        def cell(name, within):
+            return f"{row[name]:.2f}" + ("" if row[within] else " (over)")
+
+        cells = [f"{row['nominal_code']:g}", cell("code_sigma", "within_share_total")]
+        cells += ["not built" if name in NOT_BUILT else cell(f"code_sigma_{name}", f"within_share_{name}")
+                  for name in BUDGET]
+        cells += [f"{row['spare_below']:.2f}", f"{row['spare_above']:.2f}"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    if rows:
+        worst = worst_corners(rows)
+        among = "every corner" if not failed else "the corners that ran"
+        lines += [f"The worst of {among}:", "", "| figure | corner | value | share |", "|---|---|---|---|",
+                  "| all blocks, code sigma | {} | {:.2f} | {:.1f} |".format(*worst["code_sigma"], TOTAL_SHARE)]
+        lines += ["| {}, code sigma | {} | {:.2f} | {:.1f} |".format(GROUP_NAMES[name], *worst[f"code_sigma_{name}"],
+                                                                   BUDGET[name]) for name in groups]
+        lines += ["| {} | {} | {:.2f} | |".format(label, *worst[name])
+                  for name, label in (("spare_below", "spare codes below"), ("spare_above", "spare codes above"))]
+        lines.append("")
+    lines += ["Commands: " + "; ".join(f"`{records[('model_yield', corner)]['command']}` "
+                                       f"({records[('model_yield', corner)]['minutes']:.1f} min, exit "
+                                       f"{records[('model_yield', corner)]['exit']})" for corner in YIELD), ""]
+    return lines
+
+
 SECTIONS = {
     "trim": ("## Trim code at every corner and crossing", [("model", corner) for corner, _ in TRIM], trim_section),
     "drift": ("## Delay at a fixed code over temperature and supply", [("model_drift", corner) for corner in DRIFT],
               drift_section),
-    "yield": ("## Trim yield over mismatch draws", [("model_yield", "tt"), ("ac", "tt")], yield_section),
+    "yield": ("## Trim yield over mismatch draws", [("model_yield", corner) for corner in YIELD] + [("ac", "tt")],
+              yield_section),
 }
 
 
@@ -191,8 +252,6 @@ def main(argv):
         for future in concurrent.futures.as_completed(futures):
             records[futures[future]] = future.result()
             print(f"model-records: {futures[future]} done", flush=True)
-    failed = [f"{bench} at {corner}" for (bench, corner), record in records.items() if status(record)]
-
     sections = {}
     for name in chosen:
         heading, section_jobs, write = SECTIONS[name]
@@ -201,6 +260,7 @@ def main(argv):
         ran = ("Runs that failed: " + ", ".join(failures) + ".") if failures else "Every run of this section ran."
         lines += [ran, ""]
         sections[name] = lines
+    failed = [f"{bench} at {corner}" for (bench, corner), record in records.items() if status(record)]
 
     path = os.path.join(ROOT, DOC)
     if chosen == list(SECTIONS):
