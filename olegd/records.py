@@ -607,6 +607,29 @@ def yield_record(root, folder, header, netlist):
     print(f"opamp_gbw_sigma_pct = {spread.gbw.std() * 100:.3f}")
 
 
+def printed_figures(text):
+    """Every "name = number" line of a record's own log, with the number as printed. A name printed
+    twice, or with a value that is not a finite number, fails."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"the log prints {name} = {value}, not a number") from None
+        if not np.isfinite(number):
+            raise BenchError(f"the log prints {name} = {value}")
+        if name in values:
+            raise BenchError(f"the log prints {name} twice")
+        values[name] = value
+    if not values:
+        raise BenchError("the log prints no line 'name = number'")
+    return values
+
+
 def mismatch_figures(output, bench, corner, names):
     """Least, greatest and sigma of the named figures on the line that signoff sim prints for a bench's
     mismatch samples at a corner ("ac tt mismatch: code=28..52(sigma 7.6), ...")."""

@@ -5,6 +5,7 @@ import concurrent.futures
 import datetime
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -15,8 +16,8 @@ from crossings import CONFIG, CROSSINGS, ROOT, parse, tree_state  # noqa: E402
 sys.path.insert(0, ROOT)
 from olegd.logicbench import BenchError  # noqa: E402
 from olegd.records import (BIAS_STEP, BUDGET, CAP_POOL, DRAWS, INPUT_POOL, NOT_BUILT, OPAMP_POOL,  # noqa: E402
-                           SEED, SPREAD, TOTAL_SHARE, UNIT_POOL, VCGEN_POOL, mismatch_figures, worst_corners,
-                           yield_row)
+                           SEED, SPREAD, TOTAL_SHARE, UNIT_POOL, VCGEN_POOL, mismatch_figures, printed_figures,
+                           worst_corners, yield_row)
 
 DOC = "doc/model_records.md"
 OUT = "build/records"
@@ -24,6 +25,8 @@ JOBS = 2
 # the transistors' trimmed code over fixed seeds, beside the model's yield record
 TRANSISTORS = "signoff/bessel.toml"
 SAMPLES = 10
+# signoff's summary line shows 30 figures at most, so these benches are read from their command's own log
+LOGGED = ("model_yield",)
 
 TRIM = [("tt", "typical corner: tt devices, 27 C, typical passives, 3.3 V"),
         ("fast", "fast corner: ff devices, 85 C, low passives, 3.6 V")] + CROSSINGS
@@ -38,6 +41,7 @@ def run(bench, corner, config=CONFIG, samples=0):
     out = os.path.join(OUT, name)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
                "--out", out]
+    shutil.rmtree(os.path.join(ROOT, out), ignore_errors=True)
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
@@ -50,6 +54,16 @@ def run(bench, corner, config=CONFIG, samples=0):
             record.update(values=values, problems=[])
         except BenchError as error:
             record.update(values={}, problems=[str(error)])
+        return record
+    if bench in LOGGED:
+        log = os.path.join(ROOT, out, "spec", bench, corner, "command.log")
+        try:
+            with open(log) as handle:
+                record.update(values=printed_figures(handle.read()), problems=[])
+        except (OSError, BenchError) as error:
+            record.update(values={}, problems=[str(error)])
+        if result.returncode:
+            record["problems"].append(f"signoff sim exited {result.returncode}")
         return record
     figures, problems, _ = parse(result.stdout, [bench])
     record.update(values={key.split(":", 1)[1]: value for key, value in figures[bench].items()},

@@ -312,3 +312,116 @@ def test_mismatch_figures_read_from_signoff():
 def test_mismatch_figures_missing_or_garbled_fail(broken):
     with pytest.raises(BenchError):
         records.mismatch_figures(broken, "ac", "tt", ("code", "delay_us"))
+
+
+# mismatch budget and spare codes
+
+def test_budget_shares_add_as_squares():
+    assert records.TOTAL_SHARE == pytest.approx(1.5, abs=1e-12)
+    assert set(records.DRAWN["rest"]) == {"units", "bias"}
+
+
+def test_against_budget_judges_each_group_and_leaves_the_loop_unbuilt():
+    rows = records.against_budget({"vcgen": 1.3, "opamps": 0.7, "rest": 0.5, "units": 0.2})
+    assert rows == [("vcgen", 1.3, 1.0, False), ("opamps", 0.7, 1.0, True), ("loop", None, 0.3, None),
+                    ("rest", 0.5, 0.4, False)]
+    # the other way about: vcgen within, op-amps and rest over
+    rows = records.against_budget({"vcgen": 0.7, "opamps": 1.3, "rest": 0.3})
+    assert [row[3] for row in rows] == [True, False, None, True]
+
+
+@pytest.mark.parametrize("sigmas", [{"vcgen": 0.5, "opamps": 0.5}, {"vcgen": 0.5, "opamps": np.nan, "rest": 0.1},
+                                    {"vcgen": -0.5, "opamps": 0.5, "rest": 0.1}])
+def test_against_budget_missing_or_garbled_sigma_fails(sigmas):
+    with pytest.raises(BenchError):
+        records.against_budget(sigmas)
+
+
+def test_spare_codes_at_each_end():
+    assert records.spare_codes(11, 1.5) == (pytest.approx(6.5), pytest.approx(47.5))
+    assert records.spare_codes(57, 1.5) == (pytest.approx(52.5), pytest.approx(1.5))
+    # short at the top end
+    assert records.spare_codes(57, 2.5) == (pytest.approx(49.5), pytest.approx(-1.5))
+    assert records.spare_codes(np.int64(0), 0.0) == (0.0, 63.0)
+
+
+@pytest.mark.parametrize("nominal, sigma", [(64, 1.0), (-1, 1.0), (11.5, 1.0), ("11", 1.0), (True, 1.0), (None, 1.0),
+                                            (11, np.nan), (11, -0.1)])
+def test_spare_codes_reject_a_code_off_the_string_or_a_bad_sigma(nominal, sigma):
+    with pytest.raises(BenchError):
+        records.spare_codes(nominal, sigma)
+
+
+def printed_yield(**changes):
+    values = {"nominal_code": "57", "code_sigma": "6.10", "share_total": "1.5", "within_share_total": "0",
+              "spare_below": "38.70", "spare_above": "-12.30", "share_vcgen": "1", "code_sigma_vcgen": "5.22",
+              "within_share_vcgen": "0", "share_opamps": "1", "code_sigma_opamps": "0.90", "within_share_opamps": "1",
+              "share_loop": "0.3", "share_rest": "0.4", "code_sigma_rest": "0.31", "within_share_rest": "1",
+              "code_sigma_units": "0.25"}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def test_yield_row_reads_the_printed_figures():
+    row = records.yield_row(printed_yield())
+    assert row["nominal_code"] == 57 and row["spare_above"] == -12.3 and row["spare_below"] == 38.7
+    assert row["code_sigma_vcgen"] == 5.22 and row["within_share_vcgen"] == 0 and row["within_share_opamps"] == 1
+    assert "code_sigma_loop" not in row and row["share_loop"] == 0.3
+
+
+@pytest.mark.parametrize("changes", [{"code_sigma_rest": None}, {"spare_below": None}, {"code_sigma": "nan"},
+                                     {"code_sigma_vcgen": "5.2x"}, {"nominal_code": "57.5"},
+                                     {"within_share_rest": "2"}, {"within_share_total": "0.5"}, {"spare_above": ""}])
+def test_yield_row_missing_or_garbled_fails(changes):
+    with pytest.raises(BenchError):
+        records.yield_row(printed_yield(**changes))
+
+
+def corner_row(sigma, vcgen, opamps, rest, below, above):
+    return {"code_sigma": sigma, "code_sigma_vcgen": vcgen, "code_sigma_opamps": opamps, "code_sigma_rest": rest,
+            "spare_below": below, "spare_above": above}
+
+
+def test_worst_corners_pick_greatest_sigma_and_least_spare_in_both_orders():
+    slow = corner_row(6.1, 5.2, 0.8, 0.3, 38.7, -12.3)
+    fast = corner_row(6.4, 4.9, 1.1, 0.2, -8.2, 32.8)
+    for rows in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        worst = records.worst_corners(rows)
+        assert worst["code_sigma"] == ("fast", 6.4)
+        assert worst["code_sigma_vcgen"] == ("slow", 5.2)
+        assert worst["code_sigma_opamps"] == ("fast", 1.1)
+        assert worst["code_sigma_rest"] == ("slow", 0.3)
+        assert worst["spare_below"] == ("fast", -8.2)
+        assert worst["spare_above"] == ("slow", -12.3)
+
+
+def test_worst_corners_missing_or_garbled_fail():
+    with pytest.raises(BenchError):
+        records.worst_corners({})
+    broken = corner_row(6.1, 5.2, 0.8, 0.3, 38.7, -12.3)
+    del broken["code_sigma_rest"]
+    with pytest.raises(BenchError):
+        records.worst_corners({"slow": broken, "fast": corner_row(6.4, 4.9, 1.1, 0.2, -8.2, 32.8)})
+    with pytest.raises(BenchError):
+        records.worst_corners({"slow": corner_row(6.1, 5.2, np.nan, 0.3, 38.7, -12.3)})
+
+
+# figures from a record's own log
+
+LOG = """nominal_code = 57
+code_sigma = 6.10
+loop: not built, no code sigma
+spare_above = -12.30
+ngspice-45 done
+"""
+
+
+def test_printed_figures_keep_each_number_as_printed():
+    assert records.printed_figures(LOG) == {"nominal_code": "57", "code_sigma": "6.10", "spare_above": "-12.30"}
+
+
+@pytest.mark.parametrize("broken", ["", "loop: not built\n", LOG + "code_sigma = 6.20\n", LOG + "spare_below = 3.1x\n",
+                                    LOG + "spare_below = nan\n", LOG + "spare_below = inf\n"])
+def test_printed_figures_missing_repeated_or_garbled_fail(broken):
+    with pytest.raises(BenchError):
+        records.printed_figures(broken)
