@@ -419,7 +419,8 @@ def spare_codes(nominal, sigma):
 
 def budget_names():
     """Figures that the yield record prints for the corner table."""
-    names = ["nominal_code", "code_sigma", "share_total", "within_share_total", "spare_below", "spare_above"]
+    names = ["nominal_code", "code_min", "code_max", "code_sigma", "share_total", "within_share_total", "spare_below",
+             "spare_above"]
     for name in BUDGET:
         names.append(f"share_{name}")
         if name not in NOT_BUILT:
@@ -437,7 +438,7 @@ def yield_row(values):
             raise BenchError(f"the yield run printed no number for {name} ({values.get(name)!r})") from None
         if not np.isfinite(number):
             raise BenchError(f"the yield run printed {name} = {number}")
-        if (name == "nominal_code" or name.startswith("within")) and number != int(number):
+        if (name in ("nominal_code", "code_min", "code_max") or name.startswith("within")) and number != int(number):
             raise BenchError(f"the yield run printed {name} = {number}, not a whole number")
         if name.startswith("within") and number not in (0, 1):
             raise BenchError(f"the yield run printed {name} = {number}, neither 0 nor 1")

@@ -210,6 +210,10 @@ def budget_table(records):
         cells += [f"{row['spare_below']:.2f}", f"{row['spare_above']:.2f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines.append("")
+    ends = [corner for corner, row in rows.items() if row["code_min"] == 0 or row["code_max"] == 63]
+    if ends:
+        lines += [f"At {', '.join(ends)} some draws trim at an end of the string (code 0 or 63) and pile up there, "
+                  "so the sigmas at those corners read low and their spare codes read high.", ""]
 
     if rows:
         worst = worst_corners(rows)

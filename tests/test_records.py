@@ -353,7 +353,7 @@ def test_spare_codes_reject_a_code_off_the_string_or_a_bad_sigma(nominal, sigma)
 
 
 def printed_yield(**changes):
-    values = {"nominal_code": "57", "code_sigma": "6.10", "share_total": "1.5", "within_share_total": "0",
+    values = {"nominal_code": "57", "code_min": "41", "code_max": "63", "code_sigma": "6.10", "share_total": "1.5", "within_share_total": "0",
               "spare_below": "38.70", "spare_above": "-12.30", "share_vcgen": "1", "code_sigma_vcgen": "5.22",
               "within_share_vcgen": "0", "share_opamps": "1", "code_sigma_opamps": "0.90", "within_share_opamps": "1",
               "share_loop": "0.3", "share_rest": "0.4", "code_sigma_rest": "0.31", "within_share_rest": "1",
@@ -370,7 +370,7 @@ def test_yield_row_reads_the_printed_figures():
 
 
 @pytest.mark.parametrize("changes", [{"code_sigma_rest": None}, {"spare_below": None}, {"code_sigma": "nan"},
-                                     {"code_sigma_vcgen": "5.2x"}, {"nominal_code": "57.5"},
+                                     {"code_sigma_vcgen": "5.2x"}, {"nominal_code": "57.5"}, {"code_max": None}, {"code_min": "40.5"},
                                      {"within_share_rest": "2"}, {"within_share_total": "0.5"}, {"spare_above": ""}])
 def test_yield_row_missing_or_garbled_fails(changes):
     with pytest.raises(BenchError):
