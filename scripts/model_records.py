@@ -214,11 +214,17 @@ def budget_table(records):
     if ends:
         lines += [f"At {', '.join(ends)} some draws trim at an end of the string (code 0 or 63) and pile up there, "
                   "so the sigmas at those corners read low and their spare codes read high.", ""]
+    still = [f"{GROUP_NAMES[name]} at {corner}" for corner, row in rows.items() for name in groups
+             if row[f"code_sigma_{name}"] == 0]
+    if still:
+        lines += [f"The trim moves in whole codes, so a sigma of 0.00 ({', '.join(still)}) means that every draw "
+                  "of that group trimmed at the nominal code. Its spread there is well under half a code, "
+                  "not nil.", ""]
 
     if rows:
         worst = worst_corners(rows)
-        among = "every corner" if not failed else "the corners that ran"
-        lines += [f"The worst of {among}:", "", "| figure | corner | value | share |", "|---|---|---|---|",
+        among = "" if not failed else " among those that ran"
+        lines += [f"The worst corner for each figure{among}:", "", "| figure | corner | value | share |", "|---|---|---|---|",
                   "| all blocks, code sigma | {} | {:.2f} | {:.1f} |".format(*worst["code_sigma"], TOTAL_SHARE)]
         lines += ["| {}, code sigma | {} | {:.2f} | {:.1f} |".format(GROUP_NAMES[name], *worst[f"code_sigma_{name}"],
                                                                    BUDGET[name]) for name in groups]
@@ -235,7 +241,7 @@ SECTIONS = {
     "trim": ("## Trim code at every corner and crossing", [("model", corner) for corner, _ in TRIM], trim_section),
     "drift": ("## Delay at a fixed code over temperature and supply", [("model_drift", corner) for corner in DRIFT],
               drift_section),
-    "yield": ("## Trim yield over mismatch draws", [("model_yield", corner) for corner in YIELD] + [("ac", "tt")],
+    "yield": ("## Trim yield over mismatch draws", [("ac", "tt")] + [("model_yield", corner) for corner in YIELD],
               yield_section),
 }
 
