@@ -216,10 +216,10 @@ def budget_table(records):
                   "so the sigmas at those corners read low and their spare codes read high.", ""]
     still = [f"{GROUP_NAMES[name]} at {corner}" for corner, row in rows.items() for name in groups
              if row[f"code_sigma_{name}"] == 0]
-    if still:
-        lines += [f"The trim moves in whole codes, so a sigma of 0.00 ({', '.join(still)}) means that every draw "
-                  "of that group trimmed at the nominal code. Its spread there is well under half a code, "
-                  "not nil.", ""]
+    lines += ["The trim moves in whole codes, so a group that moves the delay by well under a code reads "
+              "anywhere from 0 to about 0.5 codes of sigma, by where the nominal delay falls within its code step. "
+              "Draws that straddle a step read near 0.5, and a sigma of 0.00 means that every draw of the group "
+              "trimmed at the nominal code" + (f" ({', '.join(still)})." if still else "."), ""]
 
     if rows:
         worst = worst_corners(rows)
