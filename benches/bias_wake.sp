@@ -6,7 +6,7 @@
 
 
 * supplies and references
-vdd vdd 0 {vsupply}
+vdd vdd 0 pwl(0 {vsupply} 1 {vsupply})
 vcm vcm_src 0 1.2
 rcm vcm_src vcm 100
 
@@ -19,20 +19,23 @@ rsrc ibx ibias 1k
 cpin ibias 0 0.5p
 
 * control: pwr_on and fast_charge rise together, fast_charge drops 2 us later
-vpon pon 0 pwl(0 0 {t_on} 0 {t_on+t_edge} {vsupply})
-vpoff poff 0 pwl(0 {vsupply} {t_on} {vsupply} {t_on+t_edge} 0)
-vfc fc 0 pwl(0 0 {t_on} 0 {t_on+t_edge} {vsupply} {t_on+t_fc} {vsupply} {t_on+t_fc+t_edge} 0)
-vfcb fcb 0 pwl(0 {vsupply} {t_on} {vsupply} {t_on+t_edge} 0 {t_on+t_fc} 0 {t_on+t_fc+t_edge} {vsupply})
+* The logic levels are fractions of vdd, so that the supply ramp below can alter vdd alone.
+vponl ponl 0 pwl(0 0 {t_on} 0 {t_on+t_edge} 1)
+vfcl fcl 0 pwl(0 0 {t_on} 0 {t_on+t_edge} 1 {t_on+t_fc} 1 {t_on+t_fc+t_edge} 0)
+bpon pon 0 v = v(ponl) * v(vdd)
+bpoff poff 0 v = (1 - v(ponl)) * v(vdd)
+bfc fc 0 v = v(fcl) * v(vdd)
+bfcb fcb 0 v = (1 - v(fcl)) * v(vdd)
 rpon pon pwr_on 1k
 rpoff poff pwr_on_b 1k
 rfc fc fast_charge 1k
 rfcb fcb fast_charge_b 1k
 
 * code 32
-vb5 b5 0 {vsupply}
+bb5 b5 0 v = v(vdd)
 vb5n b5n 0 0
 vlow low 0 0
-vhigh high 0 {vsupply}
+bhigh high 0 v = v(vdd)
 
 * op-amp bias lines end in PMOS diodes, ibn0 through a meter
 vmeter ibn0 ibn0_load 0
@@ -54,7 +57,7 @@ xcl2 vc2 0 cap_cmim w=48u l=48u m=1
 set num_threads=1
 option rshunt=1e12
 option method=gear reltol=1e-4
-save vc1 vc2 vmeter#branch vdd#branch
+save vc1 vc2 vdd vmeter#branch vdd#branch
 tran 2n 12u 0 5n
 
 let vd = v(vc1) - v(vc2)
@@ -65,6 +68,8 @@ let vd_err = abs(vd - vd_final) - 1e-3 * abs(vd_final)
 let i_err = abs(vmeter#branch - i_final) - 1e-2 * abs(i_final)
 meas tran t_vd_settle when vd_err=0 cross=last
 meas tran t_bias_settle when i_err=0 cross=last
+meas tran vd_release find vd at=2.5u
+let release_err_pct = (vd_release / vd_final - 1) * 100
 let settle_after_on_us = (t_vd_settle - 0.5e-6) * 1e6
 let settle_after_fc_us = (t_vd_settle - 2.5e-6) * 1e6
 let bias_after_fc_us = (t_bias_settle - 2.5e-6) * 1e6
@@ -74,5 +79,23 @@ echo "idd_off_na = $&idd_off_na"
 echo "t_vd_settle_us = $&settle_after_on_us"
 echo "t_vd_after_fc_us = $&settle_after_fc_us"
 echo "t_bias_after_fc_us = $&bias_after_fc_us"
+echo "release_err_pct = $&release_err_pct"
+
+* supply ramp
+* vdd rises from 0 over 100 us with pwr_on tied high. The logic's 2 us of fast_charge after pwr_on
+* end while vdd is still under 0.1 V, so fast_charge is held low and the core starts on its own.
+* A negative ramp_settle_us means that vc1 - vc2 was settled before vdd stopped rising.
+let vs = v(vdd)[0]
+alter @vdd[pwl] = [ 0 0 100e-6 $&vs 1 $&vs ]
+alter @vponl[pwl] = [ 0 1 1 1 ]
+alter @vfcl[pwl] = [ 0 0 1 0 ]
+save vc1 vc2
+tran 100n 115u 0 100n
+let vr = v(vc1) - v(vc2)
+meas tran vr_final avg vr from=113u to=115u
+let vr_err = abs(vr - vr_final) - 1e-3 * abs(vr_final)
+meas tran t_ramp_settle when vr_err=0 cross=last
+let ramp_settle_us = (t_ramp_settle - 100e-6) * 1e6
+echo "ramp_settle_us = $&ramp_settle_us"
 .endc
 .end

@@ -315,3 +315,67 @@ C {lab_pin.sym} 1750 370 0 1 {name=l203 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1900 340 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1900 310 0 1 {name=l204 lab=nd}
 C {lab_pin.sym} 1900 370 0 1 {name=l205 lab=vss}
+T {fast charge of nd and pf: each pair below is a small copy of a feed stage, held on by the core itself,
+that turns a driver on while its node is short of the copy's level and lets go just short of the final value.
+The copies stay biased while pwr_on is high (7 uA), because switching their gates off at the end of fast_charge
+kicks nd by 15 mV; only the drivers are switched} -100 460 0 0 0.2 0.2 {}
+T {MRC is a sixth of MPC; MRD 4% wider than a sixth of MND, so that y falls just before nd is home} -100 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=MRC l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 1 {name=lwMRCd lab=vdd}
+C {lab_pin.sym} -20 620 0 0 {name=lwMRCg lab=pb}
+C {lab_pin.sym} 20 650 0 1 {name=lwMRCs lab=y}
+C {lab_pin.sym} 20 620 0 1 {name=lwMRCb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 620 0 0 {name=MRD l=50u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 590 0 1 {name=lwMRDd lab=y}
+C {lab_pin.sym} 180 620 0 0 {name=lwMRDg lab=nd}
+C {lab_pin.sym} 220 650 0 1 {name=lwMRDs lab=vss}
+C {lab_pin.sym} 220 620 0 1 {name=lwMRDb lab=vss}
+T {nd pull-up, about 150 uA at the start} 400 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 620 0 0 {name=MRU l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 590 0 1 {name=lwMRUd lab=usw}
+C {lab_pin.sym} 380 620 0 0 {name=lwMRUg lab=y}
+C {lab_pin.sym} 420 650 0 1 {name=lwMRUs lab=nd}
+C {lab_pin.sym} 420 620 0 1 {name=lwMRUb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 620 0 0 {name=MRW l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 590 0 1 {name=lwMRWd lab=vdd}
+C {lab_pin.sym} 580 620 0 0 {name=lwMRWg lab=fast_charge_b}
+C {lab_pin.sym} 620 650 0 1 {name=lwMRWs lab=usw}
+C {lab_pin.sym} 620 620 0 1 {name=lwMRWb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 620 0 0 {name=MRY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 590 0 1 {name=lwMRYd lab=y}
+C {lab_pin.sym} 780 620 0 0 {name=lwMRYg lab=pwr_on_b}
+C {lab_pin.sym} 820 650 0 1 {name=lwMRYs lab=vss}
+C {lab_pin.sym} 820 620 0 1 {name=lwMRYb lab=vss}
+T {MQF is a tenth of MPF; MQN 4% narrower than a tenth of MNF, so that x rises just before pf is home} -100 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MQF l=10u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 790 0 1 {name=lwMQFd lab=vdd}
+C {lab_pin.sym} -20 820 0 0 {name=lwMQFg lab=pf}
+C {lab_pin.sym} 20 850 0 1 {name=lwMQFs lab=x}
+C {lab_pin.sym} 20 820 0 1 {name=lwMQFb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 820 0 0 {name=MQN l=50u w=3.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 790 0 1 {name=lwMQNd lab=x}
+C {lab_pin.sym} 180 820 0 0 {name=lwMQNg lab=nd}
+C {lab_pin.sym} 220 850 0 1 {name=lwMQNs lab=vss}
+C {lab_pin.sym} 220 820 0 1 {name=lwMQNb lab=vss}
+T {pf pull-down, a few hundred uA at the start} 400 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 820 0 0 {name=MQD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 790 0 1 {name=lwMQDd lab=pf}
+C {lab_pin.sym} 380 820 0 0 {name=lwMQDg lab=x}
+C {lab_pin.sym} 420 850 0 1 {name=lwMQDs lab=dsw}
+C {lab_pin.sym} 420 820 0 1 {name=lwMQDb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 820 0 0 {name=MQW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 790 0 1 {name=lwMQWd lab=dsw}
+C {lab_pin.sym} 580 820 0 0 {name=lwMQWg lab=fast_charge}
+C {lab_pin.sym} 620 850 0 1 {name=lwMQWs lab=vss}
+C {lab_pin.sym} 620 820 0 1 {name=lwMQWb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 820 0 0 {name=MQX l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 790 0 1 {name=lwMQXd lab=vdd}
+C {lab_pin.sym} 780 820 0 0 {name=lwMQXg lab=pwr_on}
+C {lab_pin.sym} 820 850 0 1 {name=lwMQXs lab=x}
+C {lab_pin.sym} 820 820 0 1 {name=lwMQXb lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1000 620 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 590 0 1 {name=lwc10a lab=y}
+C {lab_pin.sym} 1000 650 0 1 {name=lwc10b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1150 620 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1150 590 0 1 {name=lwc11a lab=x}
+C {lab_pin.sym} 1150 650 0 1 {name=lwc11b lab=vss}
