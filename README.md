@@ -64,7 +64,7 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | power-down current, logic included | 2 uA at most | | | 0.648 uA | supply |
 | least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.7 dB | ota |
 | least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 81.7 MHz | 82.8 MHz | 79.2 MHz | ota |
-| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.60 us | 2.68 us | 2.46 us | bias_wake |
+| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.82 us | 2.91 us | 2.73 us | bias_wake |
 | delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7468 to 0.7531 us | 0.7472 to 0.8445 us, missed | 0.7471 to 0.7528 us | ac |
 | least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
 | least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |

@@ -52,6 +52,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The slow corner has 0.14 V above vc1 at code 63.** With the bulk at vss the threshold at -20 C leaves too little gate room at 3.0 V, so the follower's current source works in triode there (vcgen bench, slow). The filter still trims at code 28 at slow, far from code 63, but the stretch row vc1_headroom prints the miss.
 
+**vcgen's larger core woke too slowly.** After the core was enlarged for matching, vc1 - vc2 took 3.16 us at tt, 4.80 us at slow and 2.73 us at fast to settle within 0.1% of pwr_on (bias_wake bench, schematic). The core itself settles within about 0.8 us, but nd and pf carry tens of picofarads of 50 um and 10 um long gates that only MPC's and MNF's 26 and 28 uA slew, so the string and the follower loads stayed off until late in the fast-charge phase. We now charge both nodes from small copies of their feed stages. MRC and MRD copy MPC into MND at a sixth of their size, and MQF and MQN copy MNF into MPF at a tenth. Each copy compares its node with the core's own level and turns on a driver (MRU for nd, MQD for pf) until the node gets there, so the levels follow the core at every corner rather than the bias current. The copies are skewed by 4% so that the drivers let go just short of the final values and the feed stages settle the last few millivolts themselves. The copies stay biased while pwr_on is high, 7 uA in all, and only the drivers are switched at the end of fast_charge. Switching the copies off kicked nd by 15 mV, and clamping the comparator nodes there did the same through MRD's gate charge. With the fix the settling is 2.82 us at tt, 2.91 us at slow and 2.73 us at fast (signoff sim signoff/bessel.toml bias_wake at each corner, schematic), and power-down current is unchanged at 4.2, 3.4 and 27.9 nA. At the release vc1 - vc2 is off by -0.12%, +0.06% and -0.51%, and from a 100 us supply ramp with pwr_on tied high it is settled before vdd stops rising. The vcgen bench gives the same Vc and mean as before at tt (vc_trim 0.33038 V, vc_mean_trim 2.3636 V, vcmb_error_mv -0.360), with supply_ua up from 249.5 to 256.2 uA. What is left is the boosts turning off at the end of fast_charge, which moves vc1 - vc2 by up to 10% for about 0.4 us. A slower rise of pgb did not help, and without the boosts vc1 and vc2 are not up within the fast-charge phase at slow.
+
 ## Sequencer and level shifter
 
 **Every clock edge counted twice.** The input bridge reported unknown between its two thresholds, and Icarus took 0, x, 1 as two rising edges, so ready came at 2.9 us. The bridges now have one threshold at 0.6 V.
