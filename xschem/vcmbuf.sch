@@ -29,31 +29,40 @@ C {lab_pin.sym} 180 -560 0 0 {name=l6 lab=ibn}
 C {lab_pin.sym} 220 -530 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -560 0 1 {name=l8 lab=vdd}
 
-T {input pair 20/2, own well at tail, gates only on vcm} 160 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -360 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair 80/4, wells at the tail. 320 um2 a device for a few tenths of a mV of offset sigma. With the wells at vdd
+the operating point at slow failed gmin and source stepping at some codes} 160 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -360 0 0 {name=M3 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 180 -360 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 220 -330 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 220 -360 0 1 {name=l12 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -360 0 0 {name=M4 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -360 0 0 {name=M4 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 380 -360 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 -330 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 420 -360 0 1 {name=l16 lab=tail}
 
-T {mirror load 2/2, diode on the inn side so that d1 drives the output} 160 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -160 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load 5/5 over 77 kOhm, diode on the inn side so that d1 drives the output. The 0.4 V across each resistor
+cuts the load's gm to about 8 uS, a tenth of the pair's, for 0.2 mV of offset sigma with 1.4 V at d2} 160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -160 0 0 {name=M5 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 180 -160 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 220 -130 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 220 -130 0 1 {name=l19 lab=s5}
 C {lab_pin.sym} 220 -160 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=l21 lab=d2}
 C {lab_pin.sym} 380 -160 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 420 -130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 420 -130 0 1 {name=l23 lab=s6}
+C {sg13g2_pr/rppd.sym} 220 -40 0 0 {name=R5 w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -70 0 1 {name=l63 lab=s5}
+C {lab_pin.sym} 220 -10 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/rppd.sym} 420 -40 0 0 {name=R6 w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -70 0 1 {name=l65 lab=s6}
+C {lab_pin.sym} 420 -10 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 420 -160 0 1 {name=l24 lab=vss}
 
-T {output sink 24/2, same density as the load at 60 uA, ng=4} 560 -240 0 0 0.2 0.2 {}
+T {output sink 24/2, ng=4, 39 uA at tt and 50 uA at fast; its gate sets d1,
+which leaves M5 0.13 V above saturation at fast} 560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -160 0 0 {name=M7 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 580 -160 0 0 {name=l26 lab=d1}
@@ -67,11 +76,12 @@ C {lab_pin.sym} 580 -560 0 0 {name=l30 lab=ibn}
 C {lab_pin.sym} 620 -530 0 1 {name=l31 lab=out}
 C {lab_pin.sym} 620 -560 0 1 {name=l32 lab=vdd}
 
-T {Miller 1 pF with 10 kOhm zero-nulling resistor} 760 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -360 0 0 {name=R1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 5.4 pF with 12.4 kOhm zero-nulling resistor. The load's low gm puts the mirror pole near
+the crossing, so the Miller cap is large: 40 by 40 um left 51 deg at fast} 760 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -360 0 0 {name=R1 w=1e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -390 0 1 {name=l33 lab=d1}
 C {lab_pin.sym} 800 -330 0 1 {name=l34 lab=zc}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l35 lab=zc}
 C {lab_pin.sym} 800 -170 0 1 {name=l36 lab=out}
 
