@@ -6,7 +6,7 @@ only from the requirements and the plan, by hand calculation and small numpy sol
 reading of the plan found five more cases (rows 12 to 16), and a review of the first transistor-level
 cut, which read its netlists and waveforms and ran it at the corners and crossings, found rows 17 to
 23. A review of the corners, the drawn integrator and the model found rows 24 to 27 and 34, and a
-review of the plan for the calibration loop of later work found rows 28 to 33. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
+review of the plan for the calibration loop of later work found rows 28 to 33. A review of the mismatch work found rows 35 to 42. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
 Figures are from the whole sign-off run (`signoff run signoff/bessel.toml`) with I2 extracted and the
 other blocks from their schematics, unless a row names another run.
 
@@ -188,12 +188,12 @@ other blocks from their schematics, unless a row names another run.
        and 5 missed the delay row (worst 0.844 us); the code's sigma was 5.3 codes at slow and 5.7 at
        fast, and the locked mismatch rows run at tt, where every sample trims.
      - high
-     - Not fixed yet. vcgen's MA, MB and MSK at 36 times their area met the row at slow and fast but
-       slowed vcgen's start to 8.5 us, so the change was not kept. The op-amps' common-mode offset
-       (2.72 codes of sigma in the model) needs a redesign of the drawn op-amp's CMFB.
-     - Row delay_mismatch_corners, ten seeds at slow and fast: 0.8445 us at slow (three of ten past
-       the row), 0.7471 to 0.7528 us at fast (ac bench). Listed in signoff/pending with two recorded
-       attempts.
+     - Partly fixed. vcgen's core is built in series units of MA's own size and vcmbuf's pair and
+       load are enlarged, which brings vcgen's group to its share of the mismatch budget (rows 35
+       and 40). The op-amps' common-mode offset (row 36) is what is left.
+     - Row delay_mismatch_corners, ten seeds at slow and fast: 0.74705 to 0.75809 us at slow (one
+       sample at code 63, 0.6 ns past the row), 0.7471 to 0.7521 us at fast (ac bench). Listed in
+       signoff/pending with three recorded attempts.
    * - 25
      - The DAC's common mode moves the delay and bends it: with the DAC 50 mV off vcm the trim moves by
        about 0.08% of delay a millivolt and the flatness reaches 27.3 ns at slow and 27.9 ns at fast.
@@ -226,7 +226,8 @@ other blocks from their schematics, unless a row names another run.
        level shifters at every corner.
      - Rows ota_dc_gain (70 dB at least), ota_gbw (30 MHz at least) and vc_wake (3 us at most) at tt,
        slow and fast: 73.8, 75.3 and 71.7 dB; 81.7, 82.8 and 79.2 MHz; 2.60, 2.68 and 2.46 us at tt, slow and fast
-       (signoff sim of the ota and bias_wake benches).
+       with the first core (signoff sim of the ota and bias_wake benches), 2.84, 2.93 and 2.75 us now
+       (row 42).
    * - 28
      - The delay at a fixed code drifts by up to 2.2% over the grid of temperature and supply, and
        most of it is the ladder's kappa, not the unit: at ff devices, low passives and 3.0 V, equal
@@ -235,7 +236,8 @@ other blocks from their schematics, unless a row names another run.
      - high
      - The on-chip calibration loop of later work must hold kappa as well as Req (row 29).
      - Not built yet. The model's record of the fixed-code drift over the full grid
-       (doc/model_records.md) shows the case; the item fixed_code_drift_grid is in signoff/pending.
+       (doc/model_records.md) shows the case. With vcgen's core in series units (row 40) its worst
+       point is 1.08%, at ff devices, 85 C and 3.0 V, inside the 2% of fixed_code_drift.
    * - 29
      - A replica that times only Req Ccal would leave kappa's 4.2% exposed.
      - high
@@ -273,7 +275,92 @@ other blocks from their schematics, unless a row names another run.
      - THD misses at the cold fast crossing over mismatch: at ff devices, -20 C, low passives and
        3.6 V two of five samples give -54.5 dB, with the trim near the bottom of its range.
      - high
-     - Not fixed yet. The low samples are those with the least S, set mostly by the op-amps'
-       common-mode offset (row 24); vcgen's enlargement did not move the worst sample.
-     - Row thd_mismatch_cold (thd bench at fast with temp -20, five seeds): -59.2 dB nominal at code
-       8, -54.49 and -54.55 dB in the two worst samples at codes 5 and 2. Listed in signoff/pending.
+     - Met without margin. The low samples are those with the least S, set mostly by the op-amps'
+       common-mode offset (row 36). With vcgen's core in series units and vcmbuf enlarged (row 35)
+       the samples trim higher, at codes 6 to 15.
+     - Row thd_mismatch_cold (thd bench at fast with temp -20, five seeds): -59.02 dB nominal at code
+       9, -55.03 and -55.31 dB in the two worst samples at codes 6 and 7, led by the second harmonic.
+   * - 35
+     - Enlarging vcgen's current-setting devices 36 times at the same W/L cut the code's sigma to
+       4.99 codes at slow and 3.23 at fast but slowed vc1 - vc2 to 8.4 to 8.7 us after pwr_on, against
+       the 3 us of vc_wake. At the same W/L only the threshold spread falls, while the gate capacitance
+       grows with the area.
+     - high
+     - MA and MB are built from MA's own 1.3/4.5 units, four in series and thirty fingers wide, at
+       MA's overdrive of about 0.5 V and 52.5 uA a branch. The string and feed sinks are mirrored
+       from a long NMOS diode away from the core's gate, and the slow nodes that this leaves (nd and
+       pf) are charged during fast_charge from small copies of their feed stages (row 42).
+     - Row vc_wake (bias_wake bench): 2.84, 2.93 and 2.75 us at tt, slow and fast. Row wake: 3.62, 3.65
+       and 3.58 us at tt, slow and fast, with ready 2.32, 2.29 and 2.36 us after the output settles. Rows vc_mismatch
+       and vc_mean_mismatch over ten samples at tt: 0.416% and 0.89 mV. Row code_sigma_corners: 3.15
+       codes at slow and 2.14 at fast, listed in signoff/pending with the op-amps' share as what is
+       left (signoff sim of each bench, schematic).
+   * - 36
+     - The op-amps' output common mode spreads by 14.8 mV sigma, which alone sets 2.72 codes of the
+       trimmed code's sigma, and the samples that trim low also lose linearity as 1/S^2.
+     - high
+     - Not fixed yet. The CMFB's current-setting devices need more overdrive and area and the
+       common-mode loop compensated again, with I2's op-amp redrawn. The budget gives the op-amps
+       1.0 code, at most 5 mV of common-mode sigma at tt.
+     - The yield record's op-amp group at every corner (doc/model_records.md). Rows
+       code_sigma_corners and delay_mismatch_corners stay in signoff/pending with their figures,
+       and thd_mismatch_cold is met by 0.03 dB.
+   * - 37
+     - The plan's delay budget gave mismatch 0.2% of the 1%, although trim takes out a sample's
+       error only while its code stays inside the string. Every sample trims inside at three sigma
+       only if the total sigma is about 1.5 codes.
+     - high
+     - A mismatch budget in codes of sigma at each group's worst corner (doc/design_notes.md,
+       "Mismatch at the corners"): vcgen with vcmbuf and its bias line 1.0 code, the op-amps 1.0, I1's
+       common-mode loop 0.3 once built, the rest 0.4. The yield record prints each group's sigma beside
+       its share.
+     - The yield record at every corner and crossing (make model-records, doc/model_records.md).
+       Rows code_sigma_corners at slow and fast over ten samples of the ac bench, on the code that the
+       delay asks for.
+   * - 38
+     - The budget was converted at tt but is judged at slow, where a millivolt or a percent is worth
+       more codes and the string has the least room above. Codes clipped at 63 understate the spread.
+     - high
+     - The yield record draws every block at tt, slow, fast and the crossings and prints the spare
+       codes at three sigma at each. The ac bench prints the unclipped code (the trimmed code plus
+       the remaining delay error over the local code step), and the code-sigma rows take its sigma.
+     - The yield record's table at every corner and crossing (doc/model_records.md). Row
+       code_sigma_corners: 3.15 codes at slow (unclipped codes 53.5 to 64.3) and 2.14 at fast (7.6 to
+       14.7), ac bench with ten samples at each corner.
+   * - 39
+     - More transconductance in the CMFB's sense pairs does not cut the offsets that dominate, and
+       at the same linear range it raises the currents whose relative error sets the offset.
+     - high
+     - Not fixed yet. The differential-difference CMFB is kept with its linear range above the
+       signal's peak, and the relative current error of MNC, MN3, MN4, MPC1 to MPC4 and MPT is cut
+       by overdrive and area.
+     - Not built yet: the op-amps' common-mode offset is the next work. Its rows stay in
+       signoff/pending (row 36).
+   * - 40
+     - Lengthening vcgen's core at the same width doubles MA's overdrive, and MA's inversion level
+       sets the residue of the temperature drift, which had 0.19% left at fast.
+     - high
+     - MA's overdrive is kept and the cut is taken from area: four series units of MA's own length,
+       thirty fingers wide, with the current raised to keep the overdrive and Rd scaled to 55 string
+       units.
+     - Row fixed_code_drift: 0.93% at fast (drift bench; 1.82% with the first core). The model's
+       grid over -20, 27 and 85 C against 3.0, 3.3 and 3.6 V at tt, slow and fast (doc/model_records.md).
+   * - 41
+     - The DAC common-mode loop at I1 brings an offset of its own that no budget line held: 5 mV of
+       sense-pair offset sigma adds about 0.9 codes.
+     - medium
+     - A budget line of 0.3 codes for the loop, at most 1.6 mV of summing-node common-mode sigma.
+     - Not built yet: the yield record lists the loop's share as not built (doc/model_records.md),
+       and the loop stays in signoff/pending (dac_cm_flatness).
+   * - 42
+     - A start-up charge from a copy of ibias does not follow the core over corners: it would release
+       the core about 43% high at slow and 33% low at fast.
+     - medium
+     - The core's own gates settle within the 2 us of fast_charge, so the charge goes to the two slow
+       nodes it feeds. MRC and MRD copy MPC into MND at a sixth of their size, MQF and MQN copy MNF
+       into MPF at a tenth, and each copy turns on a driver until its node reaches the core's own
+       level. The copies are skewed 4% so that the drivers let go just short, and only the drivers
+       are switched when fast_charge falls.
+     - bias_wake bench at tt, slow and fast: release error of vc1 - vc2 -0.12%, +0.06% and -0.51%,
+       settled 2.84, 2.93 and 2.75 us after pwr_on from power-down (row vc_wake), and settled before vdd
+       stops rising on a 100 us supply ramp with pwr_on high.

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from olegd import model, rawfile
+from olegd import measure, model, rawfile
 from olegd.drift import retarget
 from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit
 
@@ -392,6 +392,24 @@ def code_spread(codes):
     return int(codes.min()), int(codes.max()), float(codes.std(ddof=1))
 
 
+def wanted_code(delay_of, code):
+    """The code that a draw's delay asks for, unclipped, from its delay in seconds at the trimmed code
+    and its two neighbours, as the ac bench prints it for the transistors."""
+    below, above = max(0, code - 1), min(model.CODES - 1, code + 1)
+    try:
+        return measure.code_wanted(code, delay_of(code) * 1e6, delay_of(below) * 1e6, delay_of(above) * 1e6)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def wanted_spread(codes):
+    """Least and greatest unclipped code, and their sample standard deviation."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2 or not np.all(np.isfinite(codes)):
+        raise BenchError(f"need two or more finite codes, got {codes.tolist()}")
+    return float(codes.min()), float(codes.max()), float(codes.std(ddof=1))
+
+
 def against_budget(sigmas):
     """(group, code sigma, share, within) for each group of the budget, in its order. A group that is
     not built has no sigma and no verdict (None), and every other group must have a sigma."""
@@ -559,18 +577,23 @@ def yield_record(root, folder, header, netlist):
     generator = np.random.default_rng(SEED)
     draws = [pick(spread, sizes, generator) for _ in range(DRAWS)]
     codes = {name: [] for name in DRAWN}
+    wanted = {name: [] for name in DRAWN}
     delays = []
     for picks in draws:
         for name, groups in DRAWN.items():
             filt = compose(nominal, spread, sensitivity, picks, groups)
             trimmed = model.trim(lambda c, filt=filt: filt.delay(c))
             codes[name].append(trimmed)
+            wanted[name].append(wanted_code(filt.delay, trimmed))
             if name == "all":
                 delays.append(filt.delay(trimmed))
     delays = np.array(delays)
     inside = (delays >= DELAY_LIMITS[0]) & (delays <= DELAY_LIMITS[1])
-    spreads = {name: code_spread(values) for name, values in codes.items()}
-    low, high, sigma = spreads["all"]
+
+    # the budget is judged on the unclipped code, so that neither the string's ends nor its whole steps hide a spread
+    low, high, _ = code_spread(codes["all"])
+    spreads = {name: wanted_spread(values) for name, values in wanted.items()}
+    wanted_low, wanted_high, sigma = spreads["all"]
     vc = vc1 - vc2
     vc_nominal = vc1_nominal[0] - vc2_nominal[0]
 
@@ -578,6 +601,8 @@ def yield_record(root, folder, header, netlist):
     print(f"draws = {DRAWS}")
     print(f"code_min = {low}")
     print(f"code_max = {high}")
+    print(f"code_wanted_min = {wanted_low:.2f}")
+    print(f"code_wanted_max = {wanted_high:.2f}")
     print(f"code_sigma = {sigma:.2f}")
     for name in GROUPS + ("rest",):
         print(f"code_sigma_{name} = {spreads[name][2]:.2f}")

@@ -21,7 +21,7 @@ from olegd.records import (BIAS_STEP, BUDGET, CAP_POOL, DRAWS, INPUT_POOL, NOT_B
 
 DOC = "doc/model_records.md"
 OUT = "build/records"
-JOBS = 2
+JOBS = int(os.environ.get("RECORDS_JOBS", "2"))
 # the transistors' trimmed code over fixed seeds, beside the model's yield record
 TRANSISTORS = "signoff/bessel.toml"
 SAMPLES = 10
@@ -50,7 +50,7 @@ def run(bench, corner, config=CONFIG, samples=0):
     record = {"command": " ".join(command), "exit": result.returncode, "minutes": (time.monotonic() - start) / 60}
     if samples:
         try:
-            values = mismatch_figures(result.stdout, bench, corner, ("code", "delay_us"))
+            values = mismatch_figures(result.stdout, bench, corner, ("code", "delay_us", "code_wanted"))
             record.update(values=values, problems=[])
         except BenchError as error:
             record.update(values={}, problems=[str(error)])
@@ -151,13 +151,15 @@ def yield_section(records):
         low, high, sigma = transistors["values"].get(name, ("missing",) * 3)
         return low, high, sigma
 
-    codes, delays = spread("code"), spread("delay_us")
+    codes, delays, wanted = spread("code"), spread("delay_us"), spread("code_wanted")
     lines += ["| figure | model | transistors |", "|---|---|---|",
               f"| draws or samples | {values.get('draws', 'missing')} | {SAMPLES} |",
               f"| code without mismatch | {values.get('nominal_code', 'missing')} | |",
               f"| least code | {values.get('code_min', 'missing')} | {codes[0]} |",
               f"| greatest code | {values.get('code_max', 'missing')} | {codes[1]} |",
-              f"| code sigma | {values.get('code_sigma', 'missing')} | {codes[2]} |",
+              f"| least unclipped code | {values.get('code_wanted_min', 'missing')} | {wanted[0]} |",
+              f"| greatest unclipped code | {values.get('code_wanted_max', 'missing')} | {wanted[1]} |",
+              f"| sigma of the unclipped code | {values.get('code_sigma', 'missing')} | {wanted[2]} |",
               f"| least trimmed delay (us) | {values.get('delay_min_us', 'missing')} | {delays[0]} |",
               f"| greatest trimmed delay (us) | {values.get('delay_max_us', 'missing')} | {delays[1]} |",
               f"| draws inside 0.7425 to 0.7575 us (%) | {values.get('yield_pct', 'missing')} | |", "",
@@ -180,7 +182,9 @@ def budget_table(records):
              "The mismatch budget gives each group of blocks a share of the trimmed code's sigma, taken at "
              f"that group's worst corner, and the shares add as squares to {TOTAL_SHARE:g} codes. A group's "
              "sigma is taken with that group drawn and every other block nominal, and the rest (units, "
-             "capacitors and op-amp bias lines) is drawn as one group. The spare codes are those left between "
+             "capacitors and op-amp bias lines) is drawn as one group. Every sigma is that of the code the "
+             "draw's delay asks for, unclipped: the trimmed code plus the remaining delay error over the local "
+             "code step, as the ac bench prints it for the transistors. The spare codes are those left between "
              f"the nominal code and each end of the string, 0 and 63, after {SPREAD} sigma of all blocks, and a "
              "negative figure is how far the spread runs past that end. A sigma marked over is above its share.",
              "", "| corner | nominal code | all blocks, share " + f"{TOTAL_SHARE:.1f} | "
@@ -212,14 +216,8 @@ def budget_table(records):
     lines.append("")
     ends = [corner for corner, row in rows.items() if row["code_min"] == 0 or row["code_max"] == 63]
     if ends:
-        lines += [f"At {', '.join(ends)} some draws trim at an end of the string (code 0 or 63) and pile up there, "
-                  "so the sigmas at those corners read low and their spare codes read high.", ""]
-    still = [f"{GROUP_NAMES[name]} at {corner}" for corner, row in rows.items() for name in groups
-             if row[f"code_sigma_{name}"] == 0]
-    lines += ["The trim moves in whole codes, so a group that moves the delay by well under a code reads "
-              "anywhere from 0 to about 0.5 codes of sigma, by where the nominal delay falls within its code step. "
-              "Draws that straddle a step read near 0.5, and a sigma of 0.00 means that every draw of the group "
-              "trimmed at the nominal code" + (f" ({', '.join(still)})." if still else "."), ""]
+        lines += [f"At {', '.join(ends)} some draws trim at an end of the string (code 0 or 63), and their "
+                  "unclipped codes run past it.", ""]
 
     if rows:
         worst = worst_corners(rows)

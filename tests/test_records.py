@@ -292,6 +292,38 @@ def test_code_spread_in_both_orders():
         records.code_spread([34, np.nan])
 
 
+def linear_delay(code):
+    # 0.80 us at code 0, falling 0.01 us a code, so code 5 is exactly on target
+    return (0.80 - 0.01 * code) * 1e-6
+
+
+def test_wanted_code_on_a_known_line():
+    assert records.wanted_code(linear_delay, 5) == pytest.approx(5.0)
+    # trimmed one code short: the delay is 0.01 us long, one whole step
+    assert records.wanted_code(linear_delay, 4) == pytest.approx(5.0)
+    assert records.wanted_code(linear_delay, 7) == pytest.approx(5.0)
+
+
+def test_wanted_code_at_the_ends_of_the_string():
+    # past the top end: the code asks for more than 63
+    assert records.wanted_code(lambda code: (0.79 - 0.0005 * code) * 1e-6, 63) == pytest.approx(80.0)
+    assert records.wanted_code(linear_delay, 0) == pytest.approx(5.0)
+
+
+def test_wanted_code_rejects_a_delay_that_rises_with_the_code():
+    with pytest.raises(BenchError):
+        records.wanted_code(lambda code: (0.70 + 0.01 * code) * 1e-6, 5)
+
+
+def test_wanted_spread_in_both_orders():
+    assert records.wanted_spread([53.5, 64.3]) == (53.5, 64.3, pytest.approx(7.637, abs=1e-3))
+    assert records.wanted_spread([64.3, 53.5]) == (53.5, 64.3, pytest.approx(7.637, abs=1e-3))
+    with pytest.raises(BenchError):
+        records.wanted_spread([57.2])
+    with pytest.raises(BenchError):
+        records.wanted_spread([57.2, np.inf])
+
+
 SIM = """ac tt: code=34, delay_us=0.74845
 ac tt mismatch: gd100=7.002e-07..8.5714e-07(sigma 3.24e-08), code=28..52(sigma 7.6), delay_us=0.7468..0.7531(sigma 0.00172)
 row delay_mismatch, met on the schematic: 0.7531 us

@@ -95,7 +95,7 @@ The spectrum below is the THD bench's own transient at the corner with the worst
 
 ## Drift at a fixed code
 
-A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process at 27 C and 3.3 V, holds the code and runs at -20 and 85 C and at 3.0 and 3.6 V. The worst departure is in the table above (row fixed_code_drift, 2% at most). The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`). There the worst point is ff devices at 85 C and 3.0 V, where temperature and supply pull the same way: 2.17%, past the 2% that the row holds one direction at a time. It is listed in signoff/pending.
+A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process at 27 C and 3.3 V, holds the code and runs at -20 and 85 C and at 3.0 and 3.6 V. The worst departure is in the table above (row fixed_code_drift, 2% at most). The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`). There the worst point is ff devices at 85 C and 3.0 V, where temperature and supply pull the same way, with 1.08% (0.53% for tt and 0.72% for ss devices).
 
 ## Mismatch
 

@@ -48,11 +48,13 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The vcm buffer's first polarity was positive feedback.** The loop is negative only with the mirror diode on the inn side.
 
+**The vcm buffer's offset set most of the spread of the mean of vc1 and vc2.** With the core in its series units (below), ten fixed seeds of the vcgen bench at tt spread the mean by 3.93 mV of sigma, and vcmb alone by 2.96 mV, where the budget gives the mean 1.5 mV. The 2/2 mirror load and the 20/2 pair set it. The pair is now 80/4 and the load 5/5 over 77 kOhm of rppd a side, which cuts the load's gm to about a tenth of the pair's, and the mean's sigma is 0.89 mV, vcmb's 0.44 mV (row vc_mean_mismatch, vcgen bench at tt with ten samples). Two things went wrong on the way. With the pair's wells at vdd the operating point at slow failed gmin and source stepping at some codes (code 60 in the wake bench's search, and three trim steps of the ac bench at slow), while the same circuit with the wells at the tail converged. With the wells at the tail, the load's low gm puts the mirror pole near the loop's crossing: at fast the loop margin was 36.7 deg with a 160/4 pair and a 2.4 pF Miller capacitor, and 51.5, 63.1 and 72.6 deg with the 80/4 pair and 2.4, 3.75 and 5.4 pF (loop bench at fast, vcm_pm_deg, scratch copies of the schematic). The Miller capacitor is now 5.4 pF (60 by 60 um), and the margin is 77.0, 81.7 and 72.6 deg at tt, slow and fast (loop bench).
+
 **The replica needs about 46 uA.** The mean of vc1 and vc2 sits 0.31 V (half of Vc at code 63) below the replica node, so the replica runs at about 0.66 V of overdrive. The three blocks draw 128 uA, above the 100 uA of the first budget, and active power is still 4.5 mW (supply bench, tt).
 
 **The slow corner has 0.14 V above vc1 at code 63.** With the bulk at vss the threshold at -20 C leaves too little gate room at 3.0 V, so the follower's current source works in triode there (vcgen bench, slow). The filter still trims at code 28 at slow, far from code 63, but the stretch row vc1_headroom prints the miss.
 
-**vcgen's larger core woke too slowly.** After the core was enlarged for matching, vc1 - vc2 took 3.16 us at tt, 4.80 us at slow and 2.73 us at fast to settle within 0.1% of pwr_on (bias_wake bench, schematic). The core itself settles within about 0.8 us, but nd and pf carry tens of picofarads of 50 um and 10 um long gates that only MPC's and MNF's 26 and 28 uA slew, so the string and the follower loads stayed off until late in the fast-charge phase. We now charge both nodes from small copies of their feed stages. MRC and MRD copy MPC into MND at a sixth of their size, and MQF and MQN copy MNF into MPF at a tenth. Each copy compares its node with the core's own level and turns on a driver (MRU for nd, MQD for pf) until the node gets there, so the levels follow the core at every corner rather than the bias current. The copies are skewed by 4% so that the drivers let go just short of the final values and the feed stages settle the last few millivolts themselves. The copies stay biased while pwr_on is high, 7 uA in all, and only the drivers are switched at the end of fast_charge. Switching the copies off kicked nd by 15 mV, and clamping the comparator nodes there did the same through MRD's gate charge. With the fix the settling is 2.82 us at tt, 2.91 us at slow and 2.73 us at fast (signoff sim signoff/bessel.toml bias_wake at each corner, schematic), and power-down current is unchanged at 4.2, 3.4 and 27.9 nA. At the release vc1 - vc2 is off by -0.12%, +0.06% and -0.51%, and from a 100 us supply ramp with pwr_on tied high it is settled before vdd stops rising. The vcgen bench gives the same Vc and mean as before at tt (vc_trim 0.33038 V, vc_mean_trim 2.3636 V, vcmb_error_mv -0.360), with supply_ua up from 249.5 to 256.2 uA. What is left is the boosts turning off at the end of fast_charge, which moves vc1 - vc2 by up to 10% for about 0.4 us. A slower rise of pgb did not help, and without the boosts vc1 and vc2 are not up within the fast-charge phase at slow.
+**vcgen's larger core woke too slowly.** After the core was enlarged for matching, vc1 - vc2 took 3.16 us at tt, 4.80 us at slow and 2.73 us at fast to settle within 0.1% of pwr_on (bias_wake bench, schematic). The core itself settles within about 0.8 us, but nd and pf carry tens of picofarads of 50 um and 10 um long gates that only MPC's and MNF's 26 and 28 uA slew, so the string and the follower loads stayed off until late in the fast-charge phase. We now charge both nodes from small copies of their feed stages. MRC and MRD copy MPC into MND at a sixth of their size, and MQF and MQN copy MNF into MPF at a tenth. Each copy compares its node with the core's own level and turns on a driver (MRU for nd, MQD for pf) until the node gets there, so the levels follow the core at every corner rather than the bias current. The copies are skewed by 4% so that the drivers let go just short of the final values and the feed stages settle the last few millivolts themselves. The copies stay biased while pwr_on is high, 7 uA in all, and only the drivers are switched at the end of fast_charge. Switching the copies off kicked nd by 15 mV, and clamping the comparator nodes there did the same through MRD's gate charge. With the fix, and with vcmbuf as it is now, the settling is 2.84 us at tt, 2.93 us at slow and 2.75 us at fast (signoff sim signoff/bessel.toml bias_wake at each corner, schematic), so slow has only 0.07 us to spare, and power-down current is unchanged at 4.2, 3.4 and 27.9 nA. At the release vc1 - vc2 is off by -0.12%, +0.06% and -0.51%, and from a 100 us supply ramp with pwr_on tied high it is settled before vdd stops rising. The copies leave Vc and the mean unchanged at tt (vcgen bench before and after them: vc_trim 0.33038 V, vc_mean_trim 2.3636 V), and raise supply_ua from 249.5 to 256.2 uA. What is left is the boosts turning off at the end of fast_charge. While they are on, vc1 and vc2 sit about 0.24 V above their final values with their difference already right, and when they let go the two followers drop at different rates and the string's top node r dips by 28 mV, which moves vc1 - vc2 by up to 10% for about 0.4 us (scratch copy of the bias_wake bench at slow). A slower rise of pgb did not help, and without the boosts vc1 and vc2 are not up within the fast-charge phase at slow.
 
 ## Sequencer and level shifter
 
@@ -118,13 +120,30 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 ## Mismatch at the corners
 
-**vcgen's core sets most of the trim spread, and enlarging it slowed its start.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. Over the ten fixed seeds the present design trims at codes 50 to 63 at slow (sigma 5.67 codes, three samples past the delay row, the worst at 0.8445 us) and 6 to 26 at fast (sigma 6.43 codes, every delay within 0.7471 to 0.7528 us), from the ac bench with ten samples at each corner.
+**vcgen's core sets most of the trim spread, and enlarging it slowed its start.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. Over the ten fixed seeds that first design trimmed at codes 50 to 63 at slow (sigma 5.67 codes, three samples past the delay row, the worst at 0.8445 us) and 6 to 26 at fast (sigma 6.43 codes, every delay within 0.7471 to 0.7528 us), from the ac bench with ten samples at each corner.
+
+**Mismatch is budgeted in codes, at each group's worst corner.** Trim takes out a sample's error only while its code stays inside the string, and the corners already trim at codes 10 (fast) and 57 (slow), with the crossings at 8 to 58. Every sample trims inside at three sigma only if the trimmed code's sigma is about 1.5 codes. We split that between the groups of blocks below. Each share is in codes of sigma at the group's worst corner, and each group also has a figure of its own that a block bench can hold at tt. The yield record draws each group alone and all of them together at tt, slow, fast and the crossings, prints each group's sigma beside its share and the spare codes at three sigma at each end of the string (doc/model_records.md, "Budget at every corner"). The ten transistor samples of the ac bench at slow and fast are its check.
+
+| group | share (codes) | own figure, limit at tt | own figure now | codes now, worst corner |
+|---|---|---|---|---|
+| vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | see the yield record |
+| the four op-amps | 1.0 | output common mode 5 mV | 14.8 mV (the yield record's pool of 100) | see the yield record |
+| I1's input common-mode loop | 0.3 | summing-node common mode 1.6 mV | not built | |
+| units, capacitors, op-amp bias lines | 0.4 | as drawn | | see the yield record |
+| total | 1.5 | | | see the yield record |
+
+The codes in the last column are the model's (yield record, 200 draws). On the transistors the code that the delay asks for spreads by 3.15 codes at slow (53.5 to 64.3) and 2.14 at fast (7.6 to 14.7), over ten fixed seeds of the ac bench at each corner (row code_sigma_corners). vcgen's group is now inside its share, and the op-amps' common-mode offset is what is left. Its fix (see the op-amp section) is the next work, so the rows that it sets stay in signoff/pending.
+
+**vcgen's core is built in series units of MA's own size.** A mirror's current error goes as its threshold spread over its overdrive, and MA's overdrive of about 0.5 V is where MA's K follows the quads' over temperature (see "MA's width sets the residue of the temperature drift"). So the overdrive stays and the cut comes from area. MA is four series units of 1.3/4.5 and thirty fingers wide (39u/4.5u with ng=30 a unit), and MB is four times MA. The series units keep the overdrive at the same current a finger, and the thirty fingers carry 52.5 uA a branch, with Rd scaled to 55 string units (5.3 kOhm) to keep Vc. The core mirror MPA and MPB is 120/10 on a gate of its own at 0.45 V of overdrive, well above what the replica node's headroom allows the feeds. The string and feed sinks are mirrored from MPC into a long NMOS diode (MND, 30/50), away from the core's gate, and MSK and MNF copy MND at 50 um of length. Their common error moves the string and the replica feed together, which the mean of vc1 and vc2 does not see. The devices were picked from the one-group-at-a-time search (mm_ok set to 0 on every other device, ten seeds, vcgen bench at tt, scratch copies). With only vcgen's devices drawn, Vc spreads by 0.30% and the mean by 0.42 mV, against 2.4 to 3.2% and 5.1 mV before. The core now gives 0.20% of Vc, MSK 0.33 mV and MNF 0.22 mV of the mean, and MPC with MND 0.015 mV, where the first core gave 2.73% and 3.5 mV, and MSK 1.07% and 4.1 mV.
+
+The drift at a fixed code fell with it, to 0.41%, 0.56% and 0.93% at tt, slow and fast (drift bench, from 1.27%, 0.68% and 1.82%), and the model's grid over -20, 27 and 85 C against 3.0, 3.3 and 3.6 V now gives 0.53%, 0.72% and 1.08% at its worst point for tt, ss and ff devices, from 2.17% at ff (make model-records), and Vc moves by 0.53% between 3.0 and 3.6 V at tt, from 1.05% (vcgen bench at both supplies). The vcgen bench draws 256 uA at tt with its bias and vcmbuf, against 105 uA before, and the active power is 4.97 mW at tt and 5.78 mW at fast, against 4.47 mW at tt with the first core (supply bench). Power-down current is 0.66 uA at fast. The core's larger gates slowed its start, which the fast charge of nd and pf pays for (see "vcgen's larger core woke too slowly").
 
 The attempts on the row delay_mismatch_corners so far:
 
 1. Followers of 40/4 and core devices of 2.6/9 (an earlier entry): the same codes sample for sample.
 2. MA, MB and MSK at 36 times their area (MA 7/27, MB four fingers of 7/27, MSK 6.58/27), the core mirror, replica feed and follower loads at twice the length and width, and vcmbuf's pair at 40/4 and mirror load at 8/8. The codes then spread over 46 to 63 at slow (sigma 4.99 codes, every delay within 0.7472 to 0.7526 us) and 4 to 15 at fast (sigma 3.23, 0.7482 to 0.7520 us), and the drift row improved to 1.50% at fast. But vc1 - vc2 then settled 8.4 to 8.7 us after pwr_on at tt, slow and fast (bias_wake bench, row vc_wake, 3 us at most, 2.5 to 2.7 us before), because the core's gates carry 36 times the capacitance, so the delay would still be moving for about 3 us after ready. The vcm buffer's loop margin also fell to 40.6 deg at fast (loop bench, vcm_pm_deg, no row yet), which a Miller capacitor of 35 by 35 um in place of 25 by 25 um brought back to 57.6 deg. The change was not kept.
+3. vcgen's core in series units of MA's own size as above, vcmbuf's pair at 80/4 and its load at 5/5 over 77 kOhm, and the fast charge of nd and pf. vcgen's group is inside its share, and the row is met at fast (0.7471 to 0.7521 us, codes 8 to 15). At slow one sample of ten stops at code 63 at 0.75809 us, 0.6 ns past the row, where the delay asks for code 64.3 (ac bench with ten samples at each corner). The codes spread by 3.15 at slow and 2.14 at fast, and the op-amps' share, which is not done yet, is what is left.
 
-What is left after attempt 2 is mostly the op-amps' common-mode offset (see the op-amp section), which the model's yield record puts at 2.72 codes of sigma on its own. A third attempt needs the core's start-up sped up for its larger devices (a stronger start-up pull on pb and g, or a larger fast-charge current) and the op-amps' CMFB offset cut, so the row is listed in signoff/pending.
+The row stays in signoff/pending with its figure until the op-amps' common-mode offset is cut to its share.
 
-**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The one attempt so far, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The row is listed in signoff/pending.
+**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The second, vcgen's core in series units with vcmbuf enlarged (attempt 3 above), meets the row by only 0.03 dB: over the same five seeds the samples trim at codes 6 to 15 and the worst two give -55.03 and -55.31 dB at codes 6 and 7, now led by the second harmonic (-58.59 and -59.67 dB), against -59.02 dB for the nominal filter at code 9 (thd bench at fast with temp -20 and five samples). The op-amps' common-mode offset still sets the low samples, so the row has no margin until their share is done.
