@@ -100,7 +100,7 @@ thd-breakdown: netlist
 plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/bessel doc
 
-# Records on the model, three runs at a time; not part of all
+# Records on the model, two runs at a time unless RECORDS_JOBS says otherwise; not part of all
 .PHONY: model-records
 
 model-records: netlist layout

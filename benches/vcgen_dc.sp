@@ -89,7 +89,7 @@ echo "vc2_code32 = $&v(vc2)"
 echo "vc_code32 = $&vc_code32"
 echo "ov_mid = $&ov_mid"
 
-* code 34, where the filter trims at tt
+* code 34, within a code of where the filter trims at tt
 alter vb1 dc = $vhi
 alter vb1n dc = 0
 op

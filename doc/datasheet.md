@@ -1,6 +1,6 @@
 # Bessel smoothing filter: datasheet
 
-The filter is a fourth-order Bessel lowpass with 0.75 us of group delay and a 450 kHz corner, for the excitation DAC of a bio-impedance patch. It is a fully differential R-MOSFET-C leapfrog on IHP SG13G2 sg13_hv devices at 3.0 to 3.6 V. A 6-bit trim code sets the delay to within 1% at every corner, a wake sequencer brings it from power-down to a settled output in about 3 us, and it draws 0.65 uA while asleep at the fast corner, most of it in the sequencer's standard cells.
+The filter is a fourth-order Bessel lowpass with 0.75 us of group delay and a 450 kHz corner, for the excitation DAC of a bio-impedance patch. It is a fully differential R-MOSFET-C leapfrog on IHP SG13G2 sg13_hv devices at 3.0 to 3.6 V. A 6-bit trim code sets the delay to within 1% at every corner, a wake sequencer brings it from power-down to a settled output in about 3.6 us, and it draws 0.66 uA while asleep at the fast corner, most of it in the sequencer's standard cells.
 
 Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a quad of triode NMOS devices whose gates sit on vc1 and vc2. vcgen makes vc1 and vc2 from a constant-gm core and a geometric rppd string, so the unit's resistance follows rppd and the trim code, not mobility or threshold. The trim moves vc1 and vc2 apart by 0.9% of Vc a code.
 
@@ -35,7 +35,7 @@ The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, 
 
 ## Operation
 
-A rising en opens the sequencer's clock gate and releases its reset through a two-flop synchroniser. The sequencer then raises pwr_on and fast_charge together, drops fast_charge after 16 clocks (2 us at 8 MHz) and raises ready 29 clocks later. During the fast-charge phase the bias mirror and vcgen charge their nodes at a higher current, and the filter is settled within 1% about 3 us after the enable edge and ready rises another 2.7 to 3.0 us after that. A falling en resets every flop at once and closes the sequencer's clock gate, so while the clock runs on the logic draws its leakage and the gate's own clock load, 0.59 uA at the fast corner (supply bench).
+A rising en opens the sequencer's clock gate and releases its reset through a two-flop synchroniser. The sequencer then raises pwr_on and fast_charge together, drops fast_charge after 16 clocks (2 us at 8 MHz) and raises ready 29 clocks later. During the fast-charge phase the bias mirror and vcgen charge their nodes at a higher current, and the filter is settled within 1% about 3.6 us after the enable edge and ready rises another 2.3 to 2.4 us after that. A falling en resets every flop at once and closes the sequencer's clock gate, so while the clock runs on the logic draws its leakage and the gate's own clock load, 0.59 uA at the fast corner (supply bench).
 
 ![Wake at tt: the output, en and ready](datasheet_wake.png)
 
@@ -99,9 +99,11 @@ A part is trimmed once, so the delay it keeps over temperature and supply matter
 
 ## Mismatch
 
-Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at tt (codes 28 to 52) and at fast (codes 6 to 26, 0.7471 to 0.7528 us), but at slow three samples reach code 63 and stay long, the worst at 0.8445 us (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). Most of the spread comes from vcgen's constant-gm core and from the op-amps' common-mode offset: the CMFB holds each op-amp's output within about 17 mV rms of vcm (ota bench over ten seeds at tt), and a millivolt of common mode at a quad moves its resistance by about 0.2%. The model's yield record splits the spread by block (doc/model_records.md). Enlarging the core's devices narrowed the spread enough to meet the row at slow, but slowed vcgen's start from power-down to 8.5 us, so it was not kept (doc/design_notes.md).
+Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at tt (codes 30 to 39, 0.7473 to 0.7531 us) and at fast (codes 8 to 15, 0.7471 to 0.7521 us). At slow one sample stops at code 63 with 0.7581 us, 0.6 ns past the row, where its delay asks for code 64.3 (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). The code that the delay asks for spreads by 3.15 codes at slow and 2.14 at fast, against the 1.5 codes that keep every sample inside the string at three sigma (row code_sigma_corners).
 
-The same offset limits THD where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the nominal filter gives -59.2 dB, but the two samples that trim lowest (codes 5 and 2) give -54.49 and -54.55 dB against the -55 dB row (thd bench, row thd_mismatch_cold). These items are open in signoff/pending.
+Most of the spread comes from the op-amps' common-mode offset. The CMFB holds each op-amp's output within about 15 mV rms of vcm, and a millivolt of common mode at a quad moves its resistance by about 0.2%. vcgen with its vcm buffer spreads Vc by 0.42% and the mean of vc1 and vc2 by 0.89 mV over ten samples at tt (rows vc_mismatch and vc_mean_mismatch), which is about half a code. The model's yield record splits the spread by block at every corner and crossing and gives the spare codes at three sigma (doc/model_records.md).
+
+The same offset limits THD where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the nominal filter gives -59.0 dB, and the two samples that trim lowest (codes 6 and 7) give -55.03 and -55.31 dB against the -55 dB row (thd bench, row thd_mismatch_cold). The open items are in signoff/pending.
 
 ## Noise
 

@@ -56,6 +56,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **vcgen's larger core woke too slowly.** After the core was enlarged for matching, vc1 - vc2 took 3.16 us at tt, 4.80 us at slow and 2.73 us at fast to settle within 0.1% of pwr_on (bias_wake bench, schematic). The core itself settles within about 0.8 us, but nd and pf carry tens of picofarads of 50 um and 10 um long gates that only MPC's and MNF's 26 and 28 uA slew, so the string and the follower loads stayed off until late in the fast-charge phase. We now charge both nodes from small copies of their feed stages. MRC and MRD copy MPC into MND at a sixth of their size, and MQF and MQN copy MNF into MPF at a tenth. Each copy compares its node with the core's own level and turns on a driver (MRU for nd, MQD for pf) until the node gets there, so the levels follow the core at every corner rather than the bias current. The copies are skewed by 4% so that the drivers let go just short of the final values and the feed stages settle the last few millivolts themselves. The copies stay biased while pwr_on is high, 7 uA in all, and only the drivers are switched at the end of fast_charge. Switching the copies off kicked nd by 15 mV, and clamping the comparator nodes there did the same through MRD's gate charge. With the fix, and with vcmbuf as it is now, the settling is 2.84 us at tt, 2.93 us at slow and 2.75 us at fast (signoff sim signoff/bessel.toml bias_wake at each corner, schematic), so slow has only 0.07 us to spare, and power-down current is unchanged at 4.2, 3.4 and 27.9 nA. At the release vc1 - vc2 is off by -0.12%, +0.06% and -0.51%, and from a 100 us supply ramp with pwr_on tied high it is settled before vdd stops rising. The copies leave Vc and the mean unchanged at tt (vcgen bench before and after them: vc_trim 0.33038 V, vc_mean_trim 2.3636 V), and raise supply_ua from 249.5 to 256.2 uA. What is left is the boosts turning off at the end of fast_charge. While they are on, vc1 and vc2 sit about 0.24 V above their final values with their difference already right, and when they let go the two followers drop at different rates and the string's top node r dips by 28 mV, which moves vc1 - vc2 by up to 10% for about 0.4 us (scratch copy of the bias_wake bench at slow). A slower rise of pgb did not help, and without the boosts vc1 and vc2 are not up within the fast-charge phase at slow.
 
+**At the hot end of the slow crossings the core settles late.** At ss devices, 85 C, high passives and 3.0 V vc1 - vc2 settles 3.05 us after pwr_on, past the 3 us of vc_wake, where the first core took 2.79 us (bias_wake bench in `make crossings`). Here the release is not the problem. The core's own current, read as the voltage across Rd at sb, is still 0.27% low when fast_charge falls and closes in with a time constant of about 0.33 us, and nd and pf follow it, so vc1 - vc2 is 17% low at the release with the boosts pinned against vdd, and still 0.1% off at 3.05 us (scratch copy of the bias_wake deck at that crossing). Smaller boosts give a release error of 0.8% but still 3.03 us. The fix is the one planned for the core's gates: charge g and pb from a small copy of the core, built from MA's units and the string's rppd, which settles in a few tens of nanoseconds, and let the core take over at the end of fast_charge. It is not built yet, and the item is listed in signoff/pending. At 3.6 V the same crossing settles in 2.96 us.
+
 ## Sequencer and level shifter
 
 **Every clock edge counted twice.** The input bridge reported unknown between its two thresholds, and Icarus took 0, x, 1 as two rising edges, so ready came at 2.9 us. The bridges now have one threshold at 0.6 V.
@@ -126,13 +128,13 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 | group | share (codes) | own figure, limit at tt | own figure now | codes now, worst corner |
 |---|---|---|---|---|
-| vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | see the yield record |
-| the four op-amps | 1.0 | output common mode 5 mV | 14.8 mV (the yield record's pool of 100) | see the yield record |
+| vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | 0.53 at ff_cold_low_3v0 |
+| the four op-amps | 1.0 | output common mode 5 mV | 14.8 mV (the yield record's pool of 100) | 3.20 at slow, over |
 | I1's input common-mode loop | 0.3 | summing-node common mode 1.6 mV | not built | |
-| units, capacitors, op-amp bias lines | 0.4 | as drawn | | see the yield record |
-| total | 1.5 | | | see the yield record |
+| units, capacitors, op-amp bias lines | 0.4 | as drawn | | 0.27 at ff_cold_low_3v0 |
+| total | 1.5 | | | 3.21 at slow, over |
 
-The codes in the last column are the model's (yield record, 200 draws). On the transistors the code that the delay asks for spreads by 3.15 codes at slow (53.5 to 64.3) and 2.14 at fast (7.6 to 14.7), over ten fixed seeds of the ac bench at each corner (row code_sigma_corners). vcgen's group is now inside its share, and the op-amps' common-mode offset is what is left. Its fix (see the op-amp section) is the next work, so the rows that it sets stay in signoff/pending.
+The codes in the last column are the model's (yield record, 200 draws, `make model-records`), on the code that each draw's delay asks for, unclipped. At tt the model gives 2.72 codes against 2.69 on the transistors' ten seeds. At three sigma the spread runs 3.6 codes past code 63 at slow and leaves 0.06 codes below code 0 at the cold fast crossing. On the transistors the code that the delay asks for spreads by 3.15 codes at slow (53.5 to 64.3) and 2.14 at fast (7.6 to 14.7), over ten fixed seeds of the ac bench at each corner (row code_sigma_corners). vcgen's group is now inside its share, and the op-amps' common-mode offset is what is left. Its fix (see the op-amp section) is the next work, so the rows that it sets stay in signoff/pending.
 
 **vcgen's core is built in series units of MA's own size.** A mirror's current error goes as its threshold spread over its overdrive, and MA's overdrive of about 0.5 V is where MA's K follows the quads' over temperature (see "MA's width sets the residue of the temperature drift"). So the overdrive stays and the cut comes from area. MA is four series units of 1.3/4.5 and thirty fingers wide (39u/4.5u with ng=30 a unit), and MB is four times MA. The series units keep the overdrive at the same current a finger, and the thirty fingers carry 52.5 uA a branch, with Rd scaled to 55 string units (5.3 kOhm) to keep Vc. The core mirror MPA and MPB is 120/10 on a gate of its own at 0.45 V of overdrive, well above what the replica node's headroom allows the feeds. The string and feed sinks are mirrored from MPC into a long NMOS diode (MND, 30/50), away from the core's gate, and MSK and MNF copy MND at 50 um of length. Their common error moves the string and the replica feed together, which the mean of vc1 and vc2 does not see. The devices were picked from the one-group-at-a-time search (mm_ok set to 0 on every other device, ten seeds, vcgen bench at tt, scratch copies). With only vcgen's devices drawn, Vc spreads by 0.30% and the mean by 0.42 mV, against 2.4 to 3.2% and 5.1 mV before. The core now gives 0.20% of Vc, MSK 0.33 mV and MNF 0.22 mV of the mean, and MPC with MND 0.015 mV, where the first core gave 2.73% and 3.5 mV, and MSK 1.07% and 4.1 mV.
 
