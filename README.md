@@ -49,30 +49,33 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7484 us (code 34) | 0.7471 us (code 57) | 0.7499 us (code 11) | ac |
-| delay departure below 400 kHz | 25 ns at most | 4.1 ns | 6.7 ns | 8.5 ns | ac |
+| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7528 us (code 33) | 0.7517 us (code 57) | 0.7490 us (code 10) | ac |
+| delay departure below 400 kHz | 25 ns at most | 4.1 ns | 6.6 ns | 8.3 ns | ac |
 | DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.04 dB | -0.05 dB | ac |
-| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -64.8 dB | -68.1 dB | -65.0 dB | thd |
-| settling from the enable edge | 10 us at most | 3.10 us | 2.96 us | 3.23 us | wake |
-| ready after the output has settled | 0 us at least | 2.84 us | 2.98 us | 2.71 us | wake |
-| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7478 us | 0.7472 us | 0.7484 us | main |
-| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.27% | 0.68% | 1.82% | drift |
-| active power | 6 mW at most | 4.47 mW | | | supply |
-| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.008% | 0.003% | model |
+| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -64.5 dB | -67.7 dB | -64.9 dB | thd |
+| settling from the enable edge | 10 us at most | 3.62 us | 3.65 us | 3.58 us | wake |
+| ready after the output has settled | 0 us at least | 2.32 us | 2.29 us | 2.36 us | wake |
+| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7522 us | 0.7518 us | 0.7476 us | main |
+| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 0.41% | 0.56% | 0.93% | drift |
+| active power | 6 mW at most | 4.97 mW | | | supply |
+| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.007% | 0.003% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
-| power-down current, logic included | 2 uA at most | | | 0.648 uA | supply |
-| least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.7 dB | ota |
+| power-down current, logic included | 2 uA at most | | | 0.661 uA | supply |
+| least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.8 dB | ota |
 | least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 81.7 MHz | 82.8 MHz | 79.2 MHz | ota |
-| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.82 us | 2.91 us | 2.73 us | bias_wake |
-| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7468 to 0.7531 us | 0.7472 to 0.8445 us, missed | 0.7471 to 0.7528 us | ac |
-| least differential loop phase margin | 55 deg at least | 86.5 deg | 70.1 deg | 87.0 deg | loop |
-| least common-mode loop phase margin | 45 deg at least | 59.8 deg | 65.7 deg | 52.5 deg | loop |
-| largest loop gain of vcgen's core | -3 dB at most | -4.0 dB | -4.2 dB | -3.8 dB | loop |
-| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 551 uV rms, missed | | | noise |
-| THD (stretch) | -65 dB at most | -64.8 dB, missed | -68.1 dB | -65.0 dB, missed | thd |
+| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.84 us | 2.93 us | 2.75 us | bias_wake |
+| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7473 to 0.7531 us | 0.7471 to 0.7581 us, missed | 0.7471 to 0.7521 us | ac |
+| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 3.15 codes, missed | 2.14 codes, missed | ac |
+| Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.42% and 0.89 mV | | | vcgen |
+| least differential loop phase margin | 55 deg at least | 86.4 deg | 70.1 deg | 86.8 deg | loop |
+| least common-mode loop phase margin | 45 deg at least | 61.0 deg | 66.6 deg | 53.9 deg | loop |
+| vcm buffer loop phase margin | 55 deg at least | 77.0 deg | 81.7 deg | 72.6 deg | loop |
+| largest loop gain of vcgen's core | -3 dB at most | -3.9 dB | -4.1 dB | -3.7 dB | loop |
+| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 556 uV rms, missed | | | noise |
+| THD (stretch) | -65 dB at most | -64.5 dB, missed | -67.7 dB | -64.9 dB, missed | thd |
 
-Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7468 to 0.7531 us and the DC gain within -0.043 to +0.051 dB, and THD over five samples is -58.2 dB at worst. With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.15 to +0.16 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7473 to 0.7531 us and the DC gain within -0.065 to +0.114 dB, and THD over five samples is -59.1 dB at worst. With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.15 to +0.16 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
 
 ![Gain and group delay of the trimmed filter at each corner](doc/datasheet_ac.png)
 
@@ -99,4 +102,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone, of commit d4f6598, took 1579 s on 8 cores and ended SIGNOFF PASS for both bessel and integ2. The figures in the table come from that run, except the op-amp, bias_wake and mismatch rows at slow and fast, which come from `signoff sim` of those benches at each corner on the present design. Two rows are open and listed in `signoff/pending`, so the present design ends SIGNOFF OPEN: the delay over ten mismatch samples at slow and THD over five mismatch samples at the cold fast crossing. So are the project's own items (the flatness with the DAC's common mode 50 mV off vcm, the trimmed code's spread under mismatch, the drift at the hot, low-supply grid corner, the vc1 headroom at one crossing and the isolated p-well).
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit c29be6e, took 1895 s on 8 cores and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from that run. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).

@@ -3,584 +3,681 @@
 
 The sign-off holds every row at tt, slow and fast. The crossings below are the other ends of the specification's ranges, where process, passives and temperature pull the same way: each block's shortest bench is run once at each of them, outside CI, and every row that its bench carries is judged there, stretch rows and typical-only rows included. The corners are defined in crossings/crossings.toml. Each section names the cells simulated from their extracted layout, and the rest are schematics netlisted from xschem.
 
-Run of 2026-12-24 08:13 UTC, on commit 9c9b00f. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
+Run of 2026-12-25 06:33 UTC, on commit 646a290. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
 
 | crossing | corner | missed |
 |---|---|---|
-| ss_hot_high_3v0 | ss devices, 85 C, high passives, 3.0 V | unit_hd3 (stretch row), vc1_headroom (stretch row) |
+| ss_hot_high_3v0 | ss devices, 85 C, high passives, 3.0 V | unit_hd3 (stretch row), vc1_headroom (stretch row), vc_wake |
 | ss_hot_high_3v6 | ss devices, 85 C, high passives, 3.6 V | unit_hd3 (stretch row) |
-| ff_cold_low_3v0 | ff devices, -20 C, low passives, 3.0 V | unit_hd3 (stretch row) |
-| ff_cold_low_3v6 | ff devices, -20 C, low passives, 3.6 V | unit_hd3 (stretch row) |
+| ff_cold_low_3v0 | ff devices, -20 C, low passives, 3.0 V | unit_hd3 (stretch row), thd_goal (stretch row) |
+| ff_cold_low_3v6 | ff devices, -20 C, low passives, 3.6 V | unit_hd3 (stretch row), thd_goal (stretch row) |
 | slow | slow corner: ss devices, -20 C, high passives, 3.0 V | unit_hd3 (stretch row) |
 | ff_hot_low_3v0 | ff devices, 85 C, low passives, 3.0 V | unit_hd3 (stretch row) |
+| ff_cold_low_3v6, 5 samples | THD bench over mismatch | none |
 
 ## ss_hot_high_3v0
 
-ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 2.8 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 5.8 min (exit 1). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.571 |  |
-| vcgen | vcgen | vc2_code0 | 2.2782 |  |
-| vcgen | vcgen | vc_code0 | 0.29276 |  |
-| vcgen | vcgen | vc1_code32 | 2.6195 |  |
-| vcgen | vcgen | vc2_code32 | 2.2296 |  |
-| vcgen | vcgen | vc_code32 | 0.3899 |  |
-| vcgen | vcgen | ov_mid | 0.3373 |  |
-| vcgen | vcgen | vc1_code63 | 2.6823 |  |
-| vcgen | vcgen | vc2_code63 | 2.1668 |  |
-| vcgen | vcgen | vc_code63 | 0.51545 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.31774 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.88729 |  |
-| vcgen | vcgen | ov2_min | 0.079511 |  |
-| vcgen | vcgen | vt_quad | 0.88333 |  |
-| vcgen | vcgen | ov2_min_quad | 0.08348 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 111.68 |  |
-| vcgen | vcgen | replica_ua | 31.672 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.38467 |  |
-| ota | ota | supply_ua | 310.18 |  |
-| ota | ota | cm_error_mv | -3.1428 |  |
-| ota | ota | gain_dc | 74.754 |  |
-| ota | ota | gain_1m | 67.467 |  |
-| ota | ota | ugf | 2.8119e+07 |  |
-| ota | ota | dc_gain_db | 74.754 |  |
-| ota | ota | gbw_mhz | 67.467 |  |
-| ota | ota | ugf_mhz | 28.119 |  |
-| ota | ota | dm_100k | 32.451 |  |
-| ota | ota | dm_fc | 1.6963e+07 |  |
-| ota | ota | dm_loop_100k_db | 32.45 |  |
-| ota | ota | dm_ph | -102.91 |  |
-| ota | ota | dm_fc_mhz | 16.963 |  |
-| ota | ota | dm_pm_deg | 77.088 |  |
-| ota | ota | cm_1k | 60.787 |  |
-| ota | ota | cm_fc | 5.2233e+06 |  |
-| ota | ota | cm_loop_1k_db | 60.787 |  |
-| ota | ota | cm_ph | -118.81 |  |
-| ota | ota | cm_fc_mhz | 5.2233 |  |
-| ota | ota | cm_pm_deg | 61.19 |  |
-| rmos | unit | hd2_db | -258.43 |  |
-| rmos | unit | hd3_db | -60.471 | unit_hd3 |
-| rmos | unit | req_kohm | 108.12 |  |
-| bias | bias_wake | vd_final | 0.3899 |  |
+| vcgen | vcgen | vc1_code0 | 2.5725 |  |
+| vcgen | vcgen | vc2_code0 | 2.2762 |  |
+| vcgen | vcgen | vc_code0 | 0.29631 |  |
+| vcgen | vcgen | vc1_code32 | 2.6217 |  |
+| vcgen | vcgen | vc2_code32 | 2.227 |  |
+| vcgen | vcgen | vc_code32 | 0.39464 |  |
+| vcgen | vcgen | ov_mid | 0.33581 |  |
+| vcgen | vcgen | vc_trim | 0.40179 |  |
+| vcgen | vcgen | vc_mean_trim | 2.4243 |  |
+| vcgen | vcgen | vc1_code63 | 2.6852 |  |
+| vcgen | vcgen | vc2_code63 | 2.1634 |  |
+| vcgen | vcgen | vc_code63 | 0.52177 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.3148 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.88854 |  |
+| vcgen | vcgen | ov2_min | 0.07489 |  |
+| vcgen | vcgen | vt_quad | 0.88329 |  |
+| vcgen | vcgen | ov2_min_quad | 0.080138 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 282.04 |  |
+| vcgen | vcgen | replica_ua | 33.245 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.68878 |  |
+| ota | ota | gain_dc | 73.053..74.976 |  |
+| ota | ota | gain_1m | 64.138..69.409 |  |
+| ota | ota | opamp1_dc_gain_db | 74.976 |  |
+| ota | ota | opamp1_gbw_mhz | 68.589 |  |
+| ota | ota | opamp2_dc_gain_db | 74.975 |  |
+| ota | ota | opamp2_gbw_mhz | 64.138 |  |
+| ota | ota | opamp3_dc_gain_db | 74.972 |  |
+| ota | ota | opamp3_gbw_mhz | 69.409 |  |
+| ota | ota | opamp4_dc_gain_db | 73.053 |  |
+| ota | ota | opamp4_gbw_mhz | 67.262 |  |
+| ota | ota | dc_gain_db | 73.053 | ota_dc_gain |
+| ota | ota | gbw_mhz | 64.138 | ota_gbw |
+| rmos | unit | hd2_db | -239.35 |  |
+| rmos | unit | hd3_db | -60.653 | unit_hd3 |
+| rmos | unit | req_kohm | 106.92 |  |
+| bias | bias_wake | vd_final | 0.39464..0.39464 |  |
 | bias | bias_wake | i_final | -1.0182e-05 |  |
-| bias | bias_wake | idd_off | -3.684e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.2912e-06 |  |
-| bias | bias_wake | t_bias_settle | 8.8855e-07 |  |
-| bias | bias_wake | idd_off_na | 3.684 |  |
-| bias | bias_wake | t_vd_settle_us | 2.7912 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.79124 |  |
-| bias | bias_wake | t_bias_after_fc_us | -1.6115 |  |
-| filter | ac | gd100 | 7.4199e-07..9.4937e-07 |  |
-| filter | ac | code | 58 |  |
-| filter | ac | delay_below_us | 0.75483 |  |
-| filter | ac | delay_above_us | 0.74199 |  |
-| filter | ac | delay_us | 0.74838 | delay |
-| filter | ac | delay_dev_ns | 5.5606 | delay_flatness |
-| filter | ac | dc_gain_db | 0.029604 | dc_gain |
-| filter | ac | source_loss_db | -0.013136 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4674e-07..9.8213e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75976 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74674 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75321 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.83 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.051072 | dc_gain_dac_cm |
+| bias | bias_wake | idd_off | -4.1044e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.549e-06 |  |
+| bias | bias_wake | t_bias_settle | 8.8866e-07 |  |
+| bias | bias_wake | vd_release | 0.32613 |  |
+| bias | bias_wake | idd_off_na | 4.1044 |  |
+| bias | bias_wake | t_vd_settle_us | 3.049 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 1.049 |  |
+| bias | bias_wake | t_bias_after_fc_us | -1.6113 |  |
+| bias | bias_wake | release_err_pct | -17.36 |  |
+| bias | bias_wake | vr_final | 0.39464 |  |
+| bias | bias_wake | t_ramp_settle | 9.8353e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.6474 |  |
+| filter | ac | gd100 | 7.3313e-07..9.3741e-07 |  |
+| filter | ac | code | 56 |  |
+| filter | ac | delay_below_us | 0.75868 |  |
+| filter | ac | delay_above_us | 0.74575 |  |
+| filter | ac | delay_us | 0.75217 | delay |
+| filter | ac | delay_dev_ns | 5.5034 | delay_flatness |
+| filter | ac | dc_gain_db | 0.028977 | dc_gain |
+| filter | ac | source_loss_db | -0.013134 |  |
+| filter | ac | code_wanted | 56.336 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4412e-07..9.6977e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 60 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75708 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74412 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75056 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.419 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.050374 | dc_gain_dac_cm |
 | filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01325 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.446e-07..9.1841e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 54 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75739 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7446 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75096 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 21.046 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12116 | dc_gain_dac_cm |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.087 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3576e-07..9.0689e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75473 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74201 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74834 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 21.057 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12129 | dc_gain_dac_cm |
 | filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.012999 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.738 |  |
+| filter | thd | gd100 | 7.3313e-07..9.3741e-07 |  |
+| filter | thd | code | 56 |  |
+| filter | thd | thd_db | -70.776 | thd, thd_goal |
+| filter | thd | hd2_db | -110.19 |  |
+| filter | thd | hd3_db | -70.781 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.4713 dB (at most -65) at ss_hot_high_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.317741 V (at least 0.35) at ss_hot_high_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0834798 V (at least 0.05) at ss_hot_high_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121158 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.051072 to 0.12116 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.748377 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.56065 ns (at most 25) at ss_hot_high_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0296045 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.6525 dB (at most -65) at ss_hot_high_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0801384 V (at least 0.05) at ss_hot_high_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 73.0526 dB (at least 70) at ss_hot_high_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 64.1377 MHz (at least 30) at ss_hot_high_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121285 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.050374 to 0.12129 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752171 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.50344 ns (at most 25) at ss_hot_high_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0289775 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -70.7764 dB (at most -55) at ss_hot_high_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -70.7764 dB (at most -65) at ss_hot_high_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -60.4713 dB (at most -65) at ss_hot_high_3v0
-- row vc1_headroom (stretch row), missed on the schematic: 0.317741 V (at least 0.35) at ss_hot_high_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -60.6525 dB (at most -65) at ss_hot_high_3v0
+- row vc1_headroom (stretch row), missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0
+- row vc_wake, missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0
 
 ## ss_hot_high_3v6
 
-ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 5.0 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.5742 |  |
-| vcgen | vcgen | vc2_code0 | 2.2785 |  |
-| vcgen | vcgen | vc_code0 | 0.2957 |  |
-| vcgen | vcgen | vc1_code32 | 2.6233 |  |
-| vcgen | vcgen | vc2_code32 | 2.2295 |  |
-| vcgen | vcgen | vc_code32 | 0.39384 |  |
-| vcgen | vcgen | ov_mid | 0.33905 |  |
-| vcgen | vcgen | vc1_code63 | 2.6867 |  |
-| vcgen | vcgen | vc2_code63 | 2.166 |  |
-| vcgen | vcgen | vc_code63 | 0.52073 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.91325 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.88733 |  |
-| vcgen | vcgen | ov2_min | 0.078683 |  |
-| vcgen | vcgen | vt_quad | 0.88332 |  |
-| vcgen | vcgen | ov2_min_quad | 0.082697 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 113.17 |  |
-| vcgen | vcgen | replica_ua | 32.11 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.38449 |  |
-| ota | ota | supply_ua | 311.46 |  |
-| ota | ota | cm_error_mv | -3.0261 |  |
-| ota | ota | gain_dc | 74.792 |  |
-| ota | ota | gain_1m | 67.734 |  |
-| ota | ota | ugf | 2.8219e+07 |  |
-| ota | ota | dc_gain_db | 74.792 |  |
-| ota | ota | gbw_mhz | 67.734 |  |
-| ota | ota | ugf_mhz | 28.219 |  |
-| ota | ota | dm_100k | 32.485 |  |
-| ota | ota | dm_fc | 1.7044e+07 |  |
-| ota | ota | dm_loop_100k_db | 32.485 |  |
-| ota | ota | dm_ph | -103.04 |  |
-| ota | ota | dm_fc_mhz | 17.044 |  |
-| ota | ota | dm_pm_deg | 76.958 |  |
-| ota | ota | cm_1k | 59.546 |  |
-| ota | ota | cm_fc | 5.2193e+06 |  |
-| ota | ota | cm_loop_1k_db | 59.546 |  |
-| ota | ota | cm_ph | -118.71 |  |
-| ota | ota | cm_fc_mhz | 5.2193 |  |
-| ota | ota | cm_pm_deg | 61.288 |  |
-| rmos | unit | hd2_db | -240.88 |  |
-| rmos | unit | hd3_db | -60.682 | unit_hd3 |
-| rmos | unit | req_kohm | 107.57 |  |
-| bias | bias_wake | vd_final | 0.39384..0.39384 |  |
+| vcgen | vcgen | vc1_code0 | 2.5751 |  |
+| vcgen | vcgen | vc2_code0 | 2.2771 |  |
+| vcgen | vcgen | vc_code0 | 0.298 |  |
+| vcgen | vcgen | vc1_code32 | 2.6246 |  |
+| vcgen | vcgen | vc2_code32 | 2.2277 |  |
+| vcgen | vcgen | vc_code32 | 0.3969 |  |
+| vcgen | vcgen | ov_mid | 0.33755 |  |
+| vcgen | vcgen | vc_trim | 0.40409 |  |
+| vcgen | vcgen | vc_mean_trim | 2.4261 |  |
+| vcgen | vcgen | vc1_code63 | 2.6885 |  |
+| vcgen | vcgen | vc2_code63 | 2.1637 |  |
+| vcgen | vcgen | vc_code63 | 0.52479 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.91149 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.88857 |  |
+| vcgen | vcgen | ov2_min | 0.075156 |  |
+| vcgen | vcgen | vt_quad | 0.88329 |  |
+| vcgen | vcgen | ov2_min_quad | 0.080428 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 284.12 |  |
+| vcgen | vcgen | replica_ua | 33.576 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.70212 |  |
+| ota | ota | gain_dc | 73.114..75.038 |  |
+| ota | ota | gain_1m | 64.728..70.047 |  |
+| ota | ota | opamp1_dc_gain_db | 75.038 |  |
+| ota | ota | opamp1_gbw_mhz | 69.22 |  |
+| ota | ota | opamp2_dc_gain_db | 75.037 |  |
+| ota | ota | opamp2_gbw_mhz | 64.728 |  |
+| ota | ota | opamp3_dc_gain_db | 75.034 |  |
+| ota | ota | opamp3_gbw_mhz | 70.047 |  |
+| ota | ota | opamp4_dc_gain_db | 73.114 |  |
+| ota | ota | opamp4_gbw_mhz | 67.887 |  |
+| ota | ota | dc_gain_db | 73.114 | ota_dc_gain |
+| ota | ota | gbw_mhz | 64.728 | ota_gbw |
+| rmos | unit | hd2_db | -246.41 |  |
+| rmos | unit | hd3_db | -60.795 | unit_hd3 |
+| rmos | unit | req_kohm | 106.79 |  |
+| bias | bias_wake | vd_final | 0.3969 |  |
 | bias | bias_wake | i_final | -1.0261e-05 |  |
-| bias | bias_wake | idd_off | -4.4703e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.1168e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6403e-06 |  |
-| bias | bias_wake | idd_off_na | 4.4703 |  |
-| bias | bias_wake | t_vd_settle_us | 2.6168 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.61676 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.14026 |  |
-| filter | ac | gd100 | 7.3723e-07..9.43e-07 |  |
-| filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.75643 |  |
-| filter | ac | delay_above_us | 0.74355 |  |
-| filter | ac | delay_us | 0.74996 | delay |
-| filter | ac | delay_dev_ns | 5.49 | delay_flatness |
-| filter | ac | dc_gain_db | 0.02919 | dc_gain |
-| filter | ac | source_loss_db | -0.013142 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4182e-07..9.754e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75473 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74182 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74823 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.103 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.049362 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013257 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3992e-07..9.1238e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75906 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74623 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75261 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.981 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12049 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013007 |  |
+| bias | bias_wake | idd_off | -5.0534e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.4604e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.6404e-06 |  |
+| bias | bias_wake | vd_release | 0.39438 |  |
+| bias | bias_wake | idd_off_na | 5.0534 |  |
+| bias | bias_wake | t_vd_settle_us | 2.9604 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.96036 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.1404 |  |
+| bias | bias_wake | release_err_pct | -0.63324 |  |
+| bias | bias_wake | vr_final | 0.3969 |  |
+| bias | bias_wake | t_ramp_settle | 9.786e-05 |  |
+| bias | bias_wake | ramp_settle_us | -2.1402 |  |
+| filter | ac | gd100 | 7.3139e-07..9.3512e-07 |  |
+| filter | ac | code | 56 |  |
+| filter | ac | delay_below_us | 0.75687 |  |
+| filter | ac | delay_above_us | 0.74398 |  |
+| filter | ac | delay_us | 0.75038 | delay |
+| filter | ac | delay_dev_ns | 5.4896 | delay_flatness |
+| filter | ac | dc_gain_db | 0.029155 | dc_gain |
+| filter | ac | source_loss_db | -0.013141 |  |
+| filter | ac | code_wanted | 56.059 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4226e-07..9.6726e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 60 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75517 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74226 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74868 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.159 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.049523 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013256 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 59.795 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3411e-07..9.0479e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 52 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75949 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74665 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75303 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.997 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12062 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013005 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.471 |  |
+| filter | thd | gd100 | 7.3139e-07..9.3512e-07 |  |
+| filter | thd | code | 56 |  |
+| filter | thd | thd_db | -71.936 | thd, thd_goal |
+| filter | thd | hd2_db | -110.33 |  |
+| filter | thd | hd3_db | -71.938 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.6817 dB (at most -65) at ss_hot_high_3v6 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.913254 V (at least 0.35) at ss_hot_high_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0826968 V (at least 0.05) at ss_hot_high_3v6 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.120491 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.049362 to 0.12049 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749956 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.49003 ns (at most 25) at ss_hot_high_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0291899 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.7954 dB (at most -65) at ss_hot_high_3v6 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.911487 V (at least 0.35) at ss_hot_high_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0804278 V (at least 0.05) at ss_hot_high_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 73.1137 dB (at least 70) at ss_hot_high_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 64.7279 MHz (at least 30) at ss_hot_high_3v6 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.96036 us (at most 3) at ss_hot_high_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.120618 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.049523 to 0.12062 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.750382 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.48958 ns (at most 25) at ss_hot_high_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0291549 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -71.9356 dB (at most -55) at ss_hot_high_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -71.9356 dB (at most -65) at ss_hot_high_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -60.6817 dB (at most -65) at ss_hot_high_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -60.7954 dB (at most -65) at ss_hot_high_3v6
 
 ## ff_cold_low_3v0
 
-ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 2.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 6.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4134 |  |
-| vcgen | vcgen | vc2_code0 | 2.2022 |  |
-| vcgen | vcgen | vc_code0 | 0.21121 |  |
-| vcgen | vcgen | vc1_code32 | 2.4484 |  |
+| vcgen | vcgen | vc1_code0 | 2.4109 |  |
+| vcgen | vcgen | vc2_code0 | 2.2018 |  |
+| vcgen | vcgen | vc_code0 | 0.20909 |  |
+| vcgen | vcgen | vc1_code32 | 2.4457 |  |
 | vcgen | vcgen | vc2_code32 | 2.1671 |  |
-| vcgen | vcgen | vc_code32 | 0.28136 |  |
-| vcgen | vcgen | ov_mid | 0.26619 |  |
-| vcgen | vcgen | vc1_code63 | 2.4931 |  |
-| vcgen | vcgen | vc2_code63 | 2.1224 |  |
-| vcgen | vcgen | vc_code63 | 0.37079 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.50685 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.84157 |  |
-| vcgen | vcgen | ov2_min | 0.080794 |  |
+| vcgen | vcgen | vc_code32 | 0.27854 |  |
+| vcgen | vcgen | ov_mid | 0.26377 |  |
+| vcgen | vcgen | vc_trim | 0.28355 |  |
+| vcgen | vcgen | vc_mean_trim | 2.3064 |  |
+| vcgen | vcgen | vc1_code63 | 2.4899 |  |
+| vcgen | vcgen | vc2_code63 | 2.1229 |  |
+| vcgen | vcgen | vc_code63 | 0.36708 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.51007 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.84262 |  |
+| vcgen | vcgen | ov2_min | 0.080227 |  |
 | vcgen | vcgen | vt_quad | 0.83909 |  |
-| vcgen | vcgen | ov2_min_quad | 0.08327 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 101.44 |  |
-| vcgen | vcgen | replica_ua | 26.794 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.35892 |  |
-| ota | ota | supply_ua | 309.21 |  |
-| ota | ota | cm_error_mv | -2.7163 |  |
-| ota | ota | gain_dc | 75.339 |  |
-| ota | ota | gain_1m | 108.3 |  |
-| ota | ota | ugf | 4.2305e+07 |  |
-| ota | ota | dc_gain_db | 75.339 |  |
-| ota | ota | gbw_mhz | 108.3 |  |
-| ota | ota | ugf_mhz | 42.305 |  |
-| ota | ota | dm_100k | 36.494 |  |
-| ota | ota | dm_fc | 2.4922e+07 |  |
-| ota | ota | dm_loop_100k_db | 36.494 |  |
-| ota | ota | dm_ph | -107.11 |  |
-| ota | ota | dm_fc_mhz | 24.922 |  |
-| ota | ota | dm_pm_deg | 72.889 |  |
-| ota | ota | cm_1k | 60.008 |  |
-| ota | ota | cm_fc | 7.7492e+06 |  |
-| ota | ota | cm_loop_1k_db | 60.008 |  |
-| ota | ota | cm_ph | -122.24 |  |
-| ota | ota | cm_fc_mhz | 7.7492 |  |
-| ota | ota | cm_pm_deg | 57.759 |  |
-| rmos | unit | hd2_db | -241.14 |  |
-| rmos | unit | hd3_db | -55.599 | unit_hd3 |
-| rmos | unit | req_kohm | 87.449 |  |
-| bias | bias_wake | vd_final | 0.28136..0.28137 |  |
+| vcgen | vcgen | ov2_min_quad | 0.083753 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 241.61 |  |
+| vcgen | vcgen | replica_ua | 27.632 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.4108 |  |
+| ota | ota | gain_dc | 74.053..75.632 |  |
+| ota | ota | gain_1m | 101.74..111.66 |  |
+| ota | ota | opamp1_dc_gain_db | 75.632 |  |
+| ota | ota | opamp1_gbw_mhz | 110.45 |  |
+| ota | ota | opamp2_dc_gain_db | 75.631 |  |
+| ota | ota | opamp2_gbw_mhz | 101.74 |  |
+| ota | ota | opamp3_dc_gain_db | 75.628 |  |
+| ota | ota | opamp3_gbw_mhz | 111.66 |  |
+| ota | ota | opamp4_dc_gain_db | 74.053 |  |
+| ota | ota | opamp4_gbw_mhz | 108.13 |  |
+| ota | ota | dc_gain_db | 74.053 | ota_dc_gain |
+| ota | ota | gbw_mhz | 101.74 | ota_gbw |
+| rmos | unit | hd2_db | -242.91 |  |
+| rmos | unit | hd3_db | -55.378 | unit_hd3 |
+| rmos | unit | req_kohm | 87.907 |  |
+| bias | bias_wake | vd_final | 0.27854..0.27854 |  |
 | bias | bias_wake | i_final | -1.0244e-05 |  |
-| bias | bias_wake | idd_off | -3.947e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.0207e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6541e-06 |  |
-| bias | bias_wake | idd_off_na | 3.947 |  |
-| bias | bias_wake | t_vd_settle_us | 2.5207 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.52067 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.15415 |  |
-| filter | ac | gd100 | 6.1906e-07..7.6159e-07 |  |
+| bias | bias_wake | idd_off | -4.8573e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.2338e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.6539e-06 |  |
+| bias | bias_wake | vd_release | 0.27841 |  |
+| bias | bias_wake | idd_off_na | 4.8573 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7338 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.7338 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.15392 |  |
+| bias | bias_wake | release_err_pct | -0.046241 |  |
+| bias | bias_wake | vr_final | 0.27854 |  |
+| bias | bias_wake | t_ramp_settle | 9.8154e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.8461 |  |
+| filter | ac | gd100 | 6.2232e-07..7.6561e-07 |  |
 | filter | ac | code | 9 |  |
-| filter | ac | delay_below_us | 0.75495 |  |
-| filter | ac | delay_above_us | 0.74186 |  |
-| filter | ac | delay_us | 0.74838 | delay |
-| filter | ac | delay_dev_ns | 3.7855 | delay_flatness |
-| filter | ac | dc_gain_db | -0.022477 | dc_gain |
-| filter | ac | source_loss_db | -0.016155 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4517e-07..7.9407e-07 |  |
+| filter | ac | delay_below_us | 0.75893 |  |
+| filter | ac | delay_above_us | 0.74578 |  |
+| filter | ac | delay_us | 0.75233 | delay |
+| filter | ac | delay_dev_ns | 4.0064 | delay_flatness |
+| filter | ac | dc_gain_db | -0.022641 | dc_gain |
+| filter | ac | source_loss_db | -0.016144 |  |
+| filter | ac | code_wanted | 9.3545 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4863e-07..7.983e-07 |  |
 | filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75356 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74057 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74702 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.316 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13827 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016384 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9507e-07..7.5726e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 4 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75726 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7441 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75065 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.287 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13724 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015863 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75758 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74453 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75102 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.872 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13958 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016375 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.156 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9815e-07..7.6121e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 5 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75456 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74146 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74799 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.461 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13955 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015849 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 4.6927 |  |
+| filter | thd | gd100 | 6.2232e-07..7.6561e-07 |  |
+| filter | thd | code | 9 |  |
+| filter | thd | thd_db | -59.485 | thd, thd_goal |
+| filter | thd | hd2_db | -109.13 |  |
+| filter | thd | hd3_db | -59.485 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.5993 dB (at most -65) at ff_cold_low_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.506852 V (at least 0.35) at ff_cold_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0832701 V (at least 0.05) at ff_cold_low_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.138269 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=-0.05; 2 values from -0.13827 to 0.13724 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.74838 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 3.78547 ns (at most 25) at ff_cold_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0224771 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.3784 dB (at most -65) at ff_cold_low_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.51007 V (at least 0.35) at ff_cold_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0837532 V (at least 0.05) at ff_cold_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 74.0534 dB (at least 70) at ff_cold_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.744 MHz (at least 30) at ff_cold_low_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.7338 us (at most 3) at ff_cold_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.139576 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=-0.05; 2 values from -0.13958 to 0.13955 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752332 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 4.00637 ns (at most 25) at ff_cold_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0226415 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -59.4847 dB (at most -55) at ff_cold_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -59.4847 dB (at most -65) at ff_cold_low_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -55.5993 dB (at most -65) at ff_cold_low_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -55.3784 dB (at most -65) at ff_cold_low_3v0
+- row thd_goal (stretch row), missed on the schematic: -59.4847 dB (at most -65) at ff_cold_low_3v0
 
 ## ff_cold_low_3v6
 
-ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 2.8 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 5.9 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4154 |  |
-| vcgen | vcgen | vc2_code0 | 2.2018 |  |
-| vcgen | vcgen | vc_code0 | 0.21357 |  |
-| vcgen | vcgen | vc1_code32 | 2.4508 |  |
-| vcgen | vcgen | vc2_code32 | 2.1663 |  |
-| vcgen | vcgen | vc_code32 | 0.28451 |  |
-| vcgen | vcgen | ov_mid | 0.267 |  |
-| vcgen | vcgen | vc1_code63 | 2.496 |  |
-| vcgen | vcgen | vc2_code63 | 2.1211 |  |
-| vcgen | vcgen | vc_code63 | 0.37493 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 1.1039 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.84159 |  |
-| vcgen | vcgen | ov2_min | 0.079535 |  |
-| vcgen | vcgen | vt_quad | 0.83908 |  |
-| vcgen | vcgen | ov2_min_quad | 0.082047 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 103.07 |  |
-| vcgen | vcgen | replica_ua | 27.148 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.3607 |  |
-| ota | ota | supply_ua | 310.66 |  |
-| ota | ota | cm_error_mv | -2.6609 |  |
-| ota | ota | gain_dc | 75.374 |  |
-| ota | ota | gain_1m | 108.75 |  |
-| ota | ota | ugf | 4.2473e+07 |  |
-| ota | ota | dc_gain_db | 75.374 |  |
-| ota | ota | gbw_mhz | 108.75 |  |
-| ota | ota | ugf_mhz | 42.472 |  |
-| ota | ota | dm_100k | 36.531 |  |
-| ota | ota | dm_fc | 2.5047e+07 |  |
-| ota | ota | dm_loop_100k_db | 36.531 |  |
-| ota | ota | dm_ph | -107.25 |  |
-| ota | ota | dm_fc_mhz | 25.047 |  |
-| ota | ota | dm_pm_deg | 72.745 |  |
-| ota | ota | cm_1k | 59.139 |  |
-| ota | ota | cm_fc | 7.7487e+06 |  |
-| ota | ota | cm_loop_1k_db | 59.139 |  |
-| ota | ota | cm_ph | -122.14 |  |
-| ota | ota | cm_fc_mhz | 7.7487 |  |
-| ota | ota | cm_pm_deg | 57.856 |  |
-| rmos | unit | hd2_db | -240.74 |  |
-| rmos | unit | hd3_db | -55.804 | unit_hd3 |
-| rmos | unit | req_kohm | 86.802 |  |
-| bias | bias_wake | vd_final | 0.28451..0.28451 |  |
+| vcgen | vcgen | vc1_code0 | 2.4125 |  |
+| vcgen | vcgen | vc2_code0 | 2.2023 |  |
+| vcgen | vcgen | vc_code0 | 0.21022 |  |
+| vcgen | vcgen | vc1_code32 | 2.4474 |  |
+| vcgen | vcgen | vc2_code32 | 2.1674 |  |
+| vcgen | vcgen | vc_code32 | 0.28004 |  |
+| vcgen | vcgen | ov_mid | 0.26475 |  |
+| vcgen | vcgen | vc_trim | 0.28508 |  |
+| vcgen | vcgen | vc_mean_trim | 2.3074 |  |
+| vcgen | vcgen | vc1_code63 | 2.4919 |  |
+| vcgen | vcgen | vc2_code63 | 2.1229 |  |
+| vcgen | vcgen | vc_code63 | 0.36906 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 1.1081 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.84264 |  |
+| vcgen | vcgen | ov2_min | 0.080226 |  |
+| vcgen | vcgen | vt_quad | 0.83909 |  |
+| vcgen | vcgen | ov2_min_quad | 0.083767 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 243.67 |  |
+| vcgen | vcgen | replica_ua | 27.872 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.4174 |  |
+| ota | ota | gain_dc | 74.121..75.698 |  |
+| ota | ota | gain_1m | 102.83..112.85 |  |
+| ota | ota | opamp1_dc_gain_db | 75.698 |  |
+| ota | ota | opamp1_gbw_mhz | 111.63 |  |
+| ota | ota | opamp2_dc_gain_db | 75.698 |  |
+| ota | ota | opamp2_gbw_mhz | 102.83 |  |
+| ota | ota | opamp3_dc_gain_db | 75.695 |  |
+| ota | ota | opamp3_gbw_mhz | 112.85 |  |
+| ota | ota | opamp4_dc_gain_db | 74.121 |  |
+| ota | ota | opamp4_gbw_mhz | 109.29 |  |
+| ota | ota | dc_gain_db | 74.121 | ota_dc_gain |
+| ota | ota | gbw_mhz | 102.83 | ota_gbw |
+| rmos | unit | hd2_db | -239.37 |  |
+| rmos | unit | hd3_db | -55.509 | unit_hd3 |
+| rmos | unit | req_kohm | 87.7 |  |
+| bias | bias_wake | vd_final | 0.28004..0.28004 |  |
 | bias | bias_wake | i_final | -1.0344e-05 |  |
-| bias | bias_wake | idd_off | -6.1757e-09 |  |
-| bias | bias_wake | t_vd_settle | 2.9758e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.7321e-06 |  |
-| bias | bias_wake | idd_off_na | 6.1757 |  |
-| bias | bias_wake | t_vd_settle_us | 2.4758 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.47579 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.23209 |  |
-| filter | ac | gd100 | 6.1325e-07..7.5421e-07 |  |
-| filter | ac | code | 8 |  |
-| filter | ac | delay_below_us | 0.75421 |  |
-| filter | ac | delay_above_us | 0.74114 |  |
-| filter | ac | delay_us | 0.74764 | delay |
-| filter | ac | delay_dev_ns | 3.6596 | delay_flatness |
-| filter | ac | dc_gain_db | -0.022146 | dc_gain |
-| filter | ac | source_loss_db | -0.016161 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.3899e-07..7.8626e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 12 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75929 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74619 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.7527 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 28.132 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13903 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016388 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.8961e-07..7.5663e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 3 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75663 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74346 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75001 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.317 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13673 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015871 |  |
+| bias | bias_wake | idd_off | -9.1053e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.2138e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.7317e-06 |  |
+| bias | bias_wake | vd_release | 0.28047 |  |
+| bias | bias_wake | idd_off_na | 9.1053 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7138 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.71384 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.23172 |  |
+| bias | bias_wake | release_err_pct | 0.15451 |  |
+| bias | bias_wake | vr_final | 0.28004 |  |
+| bias | bias_wake | t_ramp_settle | 9.8519e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.4814 |  |
+| filter | ac | gd100 | 6.2019e-07..7.6288e-07 |  |
+| filter | ac | code | 9 |  |
+| filter | ac | delay_below_us | 0.75623 |  |
+| filter | ac | delay_above_us | 0.74313 |  |
+| filter | ac | delay_us | 0.74965 | delay |
+| filter | ac | delay_dev_ns | 3.7135 | delay_flatness |
+| filter | ac | dc_gain_db | -0.022005 | dc_gain |
+| filter | ac | source_loss_db | -0.016152 |  |
+| filter | ac | code_wanted | 8.947 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4629e-07..7.9533e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75478 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74178 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74824 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.336 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13814 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016382 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 13.73 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9619e-07..7.586e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 4 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.7586 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74542 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75197 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.468 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13829 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015858 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 4.2992 |  |
+| filter | thd | gd100 | 6.2019e-07..7.6288e-07 |  |
+| filter | thd | code | 9 |  |
+| filter | thd | thd_db | -59.022 | thd, thd_goal |
+| filter | thd | hd2_db | -109.39 |  |
+| filter | thd | hd3_db | -59.022 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.8041 dB (at most -65) at ff_cold_low_3v6 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 1.10395 V (at least 0.35) at ff_cold_low_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0820474 V (at least 0.05) at ff_cold_low_3v6 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.139033 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=-0.05; 2 values from -0.13903 to 0.13673 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.747642 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 3.65957 ns (at most 25) at ff_cold_low_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0221458 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.5091 dB (at most -65) at ff_cold_low_3v6 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 1.10808 V (at least 0.35) at ff_cold_low_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0837674 V (at least 0.05) at ff_cold_low_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 74.121 dB (at least 70) at ff_cold_low_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 102.826 MHz (at least 30) at ff_cold_low_3v6 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.71384 us (at most 3) at ff_cold_low_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.138289 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=0.05; 2 values from -0.13814 to 0.13829 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749654 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 3.71351 ns (at most 25) at ff_cold_low_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.022005 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -59.0222 dB (at most -55) at ff_cold_low_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -59.0222 dB (at most -65) at ff_cold_low_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -55.8041 dB (at most -65) at ff_cold_low_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -55.5091 dB (at most -65) at ff_cold_low_3v6
+- row thd_goal (stretch row), missed on the schematic: -59.0222 dB (at most -65) at ff_cold_low_3v6
 
 ## slow
 
-slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner slow --samples 0 -j 2 --out build/crossings/slow` in 3.6 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner slow --samples 0 -j 2 --out build/crossings/slow` in 5.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.5078 |  |
-| vcgen | vcgen | vc2_code0 | 2.3055 |  |
-| vcgen | vcgen | vc_code0 | 0.20237 |  |
-| vcgen | vcgen | vc1_code32 | 2.5414 |  |
-| vcgen | vcgen | vc2_code32 | 2.2719 |  |
-| vcgen | vcgen | vc_code32 | 0.26955 |  |
-| vcgen | vcgen | ov_mid | 0.25532 |  |
-| vcgen | vcgen | vc1_code63 | 2.5846 |  |
-| vcgen | vcgen | vc2_code63 | 2.2286 |  |
-| vcgen | vcgen | vc_code63 | 0.35599 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.41537 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.95132 |  |
-| vcgen | vcgen | ov2_min | 0.077326 |  |
-| vcgen | vcgen | vt_quad | 0.9488 |  |
-| vcgen | vcgen | ov2_min_quad | 0.07985 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 90.042 |  |
-| vcgen | vcgen | replica_ua | 21.808 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.43431 |  |
-| ota | ota | supply_ua | 309.42 |  |
-| ota | ota | cm_error_mv | -2.9607 |  |
-| ota | ota | gain_dc | 76.834 |  |
-| ota | ota | gain_1m | 87.255 |  |
-| ota | ota | ugf | 3.6013e+07 |  |
-| ota | ota | dc_gain_db | 76.834 |  |
-| ota | ota | gbw_mhz | 87.255 |  |
-| ota | ota | ugf_mhz | 36.013 |  |
-| ota | ota | dm_100k | 34.682 |  |
-| ota | ota | dm_fc | 2.2992e+07 |  |
-| ota | ota | dm_loop_100k_db | 34.682 |  |
-| ota | ota | dm_ph | -110.3 |  |
-| ota | ota | dm_fc_mhz | 22.992 |  |
-| ota | ota | dm_pm_deg | 69.695 |  |
-| ota | ota | cm_1k | 62.145 |  |
-| ota | ota | cm_fc | 5.6989e+06 |  |
-| ota | ota | cm_loop_1k_db | 62.145 |  |
-| ota | ota | cm_ph | -115.56 |  |
-| ota | ota | cm_fc_mhz | 5.6989 |  |
-| ota | ota | cm_pm_deg | 64.441 |  |
-| rmos | unit | hd2_db | -243.6 |  |
-| rmos | unit | hd3_db | -54.963 | unit_hd3 |
-| rmos | unit | req_kohm | 108.81 |  |
-| bias | bias_wake | vd_final | 0.26955..0.26955 |  |
+| vcgen | vcgen | vc1_code0 | 2.5063 |  |
+| vcgen | vcgen | vc2_code0 | 2.3057 |  |
+| vcgen | vcgen | vc_code0 | 0.20056 |  |
+| vcgen | vcgen | vc1_code32 | 2.5395 |  |
+| vcgen | vcgen | vc2_code32 | 2.2724 |  |
+| vcgen | vcgen | vc_code32 | 0.26714 |  |
+| vcgen | vcgen | ov_mid | 0.2535 |  |
+| vcgen | vcgen | vc_trim | 0.27197 |  |
+| vcgen | vcgen | vc_mean_trim | 2.406 |  |
+| vcgen | vcgen | vc1_code63 | 2.5824 |  |
+| vcgen | vcgen | vc2_code63 | 2.2296 |  |
+| vcgen | vcgen | vc_code63 | 0.35281 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.41763 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.95247 |  |
+| vcgen | vcgen | ov2_min | 0.077092 |  |
+| vcgen | vcgen | vt_quad | 0.94881 |  |
+| vcgen | vcgen | ov2_min_quad | 0.080752 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 204.31 |  |
+| vcgen | vcgen | replica_ua | 22.495 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.4829 |  |
+| ota | ota | gain_dc | 75.256..77.068 |  |
+| ota | ota | gain_1m | 82.812..89.583 |  |
+| ota | ota | opamp1_dc_gain_db | 77.067 |  |
+| ota | ota | opamp1_gbw_mhz | 88.607 |  |
+| ota | ota | opamp2_dc_gain_db | 77.067 |  |
+| ota | ota | opamp2_gbw_mhz | 82.812 |  |
+| ota | ota | opamp3_dc_gain_db | 77.064 |  |
+| ota | ota | opamp3_gbw_mhz | 89.583 |  |
+| ota | ota | opamp4_dc_gain_db | 75.256 |  |
+| ota | ota | opamp4_gbw_mhz | 87.146 |  |
+| ota | ota | dc_gain_db | 75.256 | ota_dc_gain |
+| ota | ota | gbw_mhz | 82.812 | ota_gbw |
+| rmos | unit | hd2_db | -243.97 |  |
+| rmos | unit | hd3_db | -54.802 | unit_hd3 |
+| rmos | unit | req_kohm | 109.45 |  |
+| bias | bias_wake | vd_final | 0.26714..0.26714 |  |
 | bias | bias_wake | i_final | -1.0194e-05 |  |
-| bias | bias_wake | idd_off | -3.3252e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.1799e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.5761e-06 |  |
-| bias | bias_wake | idd_off_na | 3.3252 |  |
-| bias | bias_wake | t_vd_settle_us | 2.6799 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.67988 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.076117 |  |
-| filter | ac | gd100 | 7.3518e-07..9.2782e-07 |  |
+| bias | bias_wake | idd_off | -3.4423e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.4262e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.5763e-06 |  |
+| bias | bias_wake | vd_release | 0.2673 |  |
+| bias | bias_wake | idd_off_na | 3.4423 |  |
+| bias | bias_wake | t_vd_settle_us | 2.9262 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.9262 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.076322 |  |
+| bias | bias_wake | release_err_pct | 0.062327 |  |
+| bias | bias_wake | vr_final | 0.26714 |  |
+| bias | bias_wake | t_ramp_settle | 9.8429e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.571 |  |
+| filter | ac | gd100 | 7.3965e-07..9.3374e-07 |  |
 | filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.75319 |  |
-| filter | ac | delay_above_us | 0.74112 |  |
-| filter | ac | delay_us | 0.74712 | delay |
-| filter | ac | delay_dev_ns | 6.6951 | delay_flatness |
-| filter | ac | dc_gain_db | 0.038729 | dc_gain |
-| filter | ac | source_loss_db | -0.01335 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.456e-07..9.6565e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.7578 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.7456 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75166 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 17.689 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.057778 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013517 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3204e-07..8.9231e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 52 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.7559 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74384 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74983 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 27.302 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.16195 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013137 |  |
+| filter | ac | delay_below_us | 0.7578 |  |
+| filter | ac | delay_above_us | 0.74564 |  |
+| filter | ac | delay_us | 0.75169 | delay |
+| filter | ac | delay_dev_ns | 6.6269 | delay_flatness |
+| filter | ac | dc_gain_db | 0.038241 | dc_gain |
+| filter | ac | source_loss_db | -0.013344 |  |
+| filter | ac | code_wanted | 57.277 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4414e-07..9.7184e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 62 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.7563 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74414 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75019 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 17.446 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.057636 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013514 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 62.031 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3644e-07..8.9795e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75438 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74235 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74833 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 27.355 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.16247 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013133 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.723 |  |
+| filter | thd | gd100 | 7.3965e-07..9.3374e-07 |  |
+| filter | thd | code | 57 |  |
+| filter | thd | thd_db | -67.665 | thd, thd_goal |
+| filter | thd | hd2_db | -109.61 |  |
+| filter | thd | hd3_db | -67.674 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -54.9628 dB (at most -65) at slow |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.415368 V (at least 0.35) at slow |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0798501 V (at least 0.05) at slow |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.161945 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.057778 to 0.16195 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.74712 us (at least 0.7425, at most 0.7575) at slow |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 6.69508 ns (at most 25) at slow |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0387288 dB (at least -0.2, at most 0.2) at slow |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -54.8019 dB (at most -65) at slow |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.417629 V (at least 0.35) at slow |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0807522 V (at least 0.05) at slow |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 75.2557 dB (at least 70) at slow |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 82.8121 MHz (at least 30) at slow |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.9262 us (at most 3) at slow |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.162466 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.057636 to 0.16247 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751688 us (at least 0.7425, at most 0.7575) at slow |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 6.62688 ns (at most 25) at slow |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.038241 dB (at least -0.2, at most 0.2) at slow |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -67.6655 dB (at most -55) at slow |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -67.6655 dB (at most -65) at slow |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -54.9628 dB (at most -65) at slow
+- row unit_hd3 (stretch row), missed on the schematic: -54.8019 dB (at most -65) at slow
 
 ## ff_hot_low_3v0
 
-ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 2.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 4.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4873 |  |
-| vcgen | vcgen | vc2_code0 | 2.1775 |  |
-| vcgen | vcgen | vc_code0 | 0.30984 |  |
-| vcgen | vcgen | vc1_code32 | 2.5387 |  |
-| vcgen | vcgen | vc2_code32 | 2.126 |  |
-| vcgen | vcgen | vc_code32 | 0.4127 |  |
-| vcgen | vcgen | ov_mid | 0.35302 |  |
-| vcgen | vcgen | vc1_code63 | 2.6046 |  |
-| vcgen | vcgen | vc2_code63 | 2.0601 |  |
-| vcgen | vcgen | vc_code63 | 0.54456 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.39537 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.77937 |  |
-| vcgen | vcgen | ov2_min | 0.080706 |  |
-| vcgen | vcgen | vt_quad | 0.77544 |  |
-| vcgen | vcgen | ov2_min_quad | 0.084639 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 129.6 |  |
-| vcgen | vcgen | replica_ua | 39.648 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.23553 |  |
-| ota | ota | supply_ua | 310.1 |  |
-| ota | ota | cm_error_mv | -2.9155 |  |
-| ota | ota | gain_dc | 73.074 |  |
-| ota | ota | gain_1m | 83.404 |  |
-| ota | ota | ugf | 3.3317e+07 |  |
-| ota | ota | dc_gain_db | 73.074 |  |
-| ota | ota | gbw_mhz | 83.404 |  |
-| ota | ota | ugf_mhz | 33.317 |  |
-| ota | ota | dm_100k | 34.22 |  |
-| ota | ota | dm_fc | 1.7943e+07 |  |
-| ota | ota | dm_loop_100k_db | 34.22 |  |
-| ota | ota | dm_ph | -97.92 |  |
-| ota | ota | dm_fc_mhz | 17.943 |  |
-| ota | ota | dm_pm_deg | 82.08 |  |
-| ota | ota | cm_1k | 58.614 |  |
-| ota | ota | cm_fc | 7.0326e+06 |  |
-| ota | ota | cm_loop_1k_db | 58.614 |  |
-| ota | ota | cm_ph | -125.48 |  |
-| ota | ota | cm_fc_mhz | 7.0326 |  |
-| ota | ota | cm_pm_deg | 54.516 |  |
-| rmos | unit | hd2_db | -242.85 |  |
-| rmos | unit | hd3_db | -61.261 | unit_hd3 |
-| rmos | unit | req_kohm | 86.249 |  |
-| bias | bias_wake | vd_final | 0.4127..0.4127 |  |
+| vcgen | vcgen | vc1_code0 | 2.4881 |  |
+| vcgen | vcgen | vc2_code0 | 2.1746 |  |
+| vcgen | vcgen | vc_code0 | 0.31345 |  |
+| vcgen | vcgen | vc1_code32 | 2.5401 |  |
+| vcgen | vcgen | vc2_code32 | 2.1226 |  |
+| vcgen | vcgen | vc_code32 | 0.41752 |  |
+| vcgen | vcgen | ov_mid | 0.35081 |  |
+| vcgen | vcgen | vc_trim | 0.42506 |  |
+| vcgen | vcgen | vc_mean_trim | 2.3314 |  |
+| vcgen | vcgen | vc1_code63 | 2.6068 |  |
+| vcgen | vcgen | vc2_code63 | 2.0558 |  |
+| vcgen | vcgen | vc_code63 | 0.55095 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.3932 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.78054 |  |
+| vcgen | vcgen | ov2_min | 0.075317 |  |
+| vcgen | vcgen | vt_quad | 0.7754 |  |
+| vcgen | vcgen | ov2_min_quad | 0.080455 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 342.46 |  |
+| vcgen | vcgen | replica_ua | 41.604 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.55182 |  |
+| ota | ota | gain_dc | 71.681..73.351 |  |
+| ota | ota | gain_1m | 78.432..86.127 |  |
+| ota | ota | opamp1_dc_gain_db | 73.351 |  |
+| ota | ota | opamp1_gbw_mhz | 85.117 |  |
+| ota | ota | opamp2_dc_gain_db | 73.35 |  |
+| ota | ota | opamp2_gbw_mhz | 78.432 |  |
+| ota | ota | opamp3_dc_gain_db | 73.347 |  |
+| ota | ota | opamp3_gbw_mhz | 86.127 |  |
+| ota | ota | opamp4_dc_gain_db | 71.681 |  |
+| ota | ota | opamp4_gbw_mhz | 83.045 |  |
+| ota | ota | dc_gain_db | 71.681 | ota_dc_gain |
+| ota | ota | gbw_mhz | 78.432 | ota_gbw |
+| rmos | unit | hd2_db | -242.42 |  |
+| rmos | unit | hd3_db | -61.438 | unit_hd3 |
+| rmos | unit | req_kohm | 85.226 |  |
+| bias | bias_wake | vd_final | 0.41752..0.41752 |  |
 | bias | bias_wake | i_final | -1.0225e-05 |  |
-| bias | bias_wake | idd_off | -7.8585e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.1139e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6158e-06 |  |
-| bias | bias_wake | idd_off_na | 7.8585 |  |
-| bias | bias_wake | t_vd_settle_us | 2.6139 |  |
-| bias | bias_wake | t_vd_after_fc_us | 0.61387 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.1158 |  |
-| filter | ac | gd100 | 6.3056e-07..7.8358e-07 |  |
-| filter | ac | code | 12 |  |
-| filter | ac | delay_below_us | 0.75559 |  |
-| filter | ac | delay_above_us | 0.74198 |  |
-| filter | ac | delay_us | 0.74875 | delay |
-| filter | ac | delay_dev_ns | 8.4073 | delay_flatness |
-| filter | ac | dc_gain_db | -0.047759 | dc_gain |
-| filter | ac | source_loss_db | -0.015928 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.5319e-07..7.5507e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 16 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75507 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74148 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74825 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.81 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.14553 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016084 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 6.0956e-07..7.5673e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 8 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75674 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74311 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74989 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 13.864 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.073262 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015741 |  |
+| bias | bias_wake | idd_off | -1.3194e-08 |  |
+| bias | bias_wake | t_vd_settle | 3.2893e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.6159e-06 |  |
+| bias | bias_wake | vd_release | 0.37478 |  |
+| bias | bias_wake | idd_off_na | 13.194 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7893 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.78928 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.1159 |  |
+| bias | bias_wake | release_err_pct | -10.238 |  |
+| bias | bias_wake | vr_final | 0.41752 |  |
+| bias | bias_wake | t_ramp_settle | 9.8133e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.8672 |  |
+| filter | ac | gd100 | 6.2151e-07..7.7212e-07 |  |
+| filter | ac | code | 10 |  |
+| filter | ac | delay_below_us | 0.75821 |  |
+| filter | ac | delay_above_us | 0.74456 |  |
+| filter | ac | delay_us | 0.75135 | delay |
+| filter | ac | delay_dev_ns | 8.6349 | delay_flatness |
+| filter | ac | dc_gain_db | -0.048054 | dc_gain |
+| filter | ac | source_loss_db | -0.015922 |  |
+| filter | ac | code_wanted | 10.197 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4378e-07..8.0014e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75771 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74409 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75086 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 28.22 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.14637 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016079 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.127 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 6.0087e-07..7.7324e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 6 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75933 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74566 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75246 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 13.897 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.073723 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015734 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 6.3597 |  |
+| filter | thd | gd100 | 6.2151e-07..7.7212e-07 |  |
+| filter | thd | code | 10 |  |
+| filter | thd | thd_db | -65.483 | thd, thd_goal |
+| filter | thd | hd2_db | -109.98 |  |
+| filter | thd | hd3_db | -65.483 |  |
+| filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -61.2613 dB (at most -65) at ff_hot_low_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.395367 V (at least 0.35) at ff_hot_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0846391 V (at least 0.05) at ff_hot_low_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.145529 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.14553 to 0.073262 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.748749 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 8.4073 ns (at most 25) at ff_hot_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0477592 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -61.4383 dB (at most -65) at ff_hot_low_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.3932 V (at least 0.35) at ff_hot_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0804546 V (at least 0.05) at ff_hot_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 71.6813 dB (at least 70) at ff_hot_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 78.4319 MHz (at least 30) at ff_hot_low_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.78928 us (at most 3) at ff_hot_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.146368 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.14637 to 0.073723 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751349 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 8.63492 ns (at most 25) at ff_hot_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0480542 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -65.4828 dB (at most -55) at ff_hot_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -65.4828 dB (at most -65) at ff_hot_low_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -61.2613 dB (at most -65) at ff_hot_low_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -61.4383 dB (at most -65) at ff_hot_low_3v0
+
+## THD over mismatch at ff_cold_low_3v6
+
+The crossing with the highest nominal THD, over 5 fixed-seed mismatch samples. Made by `signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 --out build/crossings/ff_cold_low_3v6_thd_samples` in 18.1 min (exit 0).
+
+| run | code | THD (dB) | HD2 (dB) | HD3 (dB) |
+|---|---|---|---|---|
+| nominal | 9 | -59.0 | -109.4 | -59.0 |
+| sample 1 | 7 | -55.3 | -59.7 | -57.3 |
+| sample 2 | 6 | -55.0 | -58.6 | -57.6 |
+| sample 3 | 15 | -61.2 | -66.0 | -63.0 |
+| sample 4 | 10 | -57.5 | -60.7 | -60.3 |
+| sample 5 | 9 | -57.9 | -68.0 | -58.3 |
+
+Every run meets the THD row's -55 dB.
