@@ -386,10 +386,8 @@ def compose(nominal, spread, sensitivity, picks, groups):
 
 def code_spread(codes):
     """Least and greatest code, and the sample standard deviation as signoff prints it for a mismatch run."""
-    codes = np.asarray(codes, dtype=float)
-    if codes.size < 2 or not np.all(np.isfinite(codes)):
-        raise BenchError("a code spread needs two or more finite codes")
-    return int(codes.min()), int(codes.max()), float(codes.std(ddof=1))
+    low, high, sigma = wanted_spread(codes)
+    return int(low), int(high), sigma
 
 
 def wanted_code(delay_of, code):
@@ -403,7 +401,7 @@ def wanted_code(delay_of, code):
 
 
 def wanted_spread(codes):
-    """Least and greatest unclipped code, and their sample standard deviation."""
+    """Least and greatest unclipped code, and their sample standard deviation as signoff prints it."""
     codes = np.asarray(codes, dtype=float)
     if codes.size < 2 or not np.all(np.isfinite(codes)):
         raise BenchError(f"need two or more finite codes, got {codes.tolist()}")
