@@ -110,6 +110,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The yield record drew only the units and capacitors.** With vcgen, the op-amps and the bias nominal, its 200 draws trimmed at codes 33 to 34, while the transistors' ac bench over seeds 1 to 10 trims at codes 28 to 52 with a sigma of 7.6 codes. The record now draws every block from pools that ngspice simulates once with the kit's mismatch models: 50 instances of vcgen with its vcm buffer and bias (vc1 and vc2 at every code, and the four op-amp bias line currents) and 100 op-amps (DC gain and gain-bandwidth by the model's own fit, and output common mode), besides the units and capacitors. A nominal bench gives each unit kind's sensitivity to vc1, vc2 and the common modes at its two sides at every code, and each summing node's common mode follows from the op-amp outputs that drive its units, because no DC flows into an op-amp input. The model now trims its draws at codes 20 to 54 with a sigma of 6.15 codes, against 28 to 52 and 7.59 codes on the transistors (`python3 scripts/model_records.py yield`, tt, doc/model_records.md). Drawn alone, vcgen gives 5.22 codes of sigma, the op-amps 2.72, the units and capacitors 0.25 and the op-amps' bias lines 0.16.
 
+**The yield record read small groups in whole codes.** Its first budget table took each group's sigma on the trimmed code, which moves in whole steps and stops at 0 and 63. At tt the units, capacitors and op-amp bias lines then read 0.47 codes and were marked over their 0.4 share, and a group that moves the delay by well under a code could read anything from 0 to about 0.5 codes by where the nominal delay fell in its step. The record now takes every sigma on the code that the draw's delay asks for, unclipped, as the ac bench does for the transistors, and the same group reads 0.21 codes at tt (`python3 scripts/model_records.py`, doc/model_records.md).
+
 **Every batch of the vcgen pool drew the same ten instances.** The pool runs ten instances at a time, because the operating point of many self-biased cores needs gmin stepping (about 60 s for ten, and 244 s for twenty in one run). Every run took the header's seed 1, so the five batches repeated one set of ten, and the pool read 1.59% of Vc sigma and 4.07 codes of trim sigma. Each batch now has a seed of its own, as does the op-amp pool, and Vc sigma is 2.51%.
 
 **The op-amps' common-mode error moves the trim by about three codes.** Each op-amp holds its output common mode to vcm only within its CMFB's offset, 14.8 mV sigma in the record's pool and 16.4 mV over 46 seeds of the filter's own operating point (the model bench's filter deck with the mismatch models, tt, code 32, scratch copies). At every seed each summing node sat within 0.12 mV of the mean of the outputs that drive its units (with I1's input units at the DAC's common mode). We put each seed's measured shifts (vcgen's Vc and mean, and the four output common modes) into the model with everything else nominal, and it trimmed seeds 1 to 10 at codes 39, 31, 40, 41, 29, 35, 52, 30, 42 and 28, against the transistors' 39, 30, 39, 41, 29, 35, 52, 30, 42 and 28 (ac bench, tt, 10 samples). The record's smaller sigma therefore comes from its pools, not its equations: the 50 vcgen instances spread Vc by 2.51%, the 46 seeds in place by 2.95%, and a sigma from ten samples is itself uncertain by about a quarter.
