@@ -18,25 +18,26 @@ save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
-* the search's record, for the unclipped code: delays at the code and both neighbours
-.include $ROOT/benches/delay100.ctl
-let us = $delay100 * 1e6
+* the search's record, for the unclipped code: delays at the code and both neighbours, each
+* evaluated here only where the search did not
+let below = max(0, $code - 1)
+let above = min(63, $code + 1)
+set below = "$&below"
+set above = "$&above"
+foreach at $code $below $above
+  if searched[$at] = 0
+    alterparam code = $at
+    .include $ROOT/benches/delay100.ctl
+    let searched[$at] = $delay100
+  end
+end
+let us = searched[$code] * 1e6
 echo "code = $code" > trim.txt
 echo "delay_code_us = $&us" >> trim.txt
-
-* delay at both neighbouring codes
-let neighbour = max(0, $code - 1)
-set neighbour = "$&neighbour"
-alterparam code = $neighbour
-.include $ROOT/benches/delay100.ctl
-let us = $delay100 * 1e6
+let us = searched[$below] * 1e6
 echo "delay_below_us = $&us"
 echo "delay_below_us = $&us" >> trim.txt
-let neighbour = min(63, $code + 1)
-set neighbour = "$&neighbour"
-alterparam code = $neighbour
-.include $ROOT/benches/delay100.ctl
-let us = $delay100 * 1e6
+let us = searched[$above] * 1e6
 echo "delay_above_us = $&us"
 echo "delay_above_us = $&us" >> trim.txt
 

@@ -1,31 +1,71 @@
-* Trim search: bisection on the 100 kHz group delay of the whole filter, then the nearer neighbour.
-* Leaves the code in $code, applied with alterparam and reset.
+* Trim search: the pair of neighbouring codes around the 100 kHz target delay, then the nearer one.
+* The delay falls as the code rises. Each evaluation is an operating point of the whole filter
+* (about 10 s), so the next code is the secant through the nearest codes on either side of the
+* target, or a step at 0.8% of delay a code while one side is still unknown. That takes four or
+* five evaluations where a bisection takes eight, and it picks the same code.
+* Leaves the code in $code, applied with alterparam and reset, and each delay it evaluated in the
+* vector searched (0 where it did not evaluate).
 set target = 0.75e-6
-set lo = 0
-set hi = 63
-while $hi - $lo > 1
-  let mid = floor(($lo + $hi) / 2)
-  set mid = "$&mid"
-  alterparam code = $mid
+let searched = vector(64) * 0
+let lo = -1
+let hi = 64
+let dlo = 0
+let dhi = 0
+let next = 32
+let evaluations = 0
+while hi - lo > 1
+  if evaluations >= 12
+    echo "trim search: no pair of codes around the target after 12 evaluations"
+    quit 1
+  end
+  set next = "$&next"
+  alterparam code = $next
   .include $ROOT/benches/delay100.ctl
+  if $delay100 <= 0
+    echo "trim search: no delay at code $next"
+    quit 1
+  end
+  let searched[$next] = $delay100
+  let evaluations = evaluations + 1
   if $delay100 > $target
-    set lo = $mid
+    let lo = $next
+    let dlo = $delay100
   else
-    set hi = $mid
+    let hi = $next
+    let dhi = $delay100
+  end
+
+  * next code, kept strictly inside the pair
+  if lo >= 0 & hi <= 63
+    let next = floor(lo + (dlo - $target) / (dlo - dhi) * (hi - lo) + 0.5)
+    let next = min(max(next, lo + 1), hi - 1)
+  else
+    if lo >= 0
+      let next = lo + floor((dlo / $target - 1) / 0.008 + 0.5)
+      let next = min(max(next, lo + 1), 63)
+    else
+      let next = hi - floor((1 - dhi / $target) / 0.008 + 0.5)
+      let next = max(min(next, hi - 1), 0)
+    end
   end
 end
 
-alterparam code = $lo
-.include $ROOT/benches/delay100.ctl
-let miss_lo = abs($delay100 - $target)
-set miss_lo = "$&miss_lo"
-alterparam code = $hi
-.include $ROOT/benches/delay100.ctl
-let miss_hi = abs($delay100 - $target)
-if $miss_lo < miss_hi
-  set code = $lo
+* the nearer of the pair; past either end of the string, the end code
+if hi > 63
+  let found = lo
 else
-  set code = $hi
+  if lo < 0
+    let found = hi
+  else
+    let miss_lo = abs(dlo - $target)
+    let miss_hi = abs(dhi - $target)
+    if miss_lo < miss_hi
+      let found = lo
+    else
+      let found = hi
+    end
+  end
 end
+set code = "$&found"
 alterparam code = $code
 reset
