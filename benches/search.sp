@@ -14,5 +14,15 @@ set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
+
+* every delay the search evaluated, for the benches that need the delay at a code it tried
+let at = 0
+while at < 64
+  if searched[at] > 0
+    let us = searched[at] * 1e6
+    echo "searched $&at $&us"
+  end
+  let at = at + 1
+end
 .endc
 .end

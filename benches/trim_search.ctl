@@ -1,8 +1,9 @@
 * Trim search: the pair of neighbouring codes around the 100 kHz target delay, then the nearer one.
 * The delay falls as the code rises. Each evaluation is an operating point of the whole filter
 * (about 10 s), so the next code is the secant through the nearest codes on either side of the
-* target, or a step at 0.8% of delay a code while one side is still unknown. That takes four or
-* five evaluations where a bisection takes eight, and it picks the same code.
+* target. While one side is still unknown it extrapolates through the last two codes, or steps at
+* 0.8% of delay a code from the first. That takes three to five evaluations where a bisection
+* takes eight, and it picks the same code.
 * Leaves the code in $code, applied with alterparam and reset, and each delay it evaluated in the
 * vector searched (0 where it did not evaluate).
 set target = 0.75e-6
@@ -11,6 +12,8 @@ let lo = -1
 let hi = 64
 let dlo = 0
 let dhi = 0
+let last = -1
+let dlast = 0
 let next = 32
 let evaluations = 0
 while hi - lo > 1
@@ -27,6 +30,12 @@ while hi - lo > 1
   end
   let searched[$next] = $delay100
   let evaluations = evaluations + 1
+  let slope = 0
+  if last >= 0
+    let slope = (dlast - $delay100) / ($next - last)
+  end
+  let last = $next
+  let dlast = $delay100
   if $delay100 > $target
     let lo = $next
     let dlo = $delay100
@@ -36,18 +45,35 @@ while hi - lo > 1
   end
 
   * next code, kept strictly inside the pair
+  if slope <= 0
+    let slope = 0.008 * $target
+  end
   if lo >= 0 & hi <= 63
     let next = floor(lo + (dlo - $target) / (dlo - dhi) * (hi - lo) + 0.5)
     let next = min(max(next, lo + 1), hi - 1)
   else
     if lo >= 0
-      let next = lo + floor((dlo / $target - 1) / 0.008 + 0.5)
+      let next = lo + floor((dlo - $target) / slope + 0.5)
       let next = min(max(next, lo + 1), 63)
     else
-      let next = hi - floor((1 - dhi / $target) / 0.008 + 0.5)
+      let next = hi - floor(($target - dhi) / slope + 0.5)
       let next = max(min(next, hi - 1), 0)
     end
   end
+end
+
+* the delay must fall at every code the search tried, or the pair means nothing
+let at = 0
+let previous = 0
+while at < 64
+  if searched[at] > 0
+    if previous > 0 & searched[at] >= previous
+      echo "trim search: the delay does not fall with the code at code $&at"
+      quit 1
+    end
+    let previous = searched[at]
+  end
+  let at = at + 1
 end
 
 * the nearer of the pair; past either end of the string, the end code

@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_code
+from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_search
 
 TRIM = (27.0, 3.3)
 CASES = {"cold": (-20.0, 3.3), "hot": (85.0, 3.3), "low_supply": (27.0, 3.0), "high_supply": (27.0, 3.6)}
@@ -65,9 +65,8 @@ def main():
             return path
 
         trim_header = header_at("trim", *TRIM)
-        code = trim_code(root, folder, trim_header, netlist)
-        reference = one_number(run_deck(folder, "trim", flatten(root, "benches/drift.sp", code),
-                                        trim_header, netlist), "delay_us")
+        code, searched = trim_search(root, folder, trim_header, netlist)
+        reference = searched[code]
         delays = {}
         for name, (temp, vdd) in CASES.items():
             delays[name] = one_number(run_deck(folder, name, flatten(root, "benches/drift.sp", code),

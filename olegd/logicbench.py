@@ -74,13 +74,34 @@ def bench_environment():
         raise BenchError(f"{missing} is not set") from None
 
 
-def trim_code(root, folder, header, netlist):
-    """The code that benches/search.sp finds, in an ngspice session of its own."""
-    found = re.findall(r"^code = (\d+)\s*$", run_deck(folder, "search", flatten(root, "benches/search.sp", None),
-                                                       header, netlist), re.M)
+def search_record(output):
+    """The code and every delay in us that benches/search.sp printed, by code."""
+    found = re.findall(r"^code = (\d+)\s*$", output, re.M)
     if len(found) != 1:
         raise BenchError("search printed no trim code")
-    return int(found[0])
+    code = int(found[0])
+    delays = {}
+    for line in re.findall(r"^searched .*$", output, re.M):
+        match = re.fullmatch(r"searched (\d+) (\S+)\s*", line)
+        try:
+            at, delay = int(match.group(1)), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise BenchError(f"search record line '{line}' is garbled") from None
+        if not 0 <= at <= 63 or not delay > 0 or at in delays:
+            raise BenchError(f"search record line '{line}' is out of range or repeated")
+        delays[at] = delay
+    if code not in delays:
+        raise BenchError(f"search chose code {code} without a delay there")
+    return code, delays
+
+
+def trim_search(root, folder, header, netlist):
+    """The code that benches/search.sp finds, in an ngspice session of its own, and its record."""
+    return search_record(run_deck(folder, "search", flatten(root, "benches/search.sp", None), header, netlist))
+
+
+def trim_code(root, folder, header, netlist):
+    return trim_search(root, folder, header, netlist)[0]
 
 
 def main(argv):

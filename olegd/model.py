@@ -24,7 +24,7 @@ import numpy as np
 from scipy import integrate
 
 from olegd import rawfile
-from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_code
+from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_search
 
 TARGET = 0.75e-6
 CODES = 64
@@ -375,9 +375,12 @@ def main(argv):
         code = trim(delays)
 
         # the transistors, at their own code and at the model's
-        transistor_code = trim_code(root, folder, header, netlist)
-        output = run_deck(folder, "model_delay", flatten(root, "benches/model_delay.sp", code), header, netlist)
-        transistor_delay = printed(output, ("delay",))["delay"]
+        transistor_code, searched = trim_search(root, folder, header, netlist)
+        if code in searched:
+            transistor_delay = searched[code] * 1e-6
+        else:
+            output = run_deck(folder, "model_delay", flatten(root, "benches/model_delay.sp", code), header, netlist)
+            transistor_delay = printed(output, ("delay",))["delay"]
         error = abs(delays[code] / transistor_delay - 1) * 100
 
         noise_band, (unit_noise, input_unit_noise, opamp_noise, plain_noise) = noise_vectors(folder)

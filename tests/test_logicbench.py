@@ -28,3 +28,23 @@ def test_flatten_fails_on_a_missing_include(tmp_path):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logicbench.main(["logicbench", "main"]) == 1
+
+
+
+RECORD = "code = 33\nsearched 32 0.759386\nsearched 33 0.752843\nsearched 34 0.746365\n"
+
+
+def test_search_record_reads_the_code_and_each_delay():
+    code, delays = logicbench.search_record(RECORD)
+    assert code == 33
+    assert delays == {32: pytest.approx(0.759386), 33: pytest.approx(0.752843), 34: pytest.approx(0.746365)}
+
+
+@pytest.mark.parametrize("output", ["", "searched 33 0.75\n", "code = 33\ncode = 34\nsearched 33 0.75\n",
+                                    "code = 33\nsearched 32 0.76\n", "code = 33\nsearched 33 abc\n",
+                                    "code = 33\nsearched 33 -0.75\n",
+                                    "code = 33\nsearched 64 0.75\nsearched 33 0.75\n",
+                                    "code = 33\nsearched 33 0.75\nsearched 33 0.76\n", "code = 33\nsearched 33\n"])
+def test_missing_or_garbled_search_record_fails(output):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.search_record(output)
