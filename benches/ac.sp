@@ -26,7 +26,7 @@ set below = "$&below"
 set above = "$&above"
 foreach at $code $below $above
   if searched[$at] = 0
-    alterparam code = $at
+    .include $ROOT/benches/set_code.ctl
     .include $ROOT/benches/delay100.ctl
     let searched[$at] = $delay100
   end
@@ -42,8 +42,8 @@ echo "delay_above_us = $&us"
 echo "delay_above_us = $&us" >> trim.txt
 
 * full sweep at the chosen code, for the measurement module
-alterparam code = $code
-reset
+set at = $code
+.include $ROOT/benches/set_code.ctl
 ac dec 40 10 2meg
 write ac.raw v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn)
 .endc

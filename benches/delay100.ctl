@@ -1,5 +1,4 @@
 * 100 kHz group delay of the filter at the applied code, into $delay100
-reset
 ac lin 5 98k 102k
 let gd = -deriv(cph((v(outp) - v(outn)) / (v(inp) - v(inn)))) / (2 * pi)
 meas ac gd100 find gd at=100k

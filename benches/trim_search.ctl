@@ -4,8 +4,8 @@
 * target. While one side is still unknown it extrapolates through the last two codes, or steps at
 * 0.8% of delay a code from the first. That takes three to five evaluations where a bisection
 * takes eight, and it picks the same code.
-* Leaves the code in $code, applied with alterparam and reset, and each delay it evaluated in the
-* vector searched (0 where it did not evaluate).
+* Leaves the code in $code, applied to the trim sources, and each delay it evaluated in the vector
+* searched (0 where it did not evaluate).
 set target = 0.75e-6
 let searched = vector(64) * 0
 let lo = -1
@@ -22,7 +22,8 @@ while hi - lo > 1
     quit 1
   end
   set next = "$&next"
-  alterparam code = $next
+  set at = $next
+  .include $ROOT/benches/set_code.ctl
   .include $ROOT/benches/delay100.ctl
   if $delay100 <= 0
     echo "trim search: no delay at code $next"
@@ -93,5 +94,5 @@ else
   end
 end
 set code = "$&found"
-alterparam code = $code
-reset
+set at = $code
+.include $ROOT/benches/set_code.ctl

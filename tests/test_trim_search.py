@@ -13,13 +13,24 @@ TARGET = 0.75e-6
 
 DECK = """* trim search on a stand-in delay
 .param code=32
-Vcode c 0 {code}
+.param vddd=1.2
+Vddd vddd 0 {vddd}
+Vt0 t0 0 {vddd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+Vt5 t5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+Bcode c 0 v=(v(t0)+2*v(t1)+4*v(t2)+8*v(t3)+16*v(t4)+32*v(t5))/1.2
 Rcode c 0 1k
 .control
 set num_threads=1
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 echo "evaluations = $&evaluations"
+op
+let applied = v(c)
+echo "applied = $&applied"
 .endc
 .end
 """
@@ -27,7 +38,6 @@ echo "evaluations = $&evaluations"
 # the delay at the applied code, by a law of the code in place of the filter; an included file's
 # first line is its title
 STAND_IN = """* stand-in delay
-reset
 op
 let c = v(c)
 let gd = {law}
@@ -38,13 +48,17 @@ destroy all
 
 def search(tmp_path, law):
     (tmp_path / "benches").mkdir(exist_ok=True)
-    shutil.copy(os.path.join(ROOT, "benches", "trim_search.ctl"), tmp_path / "benches")
+    for name in ("trim_search.ctl", "set_code.ctl"):
+        shutil.copy(os.path.join(ROOT, "benches", name), tmp_path / "benches")
     (tmp_path / "benches" / "delay100.ctl").write_text(STAND_IN.format(law=law))
     (tmp_path / "benches" / "deck.sp").write_text(DECK)
     (tmp_path / "run.sp").write_text(flatten(str(tmp_path), "benches/deck.sp", None))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     code = re.findall(r"^code = (\d+)\s*$", result.stdout, re.M)
     count = re.findall(r"^evaluations = (\d+)\s*$", result.stdout, re.M)
+    applied = re.findall(r"^applied = (\S+)\s*$", result.stdout, re.M)
+    if code:
+        assert applied and float(applied[0]) == pytest.approx(int(code[0]), abs=1e-6)
     return result.returncode, (int(code[0]) if code else None), (int(count[0]) if count else None)
 
 
