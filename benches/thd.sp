@@ -16,8 +16,10 @@ save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(xdut.xfilter.v1p) v(xdut.xf
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
-* three periods to settle, two measured; the integrator outputs are for the common-mode breakdown
-tran 10n 50u 29.9u 10n
+* one period to settle, two measured; the integrator outputs are for the common-mode breakdown
+* The start from the operating point has died away within the first period: THD over 10 to 30 us
+* and over 30 to 50 us of one run agree to 1e-5 dB at tt and at fast and -20 C.
+tran 10n 30u 9.9u 10n
 write thd.raw v(srcp) v(srcn) v(outp) v(outn) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
 .endc
 .end
