@@ -13,6 +13,11 @@ save v(inp) v(inn) v(outp) v(outn)
 .include $ROOT/benches/trim_search.ctl
 echo "code = $code"
 
+* A noise analysis straight after the search's alter stopped on an unconverged operating point with
+* no data saved, so the netlist is rebuilt at the code first.
+alterparam code = $code
+reset
+
 noise v(outp,outn) Vinp dec 20 1k 1meg
 setplot noise2
 let uv = onoise_total * 1e6
