@@ -1,6 +1,10 @@
 * Sequencer in d_cosim (Icarus), with its pins fed and read through bridges with real edges
 * The 8 MHz clock and the enable come from 1.2 V sources through 1 kOhm.
-Vclk clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n)
+* The clock stops low after its 58th cycle, two after the one that raises ready when en rises at
+* 1 us, because each edge costs the whole filter some 40 time steps. A later en leaves ready low,
+* and both benches fail. It still runs before en: a clock that starts just before en shifts the
+* time steps under settle_us, which moved it by 3.6 ns at tt.
+Vclk clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n 58)
 Rclk clk_src clk 1k
 Cclk clk 0 50f
 Vrst rst_src 0 pwl(0 0 200n 0 201n {vddd})

@@ -13,7 +13,9 @@ Ven en_src 0 pwl(0 0 1u 0 1.002u {vddd})
 set num_threads=1
 set filetype=binary
 save v(inp) v(inn) v(outp) v(outn) v(ready)
-tran 5n 18u 0 5n
+* ready rises at 6.94 us, and the delay is judged at the tone's first crossings after it, at 10
+* and 15 us, and at the output's 0.75 us later. A 10 or 20 ns step moves delay_us by 7 or 37 ps.
+tran 5n 16u 0 5n
 write main.raw v(inp) v(inn) v(outp) v(outn) v(ready)
 .endc
 .end

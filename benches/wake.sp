@@ -13,7 +13,10 @@ Ven en_src 0 pwl(0 0 1u 0 1.002u {vddd})
 set num_threads=1
 set filetype=binary
 save v(en) v(outp) v(outn) v(ready)
-tran 5n 20u 0 5n
+* The final value is the mean of the last 1 us, so the run ends 1.1 us after the 10 us that the
+* row allows from en: a settling up to the limit still has that window after it. The 5 ns step
+* is the resolution of settle_us.
+tran 5n 12.1u 0 5n
 write wake.raw v(en) v(outp) v(outn) v(ready)
 .endc
 .end

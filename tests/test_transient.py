@@ -77,6 +77,23 @@ def test_unsettled_run_fails():
         transient.settle_time(TIME, 0.4 * TIME / 5e-6 + 0.01, 1e-6)
 
 
+@pytest.mark.parametrize("settle_us, code", [(9.9, 0), (10.5, 1)])
+def test_wake_run_covers_the_settling_row(tmp_path, capsys, settle_us, code):
+    # en at 1 us and a run to 12.1 us: the final value's last 1 us starts after the row's 10 us
+    time = TIME[TIME <= 12.1e-6]
+    start = 1e-6
+    output = np.where(time < start, 0.0, 0.4 + 0.01 * (time < start + settle_us * 1e-6))
+    vectors = {"v(en)": 1.2 * (time > start), "v(ready)": 1.2 * (time > 6.94e-6),
+               "v(outp)": 1.2 + output / 2, "v(outn)": 1.2 - output / 2}
+    write_raw(tmp_path / "wake.raw", time, vectors, plotname="Transient Analysis")
+    assert transient.main(["transient", "wake", str(tmp_path / "wake.raw")]) == code
+    if code == 0:
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["settle_us"]) == pytest.approx(settle_us, abs=0.01)
+        assert float(printed["ready_us"]) == pytest.approx(5.94, abs=0.01)
+        assert float(printed["ready_after_settle_us"]) == pytest.approx(5.94 - settle_us, abs=0.02)
+
+
 def test_main_needs_ready(tmp_path):
     path = tmp_path / "main.raw"
     vectors = {"v(inp)": tone(TIME), "v(inn)": 0 * TIME, "v(outp)": tone(TIME, delay=0.75e-6), "v(outn)": 0 * TIME}
@@ -92,6 +109,20 @@ def test_main_reads_a_rawfile(tmp_path, capsys):
     write_raw(path, TIME, vectors, plotname="Transient Analysis")
     assert transient.main(["transient", "main", str(path)]) == 0
     assert "delay_us = 0.75" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stop, code", [(16e-6, 0), (15.7e-6, 1)])
+def test_main_run_ends_after_the_falling_output_crossing(tmp_path, capsys, stop, code):
+    # ready at 6.94 us: the tone crosses at 10 and 15 us, and the output falls through zero at 15.75 us
+    time = TIME[TIME <= stop]
+    vectors = {"v(inp)": tone(time), "v(inn)": 0 * time, "v(outp)": tone(time, delay=0.75e-6), "v(outn)": 0 * time,
+               "v(ready)": 1.2 * (time > 6.94e-6)}
+    write_raw(tmp_path / "main.raw", time, vectors, plotname="Transient Analysis")
+    assert transient.main(["transient", "main", str(tmp_path / "main.raw")]) == code
+    if code == 0:
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["delay_us"]) == pytest.approx(0.75, abs=1e-4)
+        assert float(printed["ready_us"]) == pytest.approx(6.94, abs=0.01)
 
 
 def test_unit_resistance_and_distortion(tmp_path, capsys):
