@@ -1,5 +1,5 @@
 * Sequencer in d_cosim (Icarus), with its pins fed and read through bridges with real edges
-* The 8 MHz clock and the enable come from 1.2 V sources through 1 kOhm.
+* The 8 MHz clock and the enable come from sources at vddd through 1 kOhm.
 * The clock stops low after its 58th cycle, two after the one that raises ready when en rises at
 * 1 us, because each edge costs the whole filter some 40 time steps. A later en leaves ready low,
 * and both benches fail. It still runs before en: a clock that starts just before en shifts the
