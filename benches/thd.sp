@@ -18,8 +18,9 @@ echo "code = $code"
 
 * one period to settle, two measured; the integrator outputs are for the common-mode breakdown
 * The start from the operating point has died away within the first period: THD over 10 to 30 us
-* and over 30 to 50 us of one run agree to 1e-5 dB at tt and at fast and -20 C.
-tran 10n 30u 9.9u 10n
+* and over 30 to 50 us of one run agree to 1e-5 dB at tt and at fast and -20 C. A 20 ns step
+* moves THD by 0.002 dB at tt and 0.0001 dB at the worst cold fast sample against 10 ns.
+tran 20n 30u 9.9u 20n
 write thd.raw v(srcp) v(srcn) v(outp) v(outn) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
 .endc
 .end
