@@ -41,7 +41,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 | ready | out, vddd | output settled after wake | low |
 | vdd, vddd, vss | supply | 3.0 to 3.6 V analog, 1.2 V logic, ground | |
 
-The trim code is chosen at test, at 27 C and 3.3 V, by bisection on the 100 kHz group delay and then the nearer neighbour, as `benches/trim_search.ctl` does.
+The trim code is chosen at test, at 27 C and 3.3 V, as the nearer of the two neighbouring codes whose 100 kHz group delays lie on either side of 0.75 us. `benches/trim_search.ctl` finds that pair by secant steps in three to five delay measurements.
 
 ## Results
 

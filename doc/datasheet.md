@@ -134,7 +134,7 @@ I2, the lossless integrator with its op-amp, CMFB, two common-centroid quads and
 
 ## Control logic
 
-The sequencer (rtl/bessel_ctrl.sv) is verified by a self-checking testbench around a reference model and by a reset test in Icarus (ctrl bench), and taken through the kit's stock OpenROAD flow at 8 MHz with slow and fast Liberty and a 5% derate (flow bench, rows flow_setup, flow_hold and flow_violations in the table). The flow's KLayout DRC also reports the chip-level density rules, which a block of this size cannot meet alone; they are printed by the flow bench and not counted. The supply bench simulates the synthesised sequencer as the kit's standard-cell transistors, so the power-down current includes the logic with the clock running. To keep the run short, the bench holds the clock low from 10 to 50 us, between the wake and the power-down window, and adds the logic's share of active power from whole clock cycles after ready.
+The sequencer (rtl/bessel_ctrl.sv) is verified by a self-checking testbench around a reference model and by a reset test in Icarus (ctrl bench), and taken through the kit's stock OpenROAD flow at 8 MHz with slow and fast Liberty and a 5% derate (flow bench, rows flow_setup, flow_hold and flow_violations in the table). The flow's KLayout DRC also reports the chip-level density rules, which a block of this size cannot meet alone; they are printed by the flow bench and not counted. The supply bench simulates the synthesised sequencer as the kit's standard-cell transistors, so the power-down current includes the logic with the clock running. To keep the run short, the bench runs the clock through the wake, eight cycles after ready and sixteen cycles in power-down, and holds it low elsewhere. It adds the logic's share of active power from whole clock cycles after ready, takes the power-down current of the logic and its pins over the sixteen whole cycles, and that of the other pins and the supplies over one period of the DAC tone, which keeps running.
 
 ## Plots
 

@@ -18,7 +18,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **A 0 V source at the op-amp outputs measures only the differential loop.** The CMFB senses inside the op-amp, so the common-mode breaks sit across its 2.2 kOhm sense resistors instead, where a source in parallel injects as one in series would.
 
-**Transient windows missed their first point.** ngspice stores the first point a few ns after tstart, so a DFT over the last two periods of a run that starts storing at 30 us reached outside the data. The THD and unit runs start storing at 29.9 us.
+**Transient windows missed their first point.** ngspice stores the first point a few ns after tstart, so a DFT over the last two periods of a run that starts storing at 30 us reached outside the data. The THD and unit runs start storing 0.1 us before their window, now at 9.9 us.
 
 **Vectors made with `let` are written as v(name) or i(name).** The rawfile reader now also finds them by their bare names.
 
@@ -106,7 +106,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **The trim spread under mismatch comes from vcgen's string mirror.** Searches of the trim code at tt with the kit's mismatch models, and with mismatch switched off (mm_ok=0) in every device but one group, gave these codes against 34 without mismatch (seeds 7, 10 and 1, search deck): vcgen alone 38, 30 and 41, the op-amps 36, 35 and 36, vcmbuf 33, 32 and 34, and the bias, the units and the capacitors 34 each time. Within vcgen, MA and MSK alone gave 33 and 41 (seeds 7 and 10), and the followers, the replica with its feed, and the string with its muxes gave 34 or 35. MSK copies the core's current into the string, so its mismatch against MA scales Vc, and the unit's Req with it. Both are 1.2 to 1.3 um by 4.5 um. The model's own record agrees that the units and capacitors move the code by only one (doc/model_records.md). Scaling MA, MB and MSK up at the same W/L is the fix, not yet made, because the core's start-up and its temperature drift depend on those devices.
 
-**The supply bench ran past signoff's 30 minutes with the sequencer as transistors.** With the clock running for the whole 60 us at fast, every clock edge cost the whole filter about 40 time steps. The bench now holds the clock low from 10 to 50 us, where no figure is taken, and keeps it running through the wake and the sleep window. Active power takes the logic's share from whole clock cycles after ready. Each supply run takes about 12 minutes (signoff sim of the supply bench at tt and fast).
+**The supply bench ran past signoff's 30 minutes with the sequencer as transistors.** With the clock running for the whole 60 us at fast, every clock edge cost the whole filter about 40 time steps. The bench then held the clock low from 10 to 50 us, where no figure is taken, and kept it running through the wake and the sleep window. Active power takes the logic's share from whole clock cycles after ready. Each supply run took about 12 minutes (signoff sim of the supply bench at tt and fast). The present windows are under "CI time".
 
 **The yield record drew only the units and capacitors.** With vcgen, the op-amps and the bias nominal, its 200 draws trimmed at codes 33 to 34, while the transistors' ac bench over seeds 1 to 10 trims at codes 28 to 52 with a sigma of 7.6 codes. The record now draws every block from pools that ngspice simulates once with the kit's mismatch models: 50 instances of vcgen with its vcm buffer and bias (vc1 and vc2 at every code, and the four op-amp bias line currents) and 100 op-amps (DC gain and gain-bandwidth by the model's own fit, and output common mode), besides the units and capacitors. A nominal bench gives each unit kind's sensitivity to vc1, vc2 and the common modes at its two sides at every code, and each summing node's common mode follows from the op-amp outputs that drive its units, because no DC flows into an op-amp input. The model now trims its draws at codes 20 to 54 with a sigma of 6.15 codes, against 28 to 52 and 7.59 codes on the transistors (`python3 scripts/model_records.py yield`, tt, doc/model_records.md). Drawn alone, vcgen gives 5.22 codes of sigma, the op-amps 2.72, the units and capacitors 0.25 and the op-amps' bias lines 0.16.
 

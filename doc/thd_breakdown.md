@@ -6,7 +6,7 @@ All figures come from one run of `make thd-breakdown` on 2026-12-24 between 08:4
 
 ## The filter
 
-`signoff sim signoff/bessel.toml thd --corner slow --samples 5 -j 2` runs the THD bench at the nominal point and at five fixed-seed mismatch samples. The harmonics are taken over the last two periods of a 50 us run, after the trim search, and the tone is checked to be 1.65 Vpp at the DAC source.
+`signoff sim signoff/bessel.toml thd --corner slow --samples 5 -j 2` runs the THD bench at the nominal point and at five fixed-seed mismatch samples. The harmonics are taken over the last two periods of the run (50 us long then, 30 us now), after the trim search, and the tone is checked to be 1.65 Vpp at the DAC source.
 
 | run | code | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
