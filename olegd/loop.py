@@ -1,7 +1,8 @@
 """Loop gain and phase margin from double-injection runs (Middlebrook).
 
-    python3 -m olegd.loop RUNDIR   reads loop_dmK_v.raw, loop_dmK_i.raw, loop_cmK_*.raw, loop_vcm_*.raw, loop_cgm_*.raw
-                                   loop_kick.raw and loop_op.raw
+    python3 -m olegd.loop sweeps RUNDIR   reads loop_dmK_v.raw, loop_dmK_i.raw, loop_cmK_*.raw, loop_vcm_*.raw,
+                                          loop_cgm_*.raw and loop_kick.raw
+    python3 -m olegd.loop op RAWFILE      output common mode against vcm, from the operating point
 
 The common-mode breaks sit at the CMFB sense resistors. In a lossy integrator the loss unit closes a
 second, positive common-mode loop behind that break, so T there may start near -180 deg; the loop
@@ -155,8 +156,6 @@ def figures(folder, problems=None):
     freq, gain = _read_pair(folder, "cgm", None)
     result["cgm_gain_max_db"] = positive_loop_gain_db(gain)
 
-    result.update(common_mode_error(os.path.join(folder, "loop_op.raw")))
-
     path = os.path.join(folder, "loop_kick.raw")
     _, vectors = rawfile.read(path)
     residuals = []
@@ -171,12 +170,12 @@ def figures(folder, problems=None):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m olegd.loop RUNDIR", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("sweeps", "op"):
+        print("usage: python3 -m olegd.loop sweeps RUNDIR | op RAWFILE", file=sys.stderr)
         return 2
     problems = []
     try:
-        values = figures(argv[1], problems)
+        values = figures(argv[2], problems) if argv[1] == "sweeps" else common_mode_error(argv[2])
     except (OSError, rawfile.RawfileError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -107,7 +107,7 @@ def test_core_loop_of_the_wrong_sign_or_empty_fails():
 
 def test_missing_probe_file_fails(tmp_path):
     write_probe(tmp_path, "dm1", two_pole(FREQ, 3000, 10e3, 40e6))
-    assert loop.main(["loop", str(tmp_path)]) == 1
+    assert loop.main(["loop", "sweeps", str(tmp_path)]) == 1
 
 
 def test_open_loop_rhp_pole_is_read_at_the_crossing():
@@ -141,7 +141,6 @@ def write_op(folder, offsets_mv):
 
 
 def write_kicks(folder, decays, ring=None):
-    write_op(folder, {})
     ring = ring or {}
     vectors = {f"cm{stage}": kick_response(TIME, loop.KICK_START_US[stage] * 1e-6, decays[stage], ring.get(stage, 0.0))
                for stage in loop.STAGES}
@@ -176,7 +175,7 @@ def test_missing_kick_run_fails(tmp_path):
         write_probe(tmp_path, f"cm{stage}", two_pole(FREQ, 300, 100e3, 200e6))
     write_probe(tmp_path, "vcm", two_pole(FREQ, 1000, 1e3, 50e6), single=True)
     write_probe(tmp_path, "cgm", core_loop(0.6), single=True)
-    assert loop.main(["loop", str(tmp_path)]) == 1
+    assert loop.main(["loop", "sweeps", str(tmp_path)]) == 1
 
 
 def test_unreadable_margin_leaves_its_least_figure_out(tmp_path):
@@ -207,3 +206,20 @@ def test_phase_lag_past_a_full_turn_gives_no_margin():
     # a delay of 40 ns puts more than 360 deg of lag at the 30 MHz crossing
     gain = two_pole(FREQ, 3000, 10e3, 1e12) * np.exp(-s * 40e-9)
     assert loop.phase_margin(FREQ, gain) < 0
+
+
+def test_operating_point_mode_prints_the_common_mode_error(tmp_path, capsys):
+    write_op(tmp_path, {2: -7.5, 4: 4.0})
+    assert loop.main(["loop", "op", str(tmp_path / "loop_op.raw")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cm_error_mv"]) == pytest.approx(7.5, abs=1e-3)
+    assert float(printed["cm_error_i2_mv"]) == pytest.approx(-7.5, abs=1e-3)
+    assert float(printed["cm_error_i4_mv"]) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_operating_point_mode_fails_without_its_rawfile(tmp_path):
+    assert loop.main(["loop", "op", str(tmp_path / "loop_op.raw")]) == 1
+
+
+def test_usage_needs_a_mode(tmp_path):
+    assert loop.main(["loop", str(tmp_path)]) == 2
