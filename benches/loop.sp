@@ -2,6 +2,11 @@
 .include $ROOT/benches/common_core.inc
 .include $ROOT/benches/loop_circuit.inc
 
+* olegd.loopbench runs this deck with a .nodeset on most nodes, taken from loop_nodes.sp's operating
+* point at the same corner and code. Without them each ac solves its operating point from scratch:
+* the first Newton step meets a singular matrix at a node between vcgen's series core devices, and
+* gmin stepping then takes about 1000 iterations.
+
 .control
 set num_threads=1
 set filetype=binary
