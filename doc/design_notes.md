@@ -151,3 +151,21 @@ The attempts on the row delay_mismatch_corners so far:
 The row stays in signoff/pending with its figure until the op-amps' common-mode offset is cut to its share.
 
 **THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The second, vcgen's core in series units with vcmbuf enlarged (attempt 3 above), meets the row by only 0.03 dB: over the same five seeds the samples trim at codes 6 to 15 and the worst two give -55.03 and -55.31 dB at codes 6 and 7, now led by the second harmonic (-58.59 and -59.67 dB), against -59.02 dB for the nominal filter at code 9 (thd bench at fast with temp -20 and five samples). The op-amps' common-mode offset still sets the low samples, so the row has no margin until their share is done.
+
+## CI time
+
+CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 12b2b3b and c29be6e), about 200 core-minutes. The sign-off starts each row's runs in the order of the rows, eight at a time, and then reruns each planted fault's row at every corner, one fault after another.
+
+**Every operating point of the whole filter costs about 1000 Newton iterations.** The first iteration meets a singular matrix at a node between vcgen's series core units (xdut.xvcgen.ma_2), and dynamic gmin stepping then takes about 1000 iterations, 7 s at tt and 9 to 10 s at slow (`op` with `rusage` on the ac bench's netlist). Matrix load is 5.7 s of the 6.7 s, so the cost follows the devices. vcgen holds 556 of the filter's 905 MOS devices, 371 of its 421 rppd resistors and 5376 of its 9142 equations (PSP103 adds seven internal nodes a device and r3_cmc four), so the string and its two 64-way muxes make about 60% of every iteration. A gminfactor of 100 or 1000 saved only 7 to 18% of the iterations, and optran and source stepping stopped on the same singular matrix. Nodesets taken from a converged operating point at the same corner and code let Newton converge directly, but nodesets from another corner or another code did not help, so they serve only a bench that solves the same circuit many times (the loop bench below). Every other bench pays the full operating point once for each code that it tries.
+
+**The trim search took eight operating points, and the ac bench three more.** Each came after an `alterparam` and a `reset` that rebuilds the whole netlist (2.6 s). The search now steps by the secant between the nearest codes on either side of the target, extrapolates through its last two codes while one side is unknown, and picks the nearer code of the pair around the target, as the bisection did. It sets the code with `alter` on the bench's own trim sources, keeps every delay that it evaluated, and fails where the delay does not fall with the code (tests/test_trim_search.py, on a stand-in delay). The ac bench reads the code's neighbours from that record, and drift and model take the delay at a code that the search has tried. On the ac bench the code and every printed figure came out the same at tt, slow, fast and slow sample 3, which stops at code 63, in 3 to 5 operating points against 11 (scratch runs of the ac deck against the previous commit's).
+
+**The noise analysis failed straight after the search's alter.** It stopped on an unconverged operating point with no data saved (noise bench, tt). The noise deck rebuilds its netlist at the code with `alterparam` and `reset` before the analysis, as the old search left it, and gives 555.6 uV rms as before.
+
+**The loop bench solved the same operating point 21 times.** Each of its 20 ac sweeps and its kick transient solved the operating point from scratch. It is now a command bench (olegd/loopbench.py) that solves the operating point once in a first session, writes a nodeset for 200 nodes, and runs the sweeps and the transient in a second session, where each operating point converges in 29 iterations. A nodeset on every plain node did not converge, because holding both ends of a voltage source leaves its current undetermined, and one that kept vcgen's string took 8.7 s an operating point. The sweep figures agree with the old bench's within 2e-9 relative and the kick residue within 4e-4. The kick transient keeps its 2 ns step, because 5 ns moved the residue by 2%. cm_error comes from a bench of its own (loop_op, the operating point alone, 10 to 17 s), so its planted fault reruns only that bench.
+
+**Clock edges set the cost of the transients with the sequencer.** Each edge costs the whole filter about 40 time steps, three quarters of the wake and main benches' steps and two thirds of the supply bench's. The clock now stops two cycles after ready in the wake and main benches, where the sequencer has nothing left to do, and the wake run ends at 12.1 us, 1.1 us after the 10 us that the row allows, so a settle up to the limit still has its final-value window after it. The main run ends at 16 us, after the output's crossings of the first full tone period after ready. In the supply bench the clock runs through the wake, eight cycles after ready and sixteen cycles in power-down.
+
+**The supply bench's sleep window held one clock edge too many.** The 10 us window ended where the last falling clock edge began, so it held 80 rising edges and 79 falling ones, and the clock pin's mean current carried one edge's charge (18 nA of the 143 nA at tt). The window for the logic and its pins now holds sixteen whole clock cycles with every edge inside it, and the clock pin gives 11.6 nA at tt. The DAC tone still runs into the filter's pins in power-down, so those pins and the IP's supplies are averaged over one whole period of it, 10 to 20 us after the enable falls. Their currents there are within 0.3 nA of the same currents 20 us later at tt and fast (a 60 us run of the same deck), and the earlier window reads the higher of the two.
+
+**The THD and unit runs settled for three tone periods.** The start from the operating point dies away within one period, so both runs now store from 9.9 us and end at 30 us. THD over 10 to 30 us and over 30 to 50 us of one run agreed to 1e-5 dB at tt and at fast and -20 C over five samples, and the unit's hd3 and Req to 1e-6 dB. THD also runs at a 20 ns step, which moved it by 0.002 dB at tt and by 0.0001 dB at the worst cold fast sample against 10 ns.
