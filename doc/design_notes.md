@@ -164,8 +164,8 @@ CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 
 
 **The loop bench solved the same operating point 21 times.** Each of its 20 ac sweeps and its kick transient solved the operating point from scratch. It is now a command bench (olegd/loopbench.py) that solves the operating point once in a first session, writes a nodeset for 200 nodes, and runs the sweeps and the transient in a second session, where each operating point converges in 29 iterations. A nodeset on every plain node did not converge, because holding both ends of a voltage source leaves its current undetermined, and one that kept vcgen's string took 8.7 s an operating point. The sweep figures agree with the old bench's within 2e-9 relative and the kick residue within 4e-4. The kick transient keeps its 2 ns step, because 5 ns moved the residue by 2%. cm_error comes from a bench of its own (loop_op, the operating point alone, 10 to 17 s), so its planted fault reruns only that bench.
 
-**Clock edges set the cost of the transients with the sequencer.** Each edge costs the whole filter about 40 time steps, three quarters of the wake and main benches' steps and two thirds of the supply bench's. The clock now stops two cycles after ready in the wake and main benches, where the sequencer has nothing left to do, and the wake run ends at 12.1 us, 1.1 us after the 10 us that the row allows, so a settle up to the limit still has its final-value window after it. The main run ends at 16 us, after the output's crossings of the first full tone period after ready. In the supply bench the clock runs through the wake, eight cycles after ready and sixteen cycles in power-down.
+**Clock edges set the cost of the transients with the sequencer.** Each edge costs the whole filter about 40 time steps, three quarters of the wake and main benches' steps and most of the supply bench's. The clock now stops two cycles after ready in the wake and main benches, where the sequencer has nothing left to do, and the wake run ends at 12.1 us, 1.1 us after the 10 us that the row allows, so a settle up to the limit still has its final-value window after it. The main run ends at 16 us, after the output's crossings of the first full tone period after ready. In the supply bench the clock runs through the wake, eight cycles after ready and sixteen cycles in power-down.
 
-**The supply bench's sleep window held one clock edge too many.** The 10 us window ended where the last falling clock edge began, so it held 80 rising edges and 79 falling ones, and the clock pin's mean current carried one edge's charge (18 nA of the 143 nA at tt). The window for the logic and its pins now holds sixteen whole clock cycles with every edge inside it, and the clock pin gives 11.6 nA at tt. The DAC tone still runs into the filter's pins in power-down, so those pins and the IP's supplies are averaged over one whole period of it, 10 to 20 us after the enable falls. Their currents there are within 0.3 nA of the same currents 20 us later at tt and fast (a 60 us run of the same deck), and the earlier window reads the higher of the two.
+**The supply bench's sleep window held one clock edge too many.** The 10 us window ended where the last falling clock edge began, so it held 80 rising edges and 79 falling ones, and the clock pin's mean current carried one edge's charge (18 nA of the 143 nA at tt). The window for the logic and its pins now holds sixteen whole clock cycles with every edge inside it, and the clock pin gives 11.6 nA at tt. The DAC tone still runs into the filter's pins in power-down, so those pins and the IP's supplies are averaged over one whole period of it, 10 to 20 us after the enable falls. Their currents there are within 0.3 nA of the same currents 20 us later at tt, and within 0.8 nA at fast, where the outputs' load is still settling (a 60 us run of the same deck). The earlier window reads the larger current of the two in every case.
 
 **The THD and unit runs settled for three tone periods.** The start from the operating point dies away within one period, so both runs now store from 9.9 us and end at 30 us. THD over 10 to 30 us and over 30 to 50 us of one run agreed to 1e-5 dB at tt and at fast and -20 C over five samples, and the unit's hd3 and Req to 1e-6 dB. THD also runs at a 20 ns step, which moved it by 0.002 dB at tt and by 0.0001 dB at the worst cold fast sample against 10 ns.
