@@ -82,7 +82,8 @@ other blocks from their schematics, unless a row names another run.
        code, prints the Req it used beside its code and the transistors', and agrees with the
        transistors on the 100 kHz delay to 0.003% at tt, 0.008% at slow and 0.003% at fast, and to
        0.008% or better at every crossing (doc/model_records.md). The planted fault
-       model_quad_gates_swapped moves the figure to 608% at tt.
+       model_quad_gates_swapped moves the figure to 607% at tt (model bench on a patched scratch
+       copy), where the transistors have no trim code and are judged at the model's.
    * - 10
      - Quad devices of 6 um2 pass the DC gain over ten mismatch samples only 11% of the time.
      - medium

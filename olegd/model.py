@@ -366,6 +366,20 @@ def characterise(root, folder, header, netlist):
     return Filter(*units, opamps, capacitances(unit_ac, sizes, names))
 
 
+def transistor_figures(code, search, delay_at):
+    """The transistors' own trim code, or None where their search finds none, and their delay in s at
+    the model's code, from the search's record where it tried that code.
+
+    A filter whose delay does not fall with the code has no trim, but the model is still judged at its
+    own code, so a broken circuit shows as a large error instead of a bench that stops."""
+    try:
+        own, searched = search()
+    except BenchError as error:
+        print(f"model: the transistors have no trim code: {error}", file=sys.stderr)
+        own, searched = None, {}
+    return own, (searched[code] * 1e-6 if code in searched else delay_at(code))
+
+
 def main(argv):
     root = os.getcwd()
     try:
@@ -375,12 +389,12 @@ def main(argv):
         code = trim(delays)
 
         # the transistors, at their own code and at the model's
-        transistor_code, searched = trim_search(root, folder, header, netlist)
-        if code in searched:
-            transistor_delay = searched[code] * 1e-6
-        else:
-            output = run_deck(folder, "model_delay", flatten(root, "benches/model_delay.sp", code), header, netlist)
-            transistor_delay = printed(output, ("delay",))["delay"]
+        def delay_at(at):
+            output = run_deck(folder, "model_delay", flatten(root, "benches/model_delay.sp", at), header, netlist)
+            return printed(output, ("delay",))["delay"]
+
+        transistor_code, transistor_delay = transistor_figures(
+            code, lambda: trim_search(root, folder, header, netlist), delay_at)
         error = abs(delays[code] / transistor_delay - 1) * 100
 
         noise_band, (unit_noise, input_unit_noise, opamp_noise, plain_noise) = noise_vectors(folder)
@@ -394,7 +408,8 @@ def main(argv):
         return 1
 
     print(f"code = {code}")
-    print(f"transistor_code = {transistor_code}")
+    if transistor_code is not None:
+        print(f"transistor_code = {transistor_code}")
     print(f"delay_us = {delays[code] * 1e6:.5f}")
     print(f"transistor_delay_us = {transistor_delay * 1e6:.5f}")
     print(f"delay_error_pct = {error:.4f}")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from olegd import model, rawfile
+from olegd.logicbench import BenchError
 from rawfiles import write_raw
 
 R = 100e3
@@ -230,3 +231,35 @@ def test_unit_scale_of_the_wrong_shape_fails():
     for wrong in (np.ones(len(model.UNITS) - 1), np.ones((len(model.UNITS), 63)), np.full(len(model.UNITS), np.nan)):
         with pytest.raises(model.ModelError):
             model.Filter(flat.input_unit, flat.first_unit, flat.unit, flat.opamps, flat.caps, wrong)
+
+
+def test_transistor_delay_comes_from_the_search_record_where_it_tried_the_code():
+    called = []
+    own, delay = model.transistor_figures(33, lambda: (34, {33: 0.752843, 34: 0.746365}), called.append)
+    assert own == 34
+    assert delay == pytest.approx(0.752843e-6)
+    assert called == []
+
+
+def test_transistor_delay_is_simulated_at_a_code_the_search_did_not_try():
+    own, delay = model.transistor_figures(31, lambda: (33, {32: 0.759386, 33: 0.752843}), lambda at: at * 1e-8)
+    assert own == 33
+    assert delay == pytest.approx(0.31e-6)
+
+
+def test_filter_without_a_trim_is_still_judged_at_the_model_code(capsys):
+    def search():
+        raise BenchError("search: ngspice failed, see search.log")
+
+    own, delay = model.transistor_figures(33, search, lambda at: -0.15e-6)
+    assert own is None
+    assert delay == pytest.approx(-0.15e-6)
+    assert "no trim code" in capsys.readouterr().err
+
+
+def test_failed_delay_simulation_still_fails():
+    def delay_at(at):
+        raise BenchError("model_delay: ngspice failed")
+
+    with pytest.raises(BenchError):
+        model.transistor_figures(33, lambda: (33, {32: 0.759386}), delay_at)
