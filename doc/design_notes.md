@@ -160,6 +160,8 @@ CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 
 
 **The trim search took eight operating points, and the ac bench three more.** Each came after an `alterparam` and a `reset` that rebuilds the whole netlist (2.6 s). The search now steps by the secant between the nearest codes on either side of the target, extrapolates through its last two codes while one side is unknown, and picks the nearer code of the pair around the target, as the bisection did. It sets the code with `alter` on the bench's own trim sources, keeps every delay that it evaluated, and fails where the delay does not fall with the code (tests/test_trim_search.py, on a stand-in delay). The ac bench reads the code's neighbours from that record, and drift and model take the delay at a code that the search has tried. On the ac bench the code and every printed figure came out the same at tt, slow, fast and slow sample 3, which stops at code 63, in 3 to 5 operating points against 11 (scratch runs of the ac deck against the previous commit's).
 
+**The model's planted fault stopped its bench instead of moving its figure.** model_quad_gates_swapped turns the sign of I4's input unit, so the transistors' delay at code 32 is -0.149 us, and the new search refuses a delay that does not fall with the code where the bisection had returned code 0 (clean-clone CI run of commit 2298838, fault model_quad_gates_swapped: the bench exited with the search's error, which is no catch). The model bench now judges the transistors at the model's own code when their search finds no trim, and says so on stderr. The fault then gives a delay error of 607% at tt (model bench on a patched scratch copy), and the clean filter 0.0028% as before.
+
 **The noise analysis failed straight after the search's alter.** It stopped on an unconverged operating point with no data saved (noise bench, tt). The noise deck rebuilds its netlist at the code with `alterparam` and `reset` before the analysis, as the old search left it, and gives 555.6 uV rms as before.
 
 **The loop bench solved the same operating point 21 times.** Each of its 20 ac sweeps and its kick transient solved the operating point from scratch. It is now a command bench (olegd/loopbench.py) that solves the operating point once in a first session, writes a nodeset for 200 nodes, and runs the sweeps and the transient in a second session, where each operating point converges in 29 iterations. A nodeset on every plain node did not converge, because holding both ends of a voltage source leaves its current undetermined, and one that kept vcgen's string took 8.7 s an operating point. The sweep figures agree with the old bench's within 2e-9 relative and the kick residue within 4e-4. The kick transient keeps its 2 ns step, because 5 ns moved the residue by 2%. cm_error comes from a bench of its own (loop_op, the operating point alone, 10 to 17 s), so its planted fault reruns only that bench.
