@@ -93,8 +93,10 @@ other blocks from their schematics, unless a row names another run.
    * - 11
      - CI takes 20 to 25 minutes on 8 cores with little margin.
      - medium
-     - Short THD transient, only measured nodes saved, the faults aimed at short benches.
-     - .ci/run prints its wall time: 1579 s on 8 cores in the last clean-clone run (commit d4f6598), both configurations, the tests and the three planted faults of bessel.
+     - Short THD transient, only measured nodes saved, the faults aimed at short benches. The trim
+       search takes secant steps, the loop bench starts its sweeps from nodesets, and the clock is
+       held low where no figure needs it (design notes, section "CI time").
+     - .ci/run prints its wall time and each configuration's: 937 s on 8 cores in the last clean-clone run (commit 0b6c47e), of which bessel took 905 s with its three planted faults, against 1895 s before.
    * - 12
      - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp the extra
        capacitance distorts the ladder, and trim can't restore the ratios.

@@ -61,7 +61,7 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 | model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.007% | 0.003% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
-| power-down current, logic included | 2 uA at most | | | 0.661 uA | supply |
+| power-down current, logic included | 2 uA at most | | | 0.658 uA | supply |
 | least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.8 dB | ota |
 | least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 81.7 MHz | 82.8 MHz | 79.2 MHz | ota |
 | vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.84 us | 2.93 us | 2.75 us | bias_wake |
@@ -102,4 +102,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit c29be6e, took 1895 s on 8 cores and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from that run. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 0b6c47e, took 937 s on 8 cores (14 s for the build and tests, 905 s for bessel and 13 s for integ2, as `.ci/run` prints them) and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from that run. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).

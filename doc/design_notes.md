@@ -171,3 +171,36 @@ CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 
 **The supply bench's sleep window held one clock edge too many.** The 10 us window ended where the last falling clock edge began, so it held 80 rising edges and 79 falling ones, and the clock pin's mean current carried one edge's charge (18 nA of the 143 nA at tt). The window for the logic and its pins now holds sixteen whole clock cycles with every edge inside it, and the clock pin gives 11.6 nA at tt. The DAC tone still runs into the filter's pins in power-down, so those pins and the IP's supplies are averaged over one whole period of it, 10 to 20 us after the enable falls. Their currents there are within 0.3 nA of the same currents 20 us later at tt, and within 0.8 nA at fast, where the outputs' load is still settling (a 60 us run of the same deck). The earlier window reads the larger current of the two in every case.
 
 **The THD and unit runs settled for three tone periods.** The start from the operating point dies away within one period, so both runs now store from 9.9 us and end at 30 us. THD over 10 to 30 us and over 30 to 50 us of one run agreed to 1e-5 dB at tt and at fast and -20 C over five samples, and the unit's hd3 and Req to 1e-6 dB. THD also runs at a 20 ns step, which moved it by 0.002 dB at tt and by 0.0001 dB at the worst cold fast sample against 10 ns.
+
+The clean-clone CI run of commit 0b6c47e with an empty HOME took 937 s on 8 cores: 14 s for the build and tests, 761 s for bessel's rows, 143 s for its three planted faults and 13 s for integ2, with about 100 core-minutes in the run folders. Every row, corner and sample of the run before is still judged. The table gives each changed bench's figures in that run against the run of commit c29be6e (the datasheet's figures before this work), and the seconds of one run from its run folder's times. The seconds before are those of the clean-clone run of main that took 1891 s, except the unit bench's, which is a `signoff sim` at tt. The supply bench's sleep current at tt is from `signoff sim` at tt, before and after, because its row judges fast alone.
+
+| bench | figure | corner | before | after | seconds before | seconds after |
+|---|---|---|---|---|---|---|
+| ac | delay_us, delay_dev_ns, dc_gain_db | tt | 0.7528, 4.051, 0.00572 | 0.7528, 4.051, 0.00572 | 100 to 122 | 27 to 45 |
+| ac | delay_us, delay_dev_ns, dc_gain_db | slow | 0.7517, 6.627, 0.03824 | 0.7517, 6.627, 0.03824 | 100 to 122 | 36 to 52 |
+| ac | delay_us, delay_dev_ns, dc_gain_db | fast | 0.749, 8.335, -0.04742 | 0.749, 8.335, -0.04742 | 100 to 122 | 23 to 42 |
+| ac | delay_us, ten samples | tt | 0.7473 to 0.7531 | 0.7473 to 0.7531 | | |
+| ac | delay_us, ten samples each | slow, fast | 0.7471 to 0.7581 | 0.7471 to 0.7581 | | |
+| ac | code_wanted sigma, ten samples | slow, fast | 3.148, 2.141 | 3.148, 2.141 | | |
+| ac | dc_gain_db, DAC common mode 50 mV off vcm | all three | -0.145 to 0.1625 | -0.145 to 0.1625 | | |
+| thd | thd_db | tt, slow, fast | -64.52, -67.67, -64.87 | -64.52, -67.67, -64.87 | 139 to 191 | 54 to 74 |
+| thd | thd_db, five samples | tt | -65.61 to -59.06 | -65.61 to -59.06 | | |
+| thd | thd_db, five samples at -20 C | fast | -61.19 to -55.03 | -61.19 to -55.03 | | |
+| wake | settle_us | tt, slow, fast | 3.616, 3.648, 3.578 | 3.616, 3.648, 3.578 | 337 to 349 | 160 to 175 |
+| wake | ready_after_settle_us | tt, slow, fast | 2.323, 2.29, 2.36 | 2.323, 2.29, 2.36 | | |
+| main | delay_us | tt, slow, fast | 0.7522, 0.7518, 0.7476 | 0.7522, 0.7518, 0.7476 | 306 to 331 | 189 to 195 |
+| supply | active_mw | tt | 4.967 | 4.967 | 875 | 599 |
+| supply | sleep_ua | fast | 0.661 | 0.6582 | 875 | 612 |
+| supply | sleep_ua | tt | 0.1433 | 0.1387 | | |
+| loop | dm_pm_deg | tt, slow, fast | 86.37, 70.1, 86.79 | 86.37, 70.1, 86.79 | 248 to 268 | 159 to 165 |
+| loop | cm_pm_deg | tt, slow, fast | 60.95, 66.61, 53.87 | 60.95, 66.61, 53.87 | | |
+| loop | cm_kick_residual_pct | tt, slow, fast | 0.0006922, 0.0006626, 0.000539 | 0.0006922, 0.0006626, 0.0005392 | | |
+| loop | cgm_gain_max_db | tt, slow, fast | -3.934, -4.113, -3.739 | -3.934, -4.113, -3.739 | | |
+| loop | vcm_pm_deg | tt, slow, fast | 76.97, 81.7, 72.62 | 76.97, 81.7, 72.62 | | |
+| loop_op | cm_error_mv (from the loop bench before) | tt, slow, fast | 2.893, 3.018, 2.925 | 2.893, 3.018, 2.925 | | 9 to 11 |
+| drift | worst_pct | tt, slow, fast | 0.41, 0.556, 0.932 | 0.41, 0.556, 0.932 | up to 114 | 45 to 63 |
+| model | delay_error_pct | tt, slow, fast | 0.0028, 0.0074, 0.0025 | 0.0028, 0.0074, 0.0025 | up to 131 | 71 to 81 |
+| noise | out_uvrms | tt | 555.6 | 555.6 | | 40 |
+| unit | hd3_db | tt | -57.79 | -57.79 | 87 | 43 |
+
+The supply bench is still the longest single run, about 10 minutes, and starts within the first minute. Two thirds of its steps are clock edges in the wake, which the sequencer needs to count to ready.
