@@ -203,4 +203,4 @@ The clean-clone CI run of commit 0b6c47e with an empty HOME took 937 s on 8 core
 | noise | out_uvrms | tt | 555.6 | 555.6 | | 40 |
 | unit | hd3_db | tt | -57.79 | -57.79 | 87 | 43 |
 
-The supply bench is still the longest single run, about 10 minutes, and starts within the first minute. Two thirds of its steps are clock edges in the wake, which the sequencer needs to count to ready.
+The supply bench is still the longest single run, about 10 minutes, and starts 39 s into the rows. About 70% of its steps fall in the wake, most of them at the clock edges that the sequencer needs to count to ready.
