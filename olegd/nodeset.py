@@ -16,15 +16,12 @@ class NodesetError(ValueError):
 
 def node_voltages(path):
     """Voltage of every plain node of an operating-point rawfile, in file order."""
-    with open(path, "rb") as handle:
-        blob = handle.read()
-    plotname, vectors = rawfile.read(path)
+    try:
+        plotname, vectors = rawfile.read(path)
+    except rawfile.RawfileError as error:
+        raise NodesetError(f"{path}: {error}") from None
     if plotname.strip().lower() != "operating point":
         raise NodesetError(f"{path} holds '{plotname}', not an operating point")
-
-    # A cut in the last ASCII value still reads as a number; ngspice ends the file with a newline.
-    if b"\nValues:" in blob and not blob.endswith(b"\n"):
-        raise NodesetError(f"{path} is cut off")
 
     voltages = {}
     for name, values in vectors.items():

@@ -60,6 +60,9 @@ def read(path):
         data = np.frombuffer(blob, dtype=dtype, count=points * width, offset=position)
         data = data.reshape(points, width)
     else:
+        # A cut inside the last value still reads as a number; ngspice ends the file with a newline.
+        if not blob.endswith(b"\n"):
+            raise RawfileError("ASCII data is cut off: the file does not end with a newline")
         data = _ascii_values(blob[position:].decode("ascii"), points, width, complex_data)
 
     names = [name.lower() for name in variables]

@@ -115,6 +115,15 @@ def test_truncated_ascii_rawfile_is_rejected(tmp_path):
         rawfile.read(tmp_path / "cut.raw")
 
 
+def test_ascii_rawfile_cut_inside_its_last_value_is_rejected(tmp_path):
+    freq = sweep()
+    path = tmp_path / "whole.raw"
+    write_raw(path, freq, filter_vectors(first_order(freq)), binary=False)
+    (tmp_path / "cut.raw").write_text(path.read_text().rstrip("\n")[:-4])
+    with pytest.raises(rawfile.RawfileError, match="cut off"):
+        rawfile.read(tmp_path / "cut.raw")
+
+
 def test_missing_file_and_vector_fail(tmp_path):
     assert measure.main(["measure", str(tmp_path / "none.raw")]) == 1
     freq = sweep()
