@@ -72,6 +72,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **A loop with more than a full turn of lag could have read as stable.** To read the common-mode margins of the lossy integrators, the first version folded every crossing phase into one turn, so a differential loop with over 360 deg of lag at its crossing would have shown a positive margin. Only a loop flagged as having an open-loop right-half-plane pole now has its phase shifted, once, by a whole turn when it starts above +90 deg; every other crossing is read as it is, and a test holds a 40 ns delay in the loop to a negative margin.
 
+**An ASCII rawfile cut inside its last value read as a shorter number.** The reader split the values into tokens, so a file cut in the middle of its final number still gave every point. It was found while writing the loop bench's nodesets from an ASCII operating point. The reader now refuses an ASCII file that does not end with the newline that ngspice writes, and a test cuts the last value of a sweep.
+
 ## Corners, drift and the drawn integrator
 
 **The delay followed temperature at a fixed code.** The first cut fed its replica a fixed 46 uA, so the quads' mean overdrive went as the square root of 1/K, and the unit's Req moved by -12.5% at -20 C and +20.6% at 85 C from 27 C (one unit at code 40, tt, scratch DC runs of vcgen with rmos). vcgen now runs from a constant-gm core: MA and MB are quad-type devices and Rd is a chain of the string's own rppd units, so the core's current goes as 1/(K Rd^2). The replica's overdrive and the string's Vc then both go as 1/(K Rd), and Req as Rp Rd / Rstring. The same runs gave -0.71% and +1.16% with the first sizing.
