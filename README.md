@@ -102,4 +102,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 0b6c47e, took 937 s on 8 cores (14 s for the build and tests, 905 s for bessel and 13 s for integ2, as `.ci/run` prints them) and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from that run. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 3fbdba2, took 930 s on 8 cores (12 s for the build and tests, 903 s for bessel and 10 s for integ2, as `.ci/run` prints them) and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from the run of commit 0b6c47e (937 s), and the later run gave the same figures. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).
