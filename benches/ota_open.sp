@@ -9,10 +9,24 @@ Vfast fast_charge 0 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xfilter.s1p) v(xdut.xfilter.s1n) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n)
+save v(vcm) v(outp) v(outn) v(xdut.xfilter.s1p) v(xdut.xfilter.s1n) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n)
 + v(xdut.xfilter.xi2.xcore.vgp) v(xdut.xfilter.xi2.xcore.vgn) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
 + v(xdut.xfilter.xi3.vgp) v(xdut.xfilter.xi3.vgn) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
 + v(xdut.xfilter.s4p) v(xdut.xfilter.s4n)
+
+* output common mode of each op-amp against vcm, signed. I3 gives the mismatch row's figure,
+* because I2 is simulated as extracted
+op
+let cm1 = (v(xdut.xfilter.v1p) + v(xdut.xfilter.v1n)) / 2 - v(vcm)
+let cm2 = (v(xdut.xfilter.v2p) + v(xdut.xfilter.v2n)) / 2 - v(vcm)
+let cm3 = (v(xdut.xfilter.v3p) + v(xdut.xfilter.v3n)) / 2 - v(vcm)
+let cm4 = (v(outp) + v(outn)) / 2 - v(vcm)
+foreach k 1 2 3 4
+  let offset = cm$k * 1000
+  echo "opamp{$k}_cm_offset_mv = $&offset"
+end
+let offset = cm3 * 1000
+echo "cm_offset_mv = $&offset"
 
 * Each op-amp's gain is its output over its summing-node voltage, in the running filter. The trim
 * code changes the units' load so little (under 0.05 dB of gain from code 11 to 63 at tt) that
