@@ -269,19 +269,33 @@ T {0.2 pF across each degeneration resistor: a zero near
 12 MHz that gives back the phase of the larger CMFB diode node} 1300 660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CXPP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 570 0 1 {name=l155 lab=xp}
+C {lab_pin.sym} 100 570 0 1 {name=l155 lab=txpp}
 C {lab_pin.sym} 100 630 0 1 {name=l156 lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CXNP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 570 0 1 {name=l157 lab=xp}
+C {lab_pin.sym} 200 570 0 1 {name=l157 lab=txnp}
 C {lab_pin.sym} 200 630 0 1 {name=l158 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CXNN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 570 0 1 {name=l159 lab=xn}
+C {lab_pin.sym} 300 570 0 1 {name=l159 lab=txnn}
 C {lab_pin.sym} 300 630 0 1 {name=l160 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CXPN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 570 0 1 {name=l161 lab=xn}
+C {lab_pin.sym} 400 570 0 1 {name=l161 lab=txpn}
 C {lab_pin.sym} 400 630 0 1 {name=l162 lab=outp}
 T {common-mode Miller, 0.39 pF from each output to each first-stage
 node: the pairs cancel for a differential signal and add for the
 common mode, which halves the CM loop's crossing to about 2.7 MHz,
 below the larger CMFB diode node and I4's 10 pF output pole.
-Bottom plates on the outputs} 60 630 0 0 0.2 0.2 {}
+Bottom plates on the outputs. 21 kOhm in series turns the pairs'
+0.78 pF load on xp/xn into a resistive one above about 19 MHz,
+so the differential loop keeps its margin} 60 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 480 0 0 {name=RXPP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 450 0 1 {name=l163 lab=xp}
+C {lab_pin.sym} 100 510 0 1 {name=l164 lab=txpp}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RXNP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 450 0 1 {name=l165 lab=xp}
+C {lab_pin.sym} 200 510 0 1 {name=l166 lab=txnp}
+C {sg13g2_pr/rppd.sym} 300 480 0 0 {name=RXNN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 450 0 1 {name=l167 lab=xn}
+C {lab_pin.sym} 300 510 0 1 {name=l168 lab=txnn}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=RXPN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 450 0 1 {name=l169 lab=xn}
+C {lab_pin.sym} 400 510 0 1 {name=l170 lab=txpn}
