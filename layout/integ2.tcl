@@ -343,16 +343,17 @@ proc head {inst end} {
     return $x
 }
 
-# MIM square with its two exits above its top edge: the top plate on TopMetal1 to a via stack at
-# x_top, the bottom plate on a Metal5 tab at x_bottom. Both end on metal3 at the returned height.
-proc mim {inst side x y x_top x_bottom} {
+# MIM square with its two exits beyond its top edge, or its bottom edge for dir -1: the top plate
+# on TopMetal1 to a via stack at x_top, the bottom plate on a Metal5 tab at x_bottom. Both end on
+# metal3 at the returned height.
+proc mim {inst side x y x_top x_bottom {dir 1}} {
     set cell [make cap_cmim w $side l $side]
     put $inst $cell $x $y
-    set edge [expr {$y + $side / 2.0 + 0.6}]
-    set exit [expr {$edge + 1.4}]
-    rect metal6 [expr {$x_top - 0.82}] [expr {$edge - 1.8}] [expr {$x_top + 0.82}] $exit
+    set edge [expr {$y + $dir * ($side / 2.0 + 0.6)}]
+    set exit [expr {$edge + $dir * 1.4}]
+    rect metal6 [expr {$x_top - 0.82}] [expr {$edge - $dir * 1.8}] [expr {$x_top + 0.82}] $exit
     stack 3 6 $x_top $exit
-    rect metal5 [expr {$x_bottom - 0.3}] [expr {$edge - 0.3}] [expr {$x_bottom + 0.3}] $exit
+    rect metal5 [expr {$x_bottom - 0.3}] [expr {$edge - $dir * 0.3}] [expr {$x_bottom + 0.3}] $exit
     stack 3 5 $x_bottom $exit
     return $exit
 }
@@ -447,10 +448,101 @@ proc quad {inst group x_left y_base} {
     set ::dev($inst,span) $common
 }
 
+# Matched PMOS units of two fingers around their own drain strip, all on one diffusion between a
+# dummy finger at each end. The strips between units and the two outer ones are vdd. Each strip
+# has a via to its net's strap at the net's level, and every strap runs the whole row, so it can
+# be dropped anywhere. The units' gates share a strap on the bottom contact row, and each dummy's
+# gate is tied to its outer strip. The row is placed by its right edge.
+proc unit_row {inst w l units drains levels x_right y_base} {
+    set nf [expr {2 * [llength $units] + 2}]
+    set cell [make sg13_hv_pmos w $w l $l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
+    set box [fixed $cell]
+    set x0 [expr {$x_right - 0.15 - [lindex $box 2]}]
+    set y0 [expr {$y_base + 0.15 - [lindex $box 1]}]
+    put $inst $cell $x0 $y0
+    set ring [list [expr {$x0 + [lindex $box 0] - 0.15}] $y_base $x_right \
+        [expr {$y0 + [lindex $box 3] + 0.15}]]
+    set ::dev($inst,ring) $ring
+    set first [expr {$x0 + [lindex [label_at $cell D0] 0]}]
+    set step [expr {$x0 + [lindex [label_at $cell S1] 0] - $first}]
+    set last [expr {$first + $nf * $step}]
+    set top [expr {$y0 + [lindex [label_at $cell G0] 1]}]
+    set bottom [expr {2 * $y0 - $top}]
+
+    # strips and straps
+    set nets {vdd vdd}
+    foreach unit $units {
+        lappend nets [dict get $drains $unit] vdd
+    }
+    lappend nets vdd
+    for {set i 0} {$i <= $nf} {incr i} {
+        set y [expr {$y0 + [dict get $levels [lindex $nets $i]] * $w}]
+        square via1 [expr {$first + $i * $step}] $y 0.1
+    }
+    dict for {net level} $levels {
+        set y [expr {$y0 + $level * $w}]
+        hwire 2 $first $last $y
+        set ::dev($inst,$net) $y
+    }
+
+    # The vdd strap is widened over the top of the strips and tied to the ring at both ends. The
+    # row's current would otherwise drop about 2 mV along a plain strap and skew the far units.
+    set y $::dev($inst,vdd)
+    rect metal2 [expr {[lindex $ring 0] + 0.15}] [expr {$y - 0.15}] [expr {$x_right - 0.15}] \
+        [expr {$y0 + $w / 2.0 - 0.1}]
+    band_via [expr {[lindex $ring 0] + 0.15}] $y
+    band_via [expr {$x_right - 0.15}] $y
+
+    # gates
+    for {set k 1} {$k < $nf - 1} {incr k} {
+        set x [expr {$first + ($k + 0.5) * $step}]
+        rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.105}] [expr {$x + 0.15}] [expr {$bottom + 0.105}]
+        square via1 $x $bottom 0.1
+        lappend ::dev($inst,gates) $x
+    }
+    hwire 2 [expr {$first + 1.5 * $step}] [expr {$first + ($nf - 1.5) * $step}] $bottom
+    foreach outer [list $first $last] inward {0.4 -0.4} {
+        rect metal1 [expr {$outer - 0.13}] [expr {$top - 0.4}] [expr {$outer + 0.13}] [expr {$top + 0.08}]
+        rect metal1 $outer [expr {$top - 0.08}] [expr {$outer + $inward}] [expr {$top + 0.08}]
+    }
+    set ::dev($inst,gate) $bottom
+}
+
+# One or two NMOS fingers on a diffusion of their own, the source strip in the middle and a drain
+# strip at each end, so the two fingers can belong to different devices. Neighbouring islands
+# share a side band of their rings. Strip and gate positions go to dev(...).
+proc island {inst w l nf x_left y_base} {
+    set cell [make sg13_hv_nmos w $w l $l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
+    set box [fixed $cell]
+    set x [expr {$x_left + 0.15 - [lindex $box 0]}]
+    set y [expr {$y_base + 0.15 - [lindex $box 1]}]
+    put $inst $cell $x $y
+    set ::dev($inst,ring) [list $x_left $y_base [expr {$x + [lindex $box 2] + 0.15}] \
+        [expr {$y + [lindex $box 3] + 0.15}]]
+    if {$nf == 1} {
+        set step [expr {2 * [lindex [label_at $cell S] 0]}]
+        set ::dev($inst,top) [expr {$y + [lindex [label_at $cell G] 1]}]
+    } else {
+        set step [expr {[lindex [label_at $cell S1] 0] - [lindex [label_at $cell D0] 0]}]
+        set ::dev($inst,top) [expr {$y + [lindex [label_at $cell G0] 1]}]
+    }
+    set ::dev($inst,strips) {}
+    set ::dev($inst,gates) {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend ::dev($inst,strips) [expr {$x + ($i - $nf / 2.0) * $step}]
+        if {$i < $nf} {
+            lappend ::dev($inst,gates) [expr {$x + ($i + 0.5 - $nf / 2.0) * $step}]
+        }
+    }
+    set ::dev($inst,y) $y
+}
+
 # ---------------------------------------------------------------------------------------------
 # Floorplan, bottom up: C2, its bus, the unit resistors, their bus, the quads, the units' bus,
-# the op-amp resistors, their bus, the NMOS row with the Miller capacitors, the op-amp bus and the
-# PMOS row. Buses only meet through the channel on the left edge.
+# the op-amp resistors, their bus, the op-amp capacitors, the NMOS row, the op-amp bus, the PMOS
+# row and the matched PMOS units. Buses only meet through the channel on the left edge.
 set x_side 0.8
 set x0 14.0
 
@@ -518,10 +610,10 @@ foreach {net contacts} {vc1 top vc2 bottom} {
     tag $net 2 $x_gate $dev(quad_plus,$contacts)
 }
 
-# Op-amp resistors. RA and RB are two 125 um segments in series, joined at their right heads.
+# Op-amp resistors. RA and RB are two 62.5 um segments in series, joined at their right heads.
 set x_res [expr {$x0 + 6.0}]
 set y [expr {$y + 1.5 + 0.81}]
-set long 125.0
+set long 62.5
 set k 0
 foreach {inst net} {RA1 sa1 RA2 sa2 RB1 sb1 RB2 sb2} {
     resistor $inst $long [expr {$x_res + $long / 2.0 + 1.14}] $y
@@ -562,9 +654,26 @@ foreach {net x y_from} $res_drops {
     drop $net $x $y_from L {1 1}
 }
 
-# NMOS row, odd tracks, wired up to the op-amp bus. The output pair MN5/MN6 and the CMFB loads
-# MN3/MN4 are mirrored about the middle of their group.
-set y_nmos [expr {$y + 1.4}]
+# Op-amp capacitors in a row over the resistors' bus, exits down into it, past the resistors'
+# drops. The row is mirrored about its middle, and the four common-mode Miller squares sit on the
+# same track offsets, so their wiring matches as well as their size.
+set x [expr {[tcl::mathfunc::max {*}[lmap {net x y_from} $res_drops {set x}]] + 2.0}]
+set exit [expr {$y + 1.2}]
+set y_caps 0
+foreach {inst side top_net bottom_net} {CZA 11.5 sa1 sa2 CCP 18.0 zp oap CXPP 16.0 xp oap
+    CXNP 16.0 xp oan CXPN 16.0 xn oap CXNN 16.0 xn oan CCN 18.0 zn oan CZB 11.5 sb1 sb2} {
+    set half [expr {$side / 2.0 + 0.6}]
+    set x [grid [expr {$x + $half}] 1]
+    set offset [expr {($side > 15 ? 3 : 2) * 2 * $pitch}]
+    mim $inst $side $x [expr {$exit + 1.4 + $half}] [expr {$x - $offset}] [expr {$x + $offset}] -1
+    drop $top_net [expr {$x - $offset}] $exit L {1 1}
+    drop $bottom_net [expr {$x + $offset}] $exit L {1 1}
+    set x [expr {$x + $half + 2.0}]
+    set y_caps [expr {max($y_caps, $exit + 1.4 + 2 * $half)}]
+}
+
+# NMOS row, odd tracks, wired up to the op-amp bus
+set y_nmos [expr {$y_caps + 1.4}]
 mos MS1 nmos 1 0.45 1
 mos MS2 nmos 1 0.45 1
 mos MS5 nmos 1 0.45 1
@@ -573,59 +682,89 @@ mos MS7 nmos 1 0.45 1
 mos MS8 nmos 1 0.45 1
 mos MS9 nmos 1 0.45 1
 mos MN5 nmos 96 1 8
-mos MN3 nmos 16 2 2
-mos MN4 nmos 16 2 2
 mos MN6 nmos 96 1 8
-mos MNC nmos 8 2 1
-mos MNR nmos 8 2 1
-set nmos_row {MS1 MS2 MS5 MS6 MS7 MS8 MS9 MN5 MN3 MN4 MN6 MNC MNR}
+set nmos_row {MS1 MS2 MS5 MS6 MS7 MS8 MS9 MN5 MN6}
 set items {}
 foreach inst $nmos_row {
     lappend items $inst [expr {$dev($inst,nf) <= 2 ? 4.8 : 2.0}]
 }
-set x_cc [pack $y_nmos 1 $x0 $items]
+set x [pack $y_nmos 1 $x0 $items]
+
+# CMFB mirror: MNC, MN3 and MN4 as single fingers, in pairs that share a source, mirrored about
+# the middle so the three share one centroid, with MNR beside them and a dummy finger at each end.
+# An island is {name fingers {strip nets} {gate nets}}, and its middle strip is a source on vss.
+set islands {
+    MX1 1 {vss vss} {vss}
+    MX2 2 {xp vss cmc} {cmc cmc}
+    MX3 2 {xn vss xn} {cmc cmc}
+    MX4 2 {cmc vss xp} {cmc cmc}
+    MX5 2 {cmr vss cmr} {cmr cmr}
+    MX6 1 {vss vss} {vss}
+}
+set x [expr {$x + 2.0}]
+set mirror {}
+foreach {inst nf strips gates} $islands {
+    island $inst 10.0 10.0 $nf $x $y_nmos
+    set x [expr {[lindex $dev($inst,ring) 2] - 0.3}]
+    lappend mirror $inst
+}
+set y_source [expr {$dev(MX1,y) - 2.5}]
+set y_drain [expr {$dev(MX1,y) + 2.5}]
+set y_gate $dev(MX1,top)
+hwire 2 [expr {[lindex $dev(MX1,ring) 0] + 0.15}] [expr {$x + 0.15}] $y_source
+foreach {inst nf strips gates} $islands {
+    band_via [expr {[lindex $dev($inst,ring) 0] + 0.15}] $y_source
+    foreach net $strips x_strip $dev($inst,strips) {
+        square via1 $x_strip [expr {$net eq "vss" ? $y_source : $y_drain}] 0.1
+        if {$net ne "vss"} {
+            lappend mirror_drops $net $x_strip $y_drain {1 1}
+        }
+    }
+    foreach net $gates x_gate $dev($inst,gates) {
+        if {$net eq "vss"} {
+            # a dummy's gate is tied to its left strip
+            set outer [lindex $dev($inst,strips) 0]
+            rect metal1 [expr {$outer - 0.13}] [expr {$y_gate - 0.4}] [expr {$outer + 0.13}] [expr {$y_gate + 0.08}]
+            rect metal1 $outer [expr {$y_gate - 0.08}] [expr {$outer + 0.4}] [expr {$y_gate + 0.08}]
+            continue
+        }
+        rect metal1 [expr {$x_gate - 0.15}] [expr {$y_gate - 0.105}] [expr {$x_gate + 0.15}] [expr {$y_gate + 0.105}]
+        square via1 $x_gate $y_gate 0.1
+        lappend gate_span($net) $x_gate
+    }
+}
+band_via [expr {$x + 0.15}] $y_source
+foreach {net inst} {cmc MX3 cmr MX5} {
+    hwire 2 [tcl::mathfunc::min {*}$gate_span($net)] [tcl::mathfunc::max {*}$gate_span($net)] $y_gate
+    lappend mirror_drops $net [grid [expr {[lindex $dev($inst,gates) 0] + 1.6}] 1] $y_gate {0 1}
+}
+
 set previous ""
-foreach inst $nmos_row {
+foreach inst [concat $nmos_row MX1] {
     if {$previous ne ""} {
         bridge $previous $inst [expr {$y_nmos + 0.5}]
     }
     set previous $inst
 }
-
-# Miller capacitors beside the NMOS row
-set cc_side 18.0
-set cc_half [expr {$cc_side / 2.0 + 0.6}]
-foreach {inst top_net bottom_net} {CCP zp oap CCN zn oan} {
-    set x [expr {$x_cc + 2.0 + $cc_half}]
-    set x_top [grid [expr {$x - 5}] 1]
-    set x_bottom [grid [expr {$x + 5}] 1]
-    set exit [mim $inst $cc_side $x [expr {$y_nmos + $cc_half}] $x_top $x_bottom]
-    lappend cc_exits $top_net $x_top $bottom_net $x_bottom
-    set x_cc [expr {$x + $cc_half}]
-}
-set y_top $exit
-foreach inst $nmos_row {
+set y_top 0
+foreach inst [concat $nmos_row $mirror] {
     set y_top [expr {max($y_top, [lindex $dev($inst,ring) 3])}]
 }
 
 # Each side's signal rows are kept together and the two sides apart, with the CMFB rows between.
-set ota_nets {vdd ibn pwr_on tail vgp xp oap zp senp sa1 sa2 cmc vcm cmr sb2 sb1 senn zn oan xn vgn
+set ota_nets {vdd ibn pwr_on tail vgp xp oap senp sa1 sa2 cmc vcm cmr sb2 sb1 senn oan xn vgn
     pwr_on_b vss}
 set y_bus [expr {$y_top + 1.4 + ([llength $ota_nets] - 1) * $pitch}]
 set y [bus M $y_bus $ota_nets]
 
-foreach {net x} $cc_exits {
-    drop $net $x $exit M {1 1}
-}
 foreach inst {MS1 MS2 MS5 MS6 MS7 MS8 MS9} net {xp xn tail cmc cmr sa2 sb2} {
     hookup $inst M 1 pwr_on_b $net
 }
 hookup MN5 M 1 xp oap
-hookup MN3 M 1 cmc xp
-hookup MN4 M 1 cmc xn
 hookup MN6 M 1 xn oan
-hookup MNC M 1 cmc cmc
-hookup MNR M 1 cmr cmr
+foreach {net x y_from pads} $mirror_drops {
+    drop $net $x $y_from M $pads
+}
 ring_tap MS1 left [expr {$y_nmos + 0.5}] vss M 1
 
 # PMOS row, even tracks, wired down to the op-amp bus. The input pair MP1/MP2 sits side by side,
@@ -633,47 +772,66 @@ ring_tap MS1 left [expr {$y_nmos + 0.5}] vss M 1
 # interdigitated. Each CMFB pair device has a well on its own source.
 set y_pmos [expr {$y_bus + 1.4}]
 mos MPD pmos 1 0.4 1
-mos MPB pmos 8 1 2
-mos MPC1 pmos 4 1 1
-mos MPC2 pmos 4 1 1
-mos MPC3 pmos 4 1 1
-mos MPC4 pmos 4 1 1
-mos MP5 pmos 96 1 16
+mos MP5 pmos 80 1 16
 mos MP1 pmos 120 0.8 10
 mos MP2 pmos 120 0.8 10
-mos MP6 pmos 96 1 16
-mos MPT pmos 32 1 8
-mos MCA1 pmos 15 0.8 2
-mos MCA2 pmos 15 0.8 2
-mos MCB2 pmos 15 0.8 2
-mos MCB1 pmos 15 0.8 2
-pack $y_pmos 0 $x0 {MPD 2.4 MPB 4.8 MPC1 4.8 MPC2 4.8 MPC3 4.8 MPC4 4.8 MP5 4.8 MP1 4.0 MP2 2.4
-    MP6 4.0 MPT 2.4 MCA1 4.8 MCA2 4.8 MCB2 4.8 MCB1 4.8}
+mos MP6 pmos 80 1 16
+mos MCA1 pmos 30 1.6 4
+mos MCA2 pmos 30 1.6 4
+mos MCB2 pmos 30 1.6 4
+mos MCB1 pmos 30 1.6 4
+set x_pmos [pack $y_pmos 0 $x0 {MPD 2.4 MP5 4.8 MP1 4.0 MP2 2.4 MP6 4.0 MCA1 4.8 MCA2 4.8
+    MCB2 4.8 MCB1 4.8}]
 set y_bridge [expr {$y_pmos + 0.5}]
-foreach {left right} {MPD MPB MPB MPC1 MPC1 MPC2 MPC2 MPC3 MPC3 MPC4 MPC4 MP5 MP1 MP2 MP6 MPT} {
+foreach {left right} {MPD MP5 MP1 MP2} {
     bridge $left $right $y_bridge
 }
 ring_tap MPD left $y_bridge vdd M 0
 ring_tap MP6 left $y_bridge vdd M 0
 hookup MPD M 0 pwr_on ibn
-hookup MPB M 0 ibn ibn
-foreach inst {MPC1 MPC2 MPC3 MPC4} net {sa1 sa2 sb1 sb2} {
-    hookup $inst M 0 ibn $net
-}
 hookup MP5 M 0 ibn oap
 hookup MP1 M 0 vgp xp tail
 hookup MP2 M 0 vgn xn tail
 hookup MP6 M 0 ibn oan
-hookup MPT M 0 ibn tail
 hookup MCA1 M 0 senp cmc sa1
 hookup MCA2 M 0 vcm cmr sa2
 hookup MCB2 M 0 vcm cmr sb2
 hookup MCB1 M 0 senn cmc sb1
 
+# Bias diode, tail and CMFB sources as 18 units of 16/4 for 5 uA each (MPB 2, MPT 8, MPC1 to MPC4
+# 2 each), mirrored about the middle. MPT's units are spread from the middle to the ends, and
+# each CMFB pair's two sources sit side by side. The row lies above the PMOS row, right-aligned
+# with the NMOS row, and drops to the op-amp bus past the end of the PMOS row.
+set half_row {MPT MPC1 MPC2 MPT MPB MPT MPC3 MPC4 MPT}
+
+# The hv wells reach 0.62 um past their rings and must be as far apart (NW.b), so the row keeps
+# 2.4 um from the PMOS row.
+set y_units 0
+foreach inst {MPD MP5 MP1 MP2 MP6 MCA1 MCA2 MCB2 MCB1} {
+    set y_units [expr {max($y_units, [lindex $dev($inst,ring) 3] + 2.4)}]
+}
+unit_row MPU 8.0 4.0 [concat $half_row [lreverse $half_row]] \
+    {MPT tail MPB ibn MPC1 sa1 MPC2 sa2 MPC3 sb1 MPC4 sb2} \
+    {vdd 0.3 sa1 0.2 sa2 0.1 tail 0.0 sb2 -0.1 sb1 -0.2 ibn -0.3} [lindex $dev(MX6,ring) 2] $y_units
+
+# Two drops in each of the last fingers, clear of the strips. The diode's drain strap meets the
+# gate strap on its way down.
+set picks {}
+foreach x_gate [lreverse $dev(MPU,gates)] {
+    lappend picks [expr {$x_gate + 0.8}] [expr {$x_gate - 0.8}]
+}
+foreach net {vdd sa1 sa2 tail sb2 sb1 ibn} x_drop [lrange $picks 0 6] {
+    if {$x_drop < $x_pmos + 1.0} {
+        error "drop of $net at $x_drop falls on the PMOS row"
+    }
+    drop $net $x_drop $dev(MPU,$net) M {0 1}
+}
+stack 2 3 [lindex $picks 6] $dev(MPU,gate) {0 0}
+
 # Side channel: one metal3 track per net that more than one bus carries
 set k 0
-foreach {net names} {vss {M L U} vgp {M U C} vgn {M U C} xp {M L} xn {M L} zp {M L} zn {M L}
-    oap {M L} oan {M L} senp {M L} senn {M L} sa1 {M L} sa2 {M L} sb1 {M L} sb2 {M L}} {
+foreach {net names} {vss {M L U} vgp {M U C} vgn {M U C} xp {M L} xn {M L} oap {M L} oan {M L}
+    senp {M L} senn {M L} sa1 {M L} sa2 {M L} sb1 {M L} sb2 {M L}} {
     set x [expr {$x_side + $k * $pitch}]
     set rows {}
     foreach name $names {
