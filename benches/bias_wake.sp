@@ -49,9 +49,9 @@ xbuf vcm vcmb vcmb ibn4 pwr_on pwr_on_b vdd 0 vcmbuf
 xvg low low low low low b5 high high high high high b5n vcmb fast_charge fast_charge_b pwr_on pwr_on_b
 + vc1 vc2 cgm cgm vdd 0 vcgen
 
-* ten units of gate load, 3.65 pF per line (twenty 15/3.75 quad devices)
-xcl1 vc1 0 cap_cmim w=49u l=49u m=1
-xcl2 vc2 0 cap_cmim w=49u l=49u m=1
+* ten units of gate load, 3.5 pF per line
+xcl1 vc1 0 cap_cmim w=48u l=48u m=1
+xcl2 vc2 0 cap_cmim w=48u l=48u m=1
 
 .control
 set num_threads=1

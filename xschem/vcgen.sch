@@ -165,8 +165,8 @@ C {lab_pin.sym} 1780 -680 0 0 {name=l90 lab=fast_charge}
 C {lab_pin.sym} 1820 -650 0 1 {name=l91 lab=pgb}
 C {lab_pin.sym} 1820 -680 0 1 {name=l92 lab=vdd}
 T {replica of a quad device in four series units of 48/4.5 (ng=8, the quads' 6 um fingers): the W/L of a 12/4.5
-device at 16 times its area, so that its threshold spread gives about 0.26 mV of the mean. The quads are 15/3.75,
-so they run at 1.5 times the replica's K at the same overdrive, which raises the unit's A rather than lowering S} -100 -620 0 0 0.2 0.2 {}
+device at 16 times its area, so that its threshold spread gives about 0.26 mV of the mean. The quads are 13.5/3.75,
+so they run at 1.35 times the replica's K at the same overdrive, which raises the unit's A rather than lowering S} -100 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -520 0 0 {name=M141 l=4.5u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -550 0 1 {name=l93 lab=r}
 C {lab_pin.sym} -20 -520 0 0 {name=l94 lab=r}
