@@ -7,7 +7,7 @@ E {}
 T {R-MOSFET unit, 100 kOhm per side at the nominal code} 0 -380 0 0 0.4 0.4 {}
 T {Rp: 212 squares of rppd, A = 1 + Rp K S near 16; 1 um shorter than with the 12/4.5 quads, because their larger
 output conductance loads the summing nodes more and moved every corner up by one to two codes} -380 -220 0 0 0.25 0.25 {}
-T {quad: W/L 13.5/3.75 in three 4.5 um fingers, 51 um2 each: 1.35 times the replica's W/L, so the quads run
+T {quad: W/L 13.5/3.75 in two 6.75 um fingers, 51 um2 each: 1.35 times the replica's W/L, so the quads run
 at 1.35 times its K with the same S and A rises with it. That buys the cold fast corner, where the trim runs at the
 smallest Vc, about 3 dB of third harmonic. 15/3.75 bought 4 dB but its output conductance took the hot drift at ff past 2%} 120 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -120 0 0 {name=p1 lab=ap}
@@ -23,27 +23,27 @@ C {lab_pin.sym} -220 -120 0 1 {name=l2 lab=qp}
 C {sg13g2_pr/rppd.sym} -250 120 1 0 {name=R2 w=0.5e-6 l=106e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 120 0 0 {name=l3 lab=an}
 C {lab_pin.sym} -220 120 0 1 {name=l4 lab=qn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -150 0 0 {name=M1 l=3.75u w=13.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -150 0 0 {name=M1 l=3.75u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -180 0 1 {name=l5 lab=qp}
 C {lab_pin.sym} 80 -150 0 0 {name=l6 lab=vc1}
 C {lab_pin.sym} 120 -120 0 1 {name=l7 lab=bp}
 C {lab_pin.sym} 120 -150 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=M2 l=3.75u w=13.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=M2 l=3.75u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 120 0 1 {name=l9 lab=qn}
 C {lab_pin.sym} 80 150 0 0 {name=l10 lab=vc1}
 C {lab_pin.sym} 120 180 0 1 {name=l11 lab=bn}
 C {lab_pin.sym} 120 150 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=M3 l=3.75u w=13.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=M3 l=3.75u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l13 lab=qp}
 C {lab_pin.sym} 280 -150 0 0 {name=l14 lab=vc2}
 C {lab_pin.sym} 320 -120 0 1 {name=l15 lab=bn}
 C {lab_pin.sym} 320 -150 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M4 l=3.75u w=13.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M4 l=3.75u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l17 lab=qn}
 C {lab_pin.sym} 280 150 0 0 {name=l18 lab=vc2}
 C {lab_pin.sym} 320 180 0 1 {name=l19 lab=bp}
 C {lab_pin.sym} 320 150 0 1 {name=l20 lab=vss}
-T {ng = 3 on every quad device: the kit derives the junction areas from w/ng, so the inner diffusions are shared} 120 -250 0 0 0.25 0.25 {}
+T {ng = 2 on every quad device: the kit derives the junction areas from w/ng, so the middle diffusion is shared} 120 -250 0 0 0.25 0.25 {}
 T {estimated wire loads, Rp to quad} -200 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -150 30 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -150 0 0 0 {name=l21 lab=qp}
