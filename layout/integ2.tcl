@@ -327,19 +327,35 @@ proc draw_buses {} {
     }
 }
 
-# rppd, drawn on its side, its two heads at x +- head and its ring's outer edge at
-# +- (l / 2 + 1.14), +- 0.96
-proc resistor {inst l x y} {
+# rppd, drawn on its side or upright, its two heads at +- head along it and its ring's outer edge
+# at +- (l / 2 + 1.14) along and +- 0.96 across
+proc resistor {inst l x y {upright 0}} {
     set cell [make rppd w 0.5 l $l bar 0]
-    put $inst $cell $x $y 90
+    set along [expr {$l / 2.0 + 1.14}]
+    if {$upright} {
+        put $inst $cell $x $y
+        set ::dev($inst,ring) [list [expr {$x - 0.96}] [expr {$y - $along}] \
+            [expr {$x + 0.96}] [expr {$y + $along}]]
+    } else {
+        put $inst $cell $x $y 90
+        set ::dev($inst,ring) [list [expr {$x - $along}] [expr {$y - 0.96}] \
+            [expr {$x + $along}] [expr {$y + 0.96}]]
+    }
     set ::dev($inst,head) [expr {$l / 2.0 + 0.24}]
-    set ::dev($inst,ring) [list [expr {$x - $l / 2.0 - 1.14}] [expr {$y - 0.96}] \
-        [expr {$x + $l / 2.0 + 1.14}] [expr {$y + 0.96}]]
 }
 
+# a head's pad; returns its x, or its y for the bottom and top heads of an upright resistor
 proc head {inst end} {
-    set x [expr {$::dev($inst,x) + ($end eq "left" ? -1 : 1) * $::dev($inst,head)}]
-    square metal2 $x $::dev($inst,y) 0.2
+    set x $::dev($inst,x)
+    set y $::dev($inst,y)
+    set sign [expr {$end in {left bottom} ? -1 : 1}]
+    if {$end in {bottom top}} {
+        set y [expr {$y + $sign * $::dev($inst,head)}]
+        square metal2 $x $y 0.2
+        return $y
+    }
+    set x [expr {$x + $sign * $::dev($inst,head)}]
+    square metal2 $x $y 0.2
     return $x
 }
 
@@ -542,7 +558,8 @@ proc island {inst w l nf x_left y_base} {
 # ---------------------------------------------------------------------------------------------
 # Floorplan, bottom up: C2, its bus, the unit resistors, their bus, the quads, the units' bus,
 # the op-amp resistors, their bus, the op-amp capacitors, the NMOS row, the op-amp bus, the PMOS
-# row and the matched PMOS units. Buses only meet through the channel on the left edge.
+# row and the matched PMOS units. The Miller resistors stand upright right of the quads. Buses
+# only meet through the channel on the left edge.
 set x_side 0.8
 set x0 14.0
 
@@ -654,22 +671,53 @@ foreach {net x y_from} $res_drops {
     drop $net $x $y_from L {1 1}
 }
 
+# The Miller capacitors' series nodes run two to a row on the free right-hand ends of L's rows sa1
+# and sa2. The rows senp and vss are empty there and keep oap and sb2 a track further off.
+bus T $row(L,sa1) {txpp txnp}
+bus T $row(L,sa1) {txpn txnn}
+
 # Op-amp capacitors in a row over the resistors' bus, exits down into it, past the resistors'
 # drops. The row is mirrored about its middle, and the four common-mode Miller squares sit on the
-# same track offsets, so their wiring matches as well as their size.
+# same track offsets, so their wiring matches as well as their size. Their top plates drop
+# through L to the T rows.
 set x [expr {[tcl::mathfunc::max {*}[lmap {net x y_from} $res_drops {set x}]] + 2.0}]
 set exit [expr {$y + 1.2}]
 set y_caps 0
-foreach {inst side top_net bottom_net} {CZA 11.5 sa1 sa2 CCP 18.0 zp oap CXPP 16.0 xp oap
-    CXNP 16.0 xp oan CXPN 16.0 xn oap CXNN 16.0 xn oan CCN 18.0 zn oan CZB 11.5 sb1 sb2} {
+foreach {inst side top_net bottom_net} {CZA 11.5 sa1 sa2 CCP 18.0 zp oap CXPP 16.0 txpp oap
+    CXNP 16.0 txnp oan CXPN 16.0 txpn oap CXNN 16.0 txnn oan CCN 18.0 zn oan CZB 11.5 sb1 sb2} {
     set half [expr {$side / 2.0 + 0.6}]
     set x [grid [expr {$x + $half}] 1]
     set offset [expr {($side > 15 ? 3 : 2) * 2 * $pitch}]
     mim $inst $side $x [expr {$exit + 1.4 + $half}] [expr {$x - $offset}] [expr {$x + $offset}] -1
-    drop $top_net [expr {$x - $offset}] $exit L {1 1}
+    drop $top_net [expr {$x - $offset}] $exit [expr {[info exists row(T,$top_net)] ? "T" : "L"}] {1 1}
     drop $bottom_net [expr {$x + $offset}] $exit L {1 1}
     set x [expr {$x + $half + 2.0}]
     set y_caps [expr {max($y_caps, $exit + 1.4 + 2 * $half)}]
+}
+
+# Miller resistors, upright right of the quads and clear of the unit resistors' drops. Each one
+# stands the same distance right of its capacitor's top drop, so the four branches are the same
+# wiring shifted by the capacitors' pitch and match as the capacitors do. The rings are tied to
+# the unit resistors' rings for vss.
+set long 40.0
+set y [expr {$dev(RZP,y) + 0.96 - $long / 2.0 - 1.14}]
+set reach [expr {[grid [expr {[lindex $dev(R2m,ring) 2] + 6.0}] 0] - [lindex $taps(T,txpp) 0]}]
+set previous R2m
+foreach {inst net series} {RXPP xp txpp RXNP xp txnp RXPN xn txpn RXNN xn txnn} {
+    set x [expr {[lindex $taps(T,$series) 0] + $reach}]
+    resistor $inst $long $x $y 1
+    drop $series $x [head $inst top] T {1 1}
+    set y_head [head $inst bottom]
+    hwire 2 $x [expr {$x + 2 * $pitch}] $y_head
+    drop $net [expr {$x + 2 * $pitch}] $y_head L {1 1}
+    bridge $previous $inst $dev(R2m,y)
+    set previous $inst
+}
+set x_free [tcl::mathfunc::min {*}$taps(T,txpp)]
+foreach net {senp sa1 sa2 vss} {
+    if {[tcl::mathfunc::max {*}$taps(L,$net)] > $x_free - 1.0} {
+        error "row $net of bus L runs into the T rows"
+    }
 }
 
 # NMOS row, odd tracks, wired up to the op-amp bus
