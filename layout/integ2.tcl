@@ -2,10 +2,10 @@
 
 # sizes that may still move by a few percent: quad device W, L and fingers, the units' rppd
 # length and the side of C2's squares, all in um
-set quad_w 12.0
-set quad_l 4.5
+set quad_w 13.5
+set quad_l 3.75
 set quad_nf 2
-set unit_l 107.0
+set unit_l 106.0
 set cap_side 34.20
 
 set out $env(INTEG2_GDS)

@@ -81,7 +81,7 @@ Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7473
 
 The plot is made by `make plots` (`scripts/plot_datasheet.py`) from the ac bench's rawfiles of the last whole sign-off run, beside the ideal fourth-order Bessel response. The band marks 0.75 us within 1%, and the lines mark 100, 400 and 450 kHz. The same command draws the wake transient and the worst corner's THD spectrum for the datasheet.
 
-I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own by `signoff run signoff/integ2.toml`: the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules (`olegd/rules.py`, in KLayout's Python). It measures 213 by 172 um.
+I2 is drawn in one Magic script, `layout/integ2.tcl`, and signed off on its own by `signoff run signoff/integ2.toml`: the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules (`olegd/rules.py`, in KLayout's Python). It measures 213 by 173 um.
 
 ![Layout of I2](doc/integ2_layout.png)
 

@@ -128,7 +128,7 @@ A unit's noise current is 11.3 times the noise power of a plain pair of 100 kOhm
 
 ## Layout
 
-I2, the lossless integrator with its op-amp, CMFB, two common-centroid quads and C2, is drawn by `layout/integ2.tcl` and signed off on its own by `signoff run signoff/integ2.toml` (the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules). It measures 213 by 172 um, 36,674 um2. The other integrators are not drawn.
+I2, the lossless integrator with its op-amp, CMFB, two common-centroid quads and C2, is drawn by `layout/integ2.tcl` and signed off on its own by `signoff run signoff/integ2.toml` (the kit's DRC, LVS by Magic and netgen, extraction, its differential loop margin on the extracted netlist at every corner, and the project's own LU.b and wide-metal spacing rules). It measures 213 by 173 um, 36,834 um2. The other integrators are not drawn.
 
 ![Layout of I2](integ2_layout.png)
 
