@@ -3,8 +3,8 @@
     python3 -m olegd.model
 
 Every unit is a two-port: a forward conductance y21 from its input to the summing node and an
-output conductance y22 (about -F/(2 Req)) that loads the node. Each op-amp is A0/(1 + j f A0/GBW),
-and each integrator KCL reads
+output conductance y22 (about -F/(2 Req)) that loads the node. Each op-amp is
+1/(1/A0 + j f/GBW - k f^2), where k carries the second pole, and each integrator KCL reads
 
     sum(+-y21 v_in) + Y22 e - j w C (v + e) / 2 = 0,    v = A e
 
@@ -67,9 +67,10 @@ class Unit:
 class Opamp:
     dc_gain: float
     gbw: float
+    second_order: float = 0.0
 
     def gain(self, f):
-        return self.dc_gain / (1 + 1j * f * self.dc_gain / self.gbw)
+        return 1 / (1 / self.dc_gain + 1j * f / self.gbw - self.second_order * f ** 2)
 
 
 # Every unit of the leapfrog: its summing node, its source (an output, or the input), its sign
@@ -204,18 +205,24 @@ def trim(delays, target=TARGET):
 
 
 def fit_opamp(frequency, gain, band=FIT_BAND):
-    """A0 and GBW of a single pole, from 1/A = 1/A0 + j f/GBW fitted over the band."""
+    """A0, GBW and the second pole's share, from 1/A = 1/A0 + j f/GBW - k f^2 fitted over the band.
+
+    Above about 80 dB of gain the second pole's term outweighs 1/A0 at 1 MHz, so the real part is
+    fitted as a line in f^2 rather than taken as its mean.
+    """
     pick = (frequency >= band[0]) & (frequency <= band[1])
     if pick.sum() < 3:
         raise ModelError("too few points in the fitting band")
     inverse = 1 / gain[pick]
     if not np.all(np.isfinite(inverse)):
         raise ModelError("op-amp gain is not finite")
-    dc_gain = 1 / np.mean(inverse.real)
-    gbw = np.sum(frequency[pick] ** 2) / np.sum(frequency[pick] * inverse.imag)
-    if not (dc_gain > 1 and gbw > 0):
-        raise ModelError(f"op-amp fit gives A0 {dc_gain:g} and GBW {gbw:g}")
-    return Opamp(dc_gain, gbw)
+    f = frequency[pick]
+    terms = np.column_stack([np.ones_like(f), -f ** 2])
+    (inverse_dc, second_order), *_ = np.linalg.lstsq(terms, inverse.real, rcond=None)
+    gbw = np.sum(f ** 2) / np.sum(f * inverse.imag)
+    if not (inverse_dc > 0 and 1 / inverse_dc > 1 and gbw > 0):
+        raise ModelError(f"op-amp fit gives 1/A0 {inverse_dc:g} and GBW {gbw:g}")
+    return Opamp(1 / inverse_dc, gbw, second_order)
 
 
 def rms_noise(frequencies, density, band=NOISE_BAND):

@@ -365,7 +365,7 @@ def compose(nominal, spread, sensitivity, picks, groups):
         own = "opamps" in groups
         gain = (spread.gain[index] if own else 1) * (1 + spread.bias_gain * line[k])
         gbw = (spread.gbw[index] if own else 1) * (1 + spread.bias_gbw * line[k])
-        opamps.append(model.Opamp(opamp.dc_gain * gain, opamp.gbw * gbw))
+        opamps.append(model.Opamp(opamp.dc_gain * gain, opamp.gbw * gbw, opamp.second_order))
         output_cm.append((spread.output_cm[index] if own else 0) + spread.bias_cm * line[k])
     summing_cm = summing_shifts(output_cm, sensitivity)
 

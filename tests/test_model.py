@@ -102,6 +102,17 @@ def test_opamp_fit_recovers_gain_and_bandwidth():
     assert fitted.gbw == pytest.approx(85e6, rel=1e-6)
 
 
+def test_opamp_fit_separates_a_high_gain_from_the_second_pole():
+    # 88 dB with a second pole at 60 MHz: at 1 MHz the pole's real term is about six times 1/A0
+    f = np.logspace(3, 6.3, 67)
+    gbw, pole = 85e6, 60e6
+    truth = model.Opamp(10 ** (88 / 20), gbw, 1 / (gbw * pole))
+    fitted = model.fit_opamp(f, truth.gain(f))
+    assert fitted.dc_gain == pytest.approx(truth.dc_gain, rel=1e-6)
+    assert fitted.gbw == pytest.approx(gbw, rel=1e-6)
+    assert fitted.second_order == pytest.approx(1 / (gbw * pole), rel=1e-6)
+
+
 def test_opamp_fit_rejects_an_inverted_or_empty_gain():
     f = np.logspace(3, 6.3, 67)
     with pytest.raises(model.ModelError):
