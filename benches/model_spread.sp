@@ -16,8 +16,7 @@ option rshunt=1e12
 * forward conductances, then the output loads, then the capacitors
 op
 write spread_forward.raw
-alterparam forward=0
-reset
+.include spread_load.ctl
 op
 write spread_load.raw
 ac lin 1 100k 100k

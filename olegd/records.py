@@ -127,6 +127,29 @@ def spread_include(sizes):
     return "\n".join(lines) + "\n", distinct
 
 
+def spread_load_steps():
+    """Control lines that move every unit's drive from its input to its output side, by alter, so the
+    load run starts from the forward run's solution rather than from a rebuilt netlist."""
+    lines = []
+    for kind, count in (("unit", UNIT_POOL), ("input", INPUT_POOL)):
+        for index in range(count):
+            for side, step in (("a", -STEP), ("b", STEP), ("c", STEP), ("d", -STEP)):
+                source = f"v{kind}{index}{side}"
+                lines += [f"let level = @{source}[dc] + {step}", f"alter {source} dc = $&level"]
+    return "\n".join(lines) + "\n"
+
+
+def same_operating_point(first, second, nodes=("v(vc1)", "v(vc2)"), tolerance=1e-3):
+    """Fail unless vc1 and vc2 are the same in two runs of one deck. vcgen's core is self-biased, and
+    a run that starts afresh can settle in another state with the units nearly off."""
+    for node in nodes:
+        if node not in first or node not in second:
+            raise BenchError(f"{node} is missing from a run")
+        moved = np.max(np.abs(np.asarray(first[node]).real - np.asarray(second[node]).real))
+        if not moved <= tolerance:
+            raise BenchError(f"{node} moved by {moved * 1e3:.3g} mV between the runs")
+
+
 def pool(vectors, kind, count):
     currents = []
     for index in range(count):
@@ -539,12 +562,15 @@ def yield_record(root, folder, header, netlist):
     include, distinct = spread_include(sizes)
     with open(os.path.join(place, "spread.inc"), "w") as handle:
         handle.write(include)
+    with open(os.path.join(place, "spread_load.ctl"), "w") as handle:
+        handle.write(spread_load_steps())
     shutil.copy(os.path.join(folder, "nominal", "bias.inc"), place)
     spiceinit(place)
     run_deck(place, "model_spread", flatten(root, "benches/model_spread.sp", code), spread_header, netlist)
     _, forward = rawfile.read(os.path.join(place, "spread_forward.raw"))
     _, load = rawfile.read(os.path.join(place, "spread_load.raw"))
     _, caps = rawfile.read(os.path.join(place, "spread_caps.raw"))
+    same_operating_point(forward, load)
     forward_pools = {kind: pool(forward, kind, count) for kind, count in (("unit", UNIT_POOL), ("input", INPUT_POOL))}
     load_pools = {kind: pool(load, kind, count) for kind, count in (("unit", UNIT_POOL), ("input", INPUT_POOL))}
     cap_pools = {size: cap_pool(caps, number) for number, size in enumerate(distinct)}

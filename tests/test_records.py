@@ -457,3 +457,30 @@ def test_printed_figures_keep_each_number_as_printed():
 def test_printed_figures_missing_repeated_or_garbled_fail(broken):
     with pytest.raises(BenchError):
         records.printed_figures(broken)
+
+
+# the spread deck's load run
+
+def test_load_steps_move_each_drive_from_input_to_output():
+    steps = records.spread_load_steps().splitlines()
+    assert len(steps) == 2 * 4 * (records.UNIT_POOL + records.INPUT_POOL)
+    assert steps[:2] == [f"let level = @vunit0a[dc] + {-records.STEP}", "alter vunit0a dc = $&level"]
+    assert steps[4:6] == [f"let level = @vunit0c[dc] + {records.STEP}", "alter vunit0c dc = $&level"]
+    assert steps[-2:] == [f"let level = @vinput{records.INPUT_POOL - 1}d[dc] + {-records.STEP}",
+                          f"alter vinput{records.INPUT_POOL - 1}d dc = $&level"]
+
+
+def test_same_operating_point_holds_a_tiny_move_and_fails_a_collapse():
+    first = {"v(vc1)": np.array([2.41937]), "v(vc2)": np.array([2.19004])}
+    records.same_operating_point(first, {"v(vc1)": np.array([2.41943]), "v(vc2)": np.array([2.18996])})
+    records.same_operating_point(first, {"v(vc1)": np.array([2.41937]), "v(vc2)": np.array([2.19084])})
+    with pytest.raises(records.BenchError):
+        records.same_operating_point(first, {"v(vc1)": np.array([2.41937]), "v(vc2)": np.array([2.19164])})
+    collapsed = {"v(vc1)": np.array([1.68446]), "v(vc2)": np.array([1.67321])}
+    for one, two in ((first, collapsed), (collapsed, first)):
+        with pytest.raises(records.BenchError):
+            records.same_operating_point(one, two)
+    with pytest.raises(records.BenchError):
+        records.same_operating_point(first, {"v(vc1)": np.array([2.41937])})
+    with pytest.raises(records.BenchError):
+        records.same_operating_point(first, {"v(vc1)": np.array([np.nan]), "v(vc2)": np.array([2.19004])})
