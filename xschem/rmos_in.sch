@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {R-MOSFET input unit, 1.2% below the other units} 0 -380 0 0 0.4 0.4 {}
-T {Rp: 209 squares of rppd, 1.3 um shorter than rmos, so that the DC gain sits near 0 dB at every corner} -380 -220 0 0 0.25 0.25 {}
+T {Rp: 210 squares of rppd, 0.8 um shorter than rmos, so that the DC gain sits near 0 dB at every corner with the op-amps at 81 to 83 dB} -380 -220 0 0 0.25 0.25 {}
 T {quad: W/L 13.5/3.75 in two 6.75 um fingers, as rmos} 120 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -120 0 0 {name=p1 lab=ap}
 C {iopin.sym} -400 120 0 0 {name=p2 lab=an}
@@ -14,10 +14,10 @@ C {iopin.sym} 500 120 0 0 {name=p4 lab=bn}
 C {ipin.sym} -400 -300 0 0 {name=p5 lab=vc1}
 C {ipin.sym} -400 -260 0 0 {name=p6 lab=vc2}
 C {iopin.sym} -400 300 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} -250 -120 1 0 {name=R1 w=0.5e-6 l=104.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -250 -120 1 0 {name=R1 w=0.5e-6 l=105.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 -120 0 0 {name=l1 lab=ap}
 C {lab_pin.sym} -220 -120 0 1 {name=l2 lab=qp}
-C {sg13g2_pr/rppd.sym} -250 120 1 0 {name=R2 w=0.5e-6 l=104.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -250 120 1 0 {name=R2 w=0.5e-6 l=105.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 120 0 0 {name=l3 lab=an}
 C {lab_pin.sym} -220 120 0 1 {name=l4 lab=qn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -150 0 0 {name=M1 l=3.75u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
