@@ -36,7 +36,19 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **Mirroring the reference diode into the loads would cancel the CMFB.** The reference half's current moves against the sensing half. The reference diode only matches drain voltages and is mirrored nowhere.
 
-**The op-amps' common-mode offset moves the trimmed code by several codes.** Over the ten fixed seeds at tt the op-amp's output common mode sits -24.5 to +20.8 mV from vcm (ota bench, cm_error_mv, sigma 16.9 mV), and each millivolt of common mode at a quad moves its Req by about 0.2%, so the op-amps alone spread the trimmed code by about four codes. With mismatch left on in one group of the op-amp's devices at a time (the kit's mm_ok set to 0 on every other device of a scratch copy of the netlist, ota bench at tt, ten seeds), the sigma of cm_error_mv was 14.0 mV for the CMFB diode MNC, 8.5 mV for the first-stage loads MN3 and MN4, 10.8 mV for the CMFB tail sources MPC1 to MPC4, 5.4 mV for the first-stage tail MPT, 1.5 mV for the CMFB pairs, and under 0.05 mV for the input pair, the second stage, MPB and the resistors. The CMFB's degenerated pairs give only about 26 uS a side, so a 1% error in the currents that MNC, MN3, MN4, the MPC sources and MPT set is about 4 mV of common mode. Each of those devices would need about 16 times its area to bring the op-amps' share under one code, and MNC's gate node already sets the common-mode loop's second pole near its 6.3 MHz crossing, so the fix is a redesign of the CMFB with its loop compensated again, and of I2's layout, which draws the op-amp. It is not made yet, and the item is listed in signoff/pending.
+**The op-amps' common-mode offset moves the trimmed code by several codes.** Over the ten fixed seeds at tt the op-amp's output common mode sits -24.5 to +20.8 mV from vcm (ota bench, cm_error_mv, sigma 16.9 mV), and each millivolt of common mode at a quad moves its Req by about 0.2%, so the op-amps alone spread the trimmed code by about four codes. With mismatch left on in one group of the op-amp's devices at a time (the kit's mm_ok set to 0 on every other device of a scratch copy of the netlist, ota bench at tt, ten seeds), the sigma of cm_error_mv was 14.0 mV for the CMFB diode MNC, 8.5 mV for the first-stage loads MN3 and MN4, 10.8 mV for the CMFB tail sources MPC1 to MPC4, 5.4 mV for the first-stage tail MPT, 1.5 mV for the CMFB pairs, and under 0.05 mV for the input pair, the second stage, MPB and the resistors. The CMFB's degenerated pairs give only about 26 uS a side, so a 1% error in the currents that MNC, MN3, MN4, the MPC sources and MPT set is about 4 mV of common mode. Each of those devices would need about 16 times its area to bring the op-amps' share under one code, and MNC's gate node already sets the common-mode loop's second pole near its 6.3 MHz crossing, so the fix is a redesign of the CMFB with its loop compensated again, and of I2's layout, which draws the op-amp. The next two entries give it.
+
+**The CMFB now holds the output common mode to about 3 mV.** Each group's share is its relative current error times about 0.8 V, the CMFB's current over its transconductance, so we cut the current errors and kept the linear range. The group figures below come from a copy of the op-amp alone in a resistive inverting loop with 90 kOhm units, 5 pF of feedback and I4's 10 pF and 100 kOhm load (scratch deck, forty seeds, mismatch left on in one group at a time), which reads 17.4 mV of sigma against 16.4 mV in place. Three changes made the cut.
+
+1. The bias diode, the tail and the CMFB sources are built from one 16/4 PMOS unit for 5 uA: MPB is two units, each MPC two, MPT eight. A 4 um source beside the 1 um diode carried 18% less current, so the diode took the same length, and the output sources stay at 1 um with W cut from 96 to 80 um to keep 120 uA.
+2. The CMFB mirror runs 1:1. Each source gives 10 uA, RA and RB are halved to 64 kOhm to keep the pairs' linear range at 0.64 V, and MNC, MN3, MN4 and MNR share one 20/10 size. For the same error a 1:1 mirror needs 28% less gate area than 1:2, and the diode carries twice the current, which keeps its node fast. The overdrive stops where MN3 still has 0.28 V above vdsat at fast, where the first-stage output sits at 0.67 V.
+3. The CMFB pairs are 30/1.6.
+
+The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the MPC sources, 1.22 mV for MPT and 0.79 mV for the pairs, 3.28 mV in all at tt, 3.63 mV at slow and 2.93 mV at fast (same scratch deck). In place, over ten fixed seeds at tt, I3's output common mode spreads by 3.01 mV and the other op-amps' by 2.5 to 2.9 mV (ota bench on the schematic, row opamp_cm_mismatch). The op-amp's DC gain rose from 76 to 81 to 83 dB with the longer loads.
+
+**The larger CMFB diode node cost the common-mode loop its margin.** With the 20/10 devices the node carries about 1.2 pF, and its pole came down near the loop's 6 MHz crossing. In the scratch deck with I4's load the common-mode margin fell to 30, 39 and 20 deg at tt, slow and fast, against 61, 67 and 54 deg before. Two things gave it back. A 0.2 pF capacitor across each degeneration resistor puts a zero near 12 MHz, because above it the pair's transconductance rises toward gm/2. Then a common-mode Miller capacitor of 0.39 pF runs from each output to each first-stage node. For a differential signal the two on a node cancel, and for the common mode they add to the Miller capacitor, which halves the crossing to about 2.7 MHz. The scratch deck then gave 68, 75 and 59 deg. These four capacitors still loaded xp and xn with 0.78 pF for the differential signal, and integ2's own bench read a differential margin of 51.1 deg at slow on the schematic and 50.4 deg as drawn, against its 55 deg row (`signoff run signoff/integ2.toml`), where the old op-amp gave 63.8 deg. A 21 kOhm rppd in series with each capacitor turns that load resistive above about 19 MHz, and the same bench now gives 91 to 107 deg as drawn, while the common-mode loop in place keeps 76.9 deg at slow (loop bench on the schematic). Removing the common-mode capacitors instead gave 61 deg differential but only 30 deg common mode at fast in the scratch deck.
+
+**The model's op-amp fit broke at 83 dB of gain.** The model took 1/A0 as the mean real part of 1/A from 10 kHz to 1 MHz. At 1 MHz the second pole's term, f^2/(GBW fp2), is now about six times 1/A0, and the fit gave A0 = -21311 (model bench, tt). The real part is now fitted as a line in f^2, and the op-amp model keeps that term, so the model agrees with the transistors to 0.006% at tt (model bench).
 
 ## Trim generator, vcm buffer and bias
 
@@ -124,6 +136,8 @@ Each entry is a failure met while building the filter, with its cause and the fi
 
 **vcgen's wake gets a row.** The bias_wake bench times vc1 - vc2 from pwr_on to within 0.1% of its final value. The wake bench can't see it, because the filter's DC gain does not depend on Vc, and a late Vc would show only in the main bench, as a delay error of 1% after ready. Row vc_wake holds it to 3 us, the wake budget's 2 us of fast-charge and 1 us for the bias and op-amps, and it is 2.60, 2.68 and 2.46 us at tt, slow and fast (same run as above). vcgen's constant-gm core is self-biased, so the row also shows that it starts from power-down.
 
+**The yield record read a restarted vcgen at ff devices, -20 C and 3.0 V.** With the wider quads, the record gave the units and capacitors 2.23 codes of sigma at that crossing, against 0.29 codes at 3.6 V, and the transistors' ac bench over ten seeds there gave only 0.97 codes in all (`signoff sim crossings/crossings.toml ac --corner ff_cold_low_3v0 --samples 10`). The spread deck measures the units' output conductance in a second operating point after alterparam and reset. That run started afresh, and vcgen's self-biased core settled with vc1 at 1.68 V and vc2 at 1.67 V instead of 2.42 and 2.19 V, so every unit was nearly off and the pool's output conductance was noise about zero. The deck now moves its drives by alter, so the second run starts from the first one's solution, and the record fails if vc1 or vc2 moves by more than 1 mV between the runs.
+
 ## Mismatch at the corners
 
 **vcgen's core sets most of the trim spread, and enlarging it slowed its start.** A search at tt with mismatch left on in one group at a time (the kit's mm_ok set to 0 on every other device, ten seeds, the unit's Req at code 32 from a DC run of vcgen with one unit) gave an rms change of 7.7% for everything, 5.9% for vcgen, 5.2% for MA against MB, 2.2% for MSK, 1.0% for the PMOS mirror, 1.4% for vcmbuf (mostly its 2/2 mirror load), 3.6% for the op-amps, and 0.2% or less for the followers, the replica, the string, the units, the capacitors and the bias. Over the ten fixed seeds that first design trimmed at codes 50 to 63 at slow (sigma 5.67 codes, three samples past the delay row, the worst at 0.8445 us) and 6 to 26 at fast (sigma 6.43 codes, every delay within 0.7471 to 0.7528 us), from the ac bench with ten samples at each corner.
@@ -133,7 +147,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 | group | share (codes) | own figure, limit at tt | own figure now | codes now, worst corner |
 |---|---|---|---|---|
 | vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | 0.53 at ff_cold_low_3v0 |
-| the four op-amps | 1.0 | output common mode 5 mV | 14.8 mV (the yield record's pool of 100) | 3.20 at slow, over |
+| the four op-amps | 1.0 | output common mode 5 mV | 3.01 mV (row opamp_cm_mismatch, I3 in place over ten samples) | see the yield record |
 | I1's input common-mode loop | 0.3 | summing-node common mode 1.6 mV | not built | |
 | units, capacitors, op-amp bias lines | 0.4 | as drawn | | 0.27 at ff_cold_low_3v0 |
 | total | 1.5 | | | 3.21 at slow, over |
@@ -150,9 +164,22 @@ The attempts on the row delay_mismatch_corners so far:
 2. MA, MB and MSK at 36 times their area (MA 7/27, MB four fingers of 7/27, MSK 6.58/27), the core mirror, replica feed and follower loads at twice the length and width, and vcmbuf's pair at 40/4 and mirror load at 8/8. The codes then spread over 46 to 63 at slow (sigma 4.99 codes, every delay within 0.7472 to 0.7526 us) and 4 to 15 at fast (sigma 3.23, 0.7482 to 0.7520 us), and the drift row improved to 1.50% at fast. But vc1 - vc2 then settled 8.4 to 8.7 us after pwr_on at tt, slow and fast (bias_wake bench, row vc_wake, 3 us at most, 2.5 to 2.7 us before), because the core's gates carry 36 times the capacitance, so the delay would still be moving for about 3 us after ready. The vcm buffer's loop margin also fell to 40.6 deg at fast (loop bench, vcm_pm_deg, no row yet), which a Miller capacitor of 35 by 35 um in place of 25 by 25 um brought back to 57.6 deg. The change was not kept.
 3. vcgen's core in series units of MA's own size as above, vcmbuf's pair at 80/4 and its load at 5/5 over 77 kOhm, and the fast charge of nd and pf. vcgen's group is inside its share, and the row is met at fast (0.7471 to 0.7521 us, codes 8 to 15). At slow one sample of ten stops at code 63 at 0.75809 us, 0.6 ns past the row, where the delay asks for code 64.3 (ac bench with ten samples at each corner). The codes spread by 3.15 at slow and 2.14 at fast, and the op-amps' share, which is not done yet, is what is left.
 
-The row stays in signoff/pending with its figure until the op-amps' common-mode offset is cut to its share.
+4. The op-amps' CMFB matched to about 3 mV of output common mode (see the op-amp section), with the quads at 13.5/3.75 for the cold fast corner's THD. Every sample now trims inside the row: 0.7473 to 0.7517 us at slow and 0.7470 to 0.7518 us at fast, and the code that the delay asks for spreads by 0.97 codes at slow and 0.73 at fast (ac bench with ten samples at each corner, I2 extracted). The transistors at the cold crossing with 3.0 V give 0.97 codes and 0.7468 to 0.7530 us (crossings' ac bench, ten samples).
 
-**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The second, vcgen's core in series units with vcmbuf enlarged (attempt 3 above), meets the row by only 0.03 dB: over the same five seeds the samples trim at codes 6 to 15 and the worst two give -55.03 and -55.31 dB at codes 6 and 7, now led by the second harmonic (-58.59 and -59.67 dB), against -59.02 dB for the nominal filter at code 9 (thd bench at fast with temp -20 and five samples). The op-amps' common-mode offset still sets the low samples, so the row has no margin until their share is done.
+The row is met, and with it code_sigma_corners.
+
+**THD misses at the cold fast crossing over mismatch.** At ff devices, low passives, 3.6 V and -20 C the nominal filter trims at code 8 with -59.2 dB of THD, all third harmonic, but over five fixed seeds two samples trim at codes 5 and 2 and give -54.49 and -54.55 dB (third harmonic up to -55.14 dB, second up to -59.73 dB; thd bench at fast with temp -20 and five samples). Pinning the nominal filter's code there gave -58.3 dB at code 2 and -60.6 dB at code 16 (scratch copy of the thd bench with the code fixed), so the code alone moves the third harmonic by little. The low samples are those whose quads get less S: an op-amp's common-mode offset that raises the quads' source lowers S, which shortens Req, so the trim runs low, and raises the unit's third harmonic as 1/S^2. The first attempt, vcgen enlarged as in attempt 2 above, left the worst sample at -54.44 dB (codes 0 to 10), and it was not kept. The second, vcgen's core in series units with vcmbuf enlarged (attempt 3 above), meets the row by only 0.03 dB: over the same five seeds the samples trim at codes 6 to 15 and the worst two give -55.03 and -55.31 dB at codes 6 and 7, now led by the second harmonic (-58.59 and -59.67 dB), against -59.02 dB for the nominal filter at code 9 (thd bench at fast with temp -20 and five samples). The op-amps' common-mode offset still set the low samples. With the CMFB matched and the quads widened ("THD at the cold fast corner comes from the units' small Vc" below) the row has its margin.
+
+**THD at the cold fast corner comes from the units' small Vc.** At ff devices, -20 C, low passives and 3.6 V the quads have the same S as at slow (the replica's overdrive is 0.26 and 0.25 V), but the filter trims at code 9, where Vc is about 0.23 V against 0.34 V at slow. At a fixed corner the filter's third harmonic follows 1/Vc^2, through the units' output conductance F/Req, so the nominal filter gave -58.2 dB there against -66.6 dB at slow (scratch copies of the thd bench, no mismatch). With the CMFB matched, the row's five samples read -57.91 to -56.40 dB at codes 8 to 10, all third harmonic (thd bench at fast with temp -20, five samples, schematic), which leaves only 1.4 dB to the row before the drawn I2's 0.7 to 2.1 dB. Raising the unit's A at the same S is what helps, and wider quads raise K without moving S, because the replica is unchanged. We tried these, each with Rp shortened to keep the codes (thd bench at the cold fast point, schematic):
+
+| quads | Rp (um) | worst of five samples (dB) | drift at fast (%) | what else moved |
+|---|---|---|---|---|
+| 12/4.5 | 107 | -56.40 | 1.18 | |
+| 18/4.5 | 105 | -60.28 | | vc_wake 3.11 us at slow, from 1.5 times the gate load |
+| 15/3.75 | 105 | -60.48 | 2.10, past the 2% row | flatness at fast 21.2 ns |
+| 13.5/3.75 | 106 | -59.45 | 1.82 | flatness at fast 18.4 ns |
+
+The quads are now 13.5/3.75 in two 6.75 um fingers, 1.35 times the replica's K on a little less gate area, and Rp is 106 um (104.7 um in rmos_in). A rises from about 12 to 16. The price is the wider quads' output conductance, which loads the summing nodes through the op-amps' bandwidth as it falls with temperature, so the drift at a fixed code at fast rose to 1.82% and the flatness at fast to 18.4 ns (drift and ac benches at fast, schematic). An Rp 20% longer gave -61.6 dB at nominal (code 28), but slow would then have run past code 63.
 
 ## CI time
 
