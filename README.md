@@ -32,11 +32,11 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 
 | pin | direction | function | in power-down |
 |---|---|---|---|
-| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm. The delay moves by about 0.08% a millivolt of DAC common mode away from vcm, and 50 mV off vcm takes the flatness to 27.3 ns at slow and 27.9 ns at fast, past the 25 ns row (open in `signoff/pending`) | high impedance (quads off) |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm. The delay moves by about 0.08% a millivolt of DAC common mode away from vcm, and 50 mV below vcm takes the flatness to 30.3 ns at tt and 35.7 ns at fast, past the 25 ns row (open in `signoff/pending`) | high impedance (quads off) |
 | outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
 | vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
 | ibias | in | 10 uA reference current into the bias mirror | opened |
-| trim0 to trim5 | in, vddd | 6-bit delay trim, one code moves the delay by 0.83% to 0.91% | inputs only |
+| trim0 to trim5 | in, vddd | 6-bit delay trim, one code moves the delay by 0.85% to 0.94% | inputs only |
 | en, clk, rst_n | in, vddd | wake sequencer: enable, clock and reset | en low is power-down |
 | ready | out, vddd | output settled after wake | low |
 | vdd, vddd, vss | supply | 3.0 to 3.6 V analog, 1.2 V logic, ground | |
@@ -49,33 +49,34 @@ Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, 
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7528 us (code 33) | 0.7517 us (code 57) | 0.7490 us (code 10) | ac |
-| delay departure below 400 kHz | 25 ns at most | 4.1 ns | 6.6 ns | 8.3 ns | ac |
-| DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.04 dB | -0.05 dB | ac |
-| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -64.5 dB | -67.7 dB | -64.9 dB | thd |
-| settling from the enable edge | 10 us at most | 3.62 us | 3.65 us | 3.58 us | wake |
-| ready after the output has settled | 0 us at least | 2.32 us | 2.29 us | 2.36 us | wake |
-| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7522 us | 0.7518 us | 0.7476 us | main |
-| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 0.41% | 0.56% | 0.93% | drift |
-| active power | 6 mW at most | 4.97 mW | | | supply |
-| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.003% | 0.007% | 0.003% | model |
+| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7529 us (code 34) | 0.7481 us (code 57) | 0.7487 us (code 13) | ac |
+| delay departure below 400 kHz | 25 ns at most | 7.2 ns | 4.9 ns | 14.9 ns | ac |
+| DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.02 dB | -0.03 dB | ac |
+| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -67.1 dB | -69.9 dB | -67.8 dB | thd |
+| settling from the enable edge | 10 us at most | 3.63 us | 3.65 us | 3.55 us | wake |
+| ready after the output has settled | 0 us at least | 2.31 us | 2.28 us | 2.39 us | wake |
+| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7518 us | 0.7478 us | 0.7467 us | main |
+| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.09% | 0.32% | 1.85% | drift |
+| active power | 6 mW at most | 5.28 mW | | | supply |
+| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.006% | 0.004% | 0.007% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
-| power-down current, logic included | 2 uA at most | | | 0.658 uA | supply |
-| least op-amp DC gain in place (I4) | 70 dB at least | 73.8 dB | 75.3 dB | 71.8 dB | ota |
-| least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 81.7 MHz | 82.8 MHz | 79.2 MHz | ota |
+| power-down current, logic included | 2 uA at most | | | 0.665 uA | supply |
+| least op-amp DC gain in place (I4) | 70 dB at least | 81.0 dB | 82.5 dB | 78.4 dB | ota |
+| least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 80.6 MHz | 81.9 MHz | 77.7 MHz | ota |
 | vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.84 us | 2.93 us | 2.75 us | bias_wake |
-| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7473 to 0.7531 us | 0.7471 to 0.7581 us, missed | 0.7471 to 0.7521 us | ac |
-| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 3.15 codes, missed | 2.14 codes, missed | ac |
+| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7468 to 0.7527 us | 0.7473 to 0.7517 us | 0.7470 to 0.7518 us | ac |
+| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 0.97 codes | 0.73 codes | ac |
+| op-amp output common mode against vcm, sigma over ten samples (I3) | 5 mV at most | 3.72 mV | | | ota |
 | Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.42% and 0.89 mV | | | vcgen |
-| least differential loop phase margin | 55 deg at least | 86.4 deg | 70.1 deg | 86.8 deg | loop |
-| least common-mode loop phase margin | 45 deg at least | 61.0 deg | 66.6 deg | 53.9 deg | loop |
-| vcm buffer loop phase margin | 55 deg at least | 77.0 deg | 81.7 deg | 72.6 deg | loop |
+| least differential loop phase margin | 55 deg at least | 98.6 deg | 99.6 deg | 83.9 deg | loop |
+| least common-mode loop phase margin | 45 deg at least | 70.4 deg | 77.0 deg | 62.2 deg | loop |
+| vcm buffer loop phase margin | 55 deg at least | 76.4 deg | 81.1 deg | 72.0 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -3.9 dB | -4.1 dB | -3.7 dB | loop |
-| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 556 uV rms, missed | | | noise |
-| THD (stretch) | -65 dB at most | -64.5 dB, missed | -67.7 dB | -64.9 dB, missed | thd |
+| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 597 uV rms, missed | | | noise |
+| THD (stretch) | -65 dB at most | -67.1 dB | -69.9 dB | -67.8 dB | thd |
 
-Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7473 to 0.7531 us and the DC gain within -0.065 to +0.114 dB, and THD over five samples is -59.1 dB at worst. With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.15 to +0.16 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7468 to 0.7527 us and the DC gain within -0.066 to +0.158 dB, and THD over five samples is -64.5 dB at worst. At ff devices, low passives, 3.6 V and -20 C, where the trim runs lowest, THD over five samples is -60.3 dB at worst (row thd_mismatch_cold). With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.10 to +0.12 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
 
 ![Gain and group delay of the trimmed filter at each corner](doc/datasheet_ac.png)
 
@@ -102,4 +103,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 3fbdba2, took 930 s on 8 cores (12 s for the build and tests, 903 s for bessel and 10 s for integ2, as `.ci/run` prints them) and ended SIGNOFF OPEN for bessel and SIGNOFF PASS for integ2. The figures in the table come from the run of commit 0b6c47e (937 s), and the later run gave the same figures. Two rows are open and listed in `signoff/pending`: the delay over ten mismatch samples at slow, where one sample stops at code 63 at 0.7581 us, and the spread of the code that the delay asks for at slow and fast. What is left of both is the op-amps' share of the mismatch budget. So are the project's own items (the op-amps' common-mode offset, the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well).
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit efd54d2, took 888 s on 8 cores (12 s for the build and tests, 862 s for bessel and 9 s for integ2, as `.ci/run` prints them) and ended SIGNOFF PASS for both configurations. The figures in the table come from that run. The project's own open items are listed in `signoff/pending`: the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well.

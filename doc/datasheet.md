@@ -31,7 +31,7 @@ Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a qu
 | vddd | supply | 1.08 to 1.32 V logic supply | |
 | vss | supply | ground | |
 
-The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, because it shifts the common mode of I1's summing nodes and so the resistance of I1's units. The trim takes out a fixed offset, but with the DAC 50 mV off vcm the delay's flatness below 400 kHz reaches 27.3 ns at slow (+50 mV) and 27.9 ns at fast (-50 mV), past the 25 ns of the flatness row (ac bench at dac_cm_offset -0.05 and +0.05). With the DAC 50 mV off vcm the DC gain row still holds, but the flatness row is only shown with the DAC at vcm, and the item is open in signoff/pending until a common-mode hold at I1's inputs is built. The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
+The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, because it shifts the common mode of I1's summing nodes and so the resistance of I1's units. The trim takes out a fixed offset, but with the DAC 50 mV off vcm the delay's flatness below 400 kHz reaches 30.3 ns at tt and 35.7 ns at fast (both -50 mV), past the 25 ns of the flatness row, and 24.6 ns at slow (+50 mV) (ac bench at dac_cm_offset -0.05 and +0.05, in the sign-off run below). With the DAC 50 mV off vcm the DC gain row still holds, but the flatness row is only shown with the DAC at vcm, and the item is open in signoff/pending until a common-mode hold at I1's inputs is built. The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
 
 ## Operation
 
@@ -39,61 +39,64 @@ A rising en opens the sequencer's clock gate and releases its reset through a tw
 
 ![Wake at tt: the output, en and ready](datasheet_wake.png)
 
+Active power is 5.28 mW at tt (row active_power) and 6.03 mW at fast, where the specification sets no limit (`signoff sim` of the supply bench at fast).
+
 In power-down every internal node of the analog macro is held at a rail, the op-amps, vcgen and the bias mirror draw no current, and the outputs are released. The power-down current counts every pin: both supplies, vcm, ibias, the inputs and the outputs' load.
 
 ## Trim
 
-The trim code is chosen once at test, at 27 C and 3.3 V. The 100 kHz group delay is measured at the code that halves the remaining range, from 0 to 63, until two neighbouring codes are left, and the nearer of those two to 0.75 us is kept. The delay falls as the code rises, by 0.83% to 0.91% a code, so half a step is under 0.5% at every corner. `benches/trim_search.ctl` does the same on the transistors, and `olegd/model.py` does it on the model.
+The trim code is chosen once at test, at 27 C and 3.3 V. The 100 kHz group delay is measured at the code that halves the remaining range, from 0 to 63, until two neighbouring codes are left, and the nearer of those two to 0.75 us is kept. The delay falls as the code rises, by 0.85% to 0.94% a code, so half a step is under 0.5% at every corner. `benches/trim_search.ctl` does the same on the transistors, and `olegd/model.py` does it on the model.
 
-The corners trim at codes 10 (fast) to 57 (slow), and the crossings of process, passives and temperature at codes 9 to 56 (doc/model_records.md), which leaves six codes or more spare at each end. Mismatch moves the code further (see Mismatch below).
+The corners trim at codes 13 (fast) to 57 (slow), and the crossings of process, passives and temperature at codes 10 to 57 (doc/model_records.md), which leaves six codes or more spare at each end. Mismatch moves the code further (see Mismatch below).
 
 ## Results
 
-Each row of the specification and of the project is listed below with its limit and its figure at the three corners. tt is tt devices at 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C. Every analog figure comes from the whole sign-off run (`signoff run signoff/bessel.toml`), with I2 simulated from its extracted layout and every other block from its xschem schematic with the kit's junction areas and estimated wire loads. "Other runs" are the mismatch samples at tt and the sweeps of the DAC's common mode. The table is written by `make datasheet-table` from that run's values file, here the run that `.ci/run` made on a clean clone of commit 0b6c47e. The logic's rows (ctrl and flow) have no process corner and stand in the tt column.
+Each row of the specification and of the project is listed below with its limit and its figure at the three corners. tt is tt devices at 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C. Every analog figure comes from the whole sign-off run (`signoff run signoff/bessel.toml`), with I2 simulated from its extracted layout and every other block from its xschem schematic with the kit's junction areas and estimated wire loads. "Other runs" are the mismatch samples at tt and the sweeps of the DAC's common mode. The table is written by `make datasheet-table` from that run's values file, here the run that `.ci/run` made on a clean clone of commit efd54d2. The logic's rows (ctrl and flow) have no process corner and stand in the tt column.
 
 <!-- rows: generated by scripts/datasheet_table.py (make datasheet-table); edit the script, not the table -->
 | row | limit | tt | slow | fast | other runs | view |
 |---|---|---|---|---|---|---|
-| dc_gain_dac_cm | -0.2 to 0.2 dB |  |  |  | -0.145 to 0.1625 over 6 runs | schematic with I2 extracted |
-| delay_mismatch_corners | 0.7425 to 0.7575 us |  |  |  | 0.7471 to 0.7581 over 20 runs | schematic with I2 extracted |
-| thd_mismatch_cold | -55 dB at most |  |  |  | -61.19 to -55.03 over 5 runs | schematic with I2 extracted |
-| code_sigma_corners | 1.5 codes at most |  |  |  | 2.141 to 3.148 over 2 runs | schematic with I2 extracted |
-| unit_hd3 (stretch) | -65 dB at most | -57.79 |  |  |  | schematic with I2 extracted |
+| dc_gain_dac_cm | -0.2 to 0.2 dB |  |  |  | -0.1036 to 0.1236 over 6 runs | schematic with I2 extracted |
+| delay_mismatch_corners | 0.7425 to 0.7575 us |  |  |  | 0.747 to 0.7518 over 20 runs | schematic with I2 extracted |
+| thd_mismatch_cold | -55 dB at most |  |  |  | -62.09 to -60.33 over 5 runs | schematic with I2 extracted |
+| code_sigma_corners | 1.5 codes at most |  |  |  | 0.7285 to 0.9678 over 2 runs | schematic with I2 extracted |
+| unit_hd3 (stretch) | -65 dB at most | -61.6 |  |  |  | schematic with I2 extracted |
 | vc1_headroom (stretch) | 0.35 V at least | 0.7224 | 0.4176 | 0.9901 |  | schematic with I2 extracted |
-| vc2_overdrive (stretch) | 0.05 V at least | 0.0804 | 0.08075 | 0.0805 |  | schematic with I2 extracted |
-| fixed_code_drift | 2 % at most | 0.41 | 0.556 | 0.932 |  | schematic with I2 extracted |
-| ready_after_settle | 0 us at least | 2.323 | 2.29 | 2.36 |  | schematic with I2 extracted |
-| cm_kick | 5 % at most | 0.0006922 | 0.0006626 | 0.0005392 |  | schematic with I2 extracted |
+| vc2_overdrive (stretch) | 0.05 V at least | 0.07839 | 0.0792 | 0.07797 |  | schematic with I2 extracted |
+| fixed_code_drift | 2 % at most | 1.09 | 0.315 | 1.845 |  | schematic with I2 extracted |
+| ready_after_settle | 0 us at least | 2.312 | 2.284 | 2.388 |  | schematic with I2 extracted |
+| cm_kick | 5 % at most | 0.001291 | 0.001165 | 0.001016 |  | schematic with I2 extracted |
 | cgm_loop_gain | -3 dB at most | -3.934 | -4.113 | -3.739 |  | schematic with I2 extracted |
-| vcm_stability | 55 deg at least | 76.97 | 81.7 | 72.62 |  | schematic with I2 extracted |
-| cm_error | 10 mV at most | 2.893 | 3.018 | 2.925 |  | schematic with I2 extracted |
-| ota_dc_gain | 70 dB at least | 73.78 | 75.26 | 71.75 |  | schematic with I2 extracted |
-| ota_gbw | 30 MHz at least | 81.69 | 82.81 | 79.2 |  | schematic with I2 extracted |
+| vcm_stability | 55 deg at least | 76.42 | 81.12 | 72.03 |  | schematic with I2 extracted |
+| cm_error | 10 mV at most | 2.235 | 2.271 | 2.501 |  | schematic with I2 extracted |
+| ota_dc_gain | 70 dB at least | 81.02 | 82.5 | 78.43 |  | schematic with I2 extracted |
+| ota_gbw | 30 MHz at least | 80.56 | 81.89 | 77.73 |  | schematic with I2 extracted |
 | vc_wake | 3 us at most | 2.835 | 2.926 | 2.75 |  | schematic with I2 extracted |
+| opamp_cm_mismatch | 5 mV at most |  |  |  | 3.724 to 3.724 over 1 runs | schematic with I2 extracted |
 | vc_mismatch | 0.005 at most |  |  |  | 0.004163 to 0.004163 over 1 runs | schematic with I2 extracted |
 | vc_mean_mismatch | 0.0015 V at most |  |  |  | 0.0008858 to 0.0008858 over 1 runs | schematic with I2 extracted |
-| delay | 0.7425 to 0.7575 us | 0.7528 | 0.7517 | 0.749 |  | schematic with I2 extracted |
-| delay_flatness | 25 ns at most | 4.051 | 6.627 | 8.335 |  | schematic with I2 extracted |
-| dc_gain | -0.2 to 0.2 dB | 0.00572 | 0.03824 | -0.04742 |  | schematic with I2 extracted |
-| thd | -55 dB at most | -64.52 | -67.67 | -64.87 |  | schematic with I2 extracted |
-| wake | 10 us at most | 3.616 | 3.648 | 3.578 |  | schematic with I2 extracted |
-| active_power | 6 mW at most | 4.967 |  |  |  | schematic with I2 extracted |
-| sleep_current | 2 uA at most |  |  | 0.6582 |  | schematic with I2 extracted |
-| main_typical | 0.7425 to 0.7575 us | 0.7522 |  |  |  | schematic with I2 extracted |
-| main | 0.7425 to 0.7575 us | 0.7522 | 0.7518 | 0.7476 |  | schematic with I2 extracted |
-| dm_stability | 55 deg at least | 86.37 | 70.1 | 86.79 |  | schematic with I2 extracted |
-| cm_stability | 45 deg at least | 60.95 | 66.61 | 53.87 |  | schematic with I2 extracted |
-| delay_mismatch | 0.7425 to 0.7575 us |  |  |  | 0.7473 to 0.7531 over 10 runs | schematic with I2 extracted |
-| dc_gain_mismatch | -0.2 to 0.2 dB |  |  |  | -0.065 to 0.1135 over 10 runs | schematic with I2 extracted |
-| thd_mismatch | -55 dB at most |  |  |  | -65.61 to -59.06 over 5 runs | schematic with I2 extracted |
-| model_agreement | 0.5 % at most | 0.0028 | 0.0074 | 0.0025 |  | model against the schematic with I2 extracted |
+| delay | 0.7425 to 0.7575 us | 0.7529 | 0.7481 | 0.7487 |  | schematic with I2 extracted |
+| delay_flatness | 25 ns at most | 7.197 | 4.855 | 14.88 |  | schematic with I2 extracted |
+| dc_gain | -0.2 to 0.2 dB | 0.005109 | 0.0232 | -0.02751 |  | schematic with I2 extracted |
+| thd | -55 dB at most | -67.07 | -69.86 | -67.78 |  | schematic with I2 extracted |
+| wake | 10 us at most | 3.626 | 3.655 | 3.551 |  | schematic with I2 extracted |
+| active_power | 6 mW at most | 5.28 |  |  |  | schematic with I2 extracted |
+| sleep_current | 2 uA at most |  |  | 0.6652 |  | schematic with I2 extracted |
+| main_typical | 0.7425 to 0.7575 us | 0.7518 |  |  |  | schematic with I2 extracted |
+| main | 0.7425 to 0.7575 us | 0.7518 | 0.7478 | 0.7467 |  | schematic with I2 extracted |
+| dm_stability | 55 deg at least | 98.63 | 99.62 | 83.92 |  | schematic with I2 extracted |
+| cm_stability | 45 deg at least | 70.37 | 77.02 | 62.15 |  | schematic with I2 extracted |
+| delay_mismatch | 0.7425 to 0.7575 us |  |  |  | 0.7468 to 0.7527 over 10 runs | schematic with I2 extracted |
+| dc_gain_mismatch | -0.2 to 0.2 dB |  |  |  | -0.06625 to 0.1575 over 10 runs | schematic with I2 extracted |
+| thd_mismatch | -55 dB at most |  |  |  | -67.52 to -64.45 over 5 runs | schematic with I2 extracted |
+| model_agreement | 0.5 % at most | 0.0061 | 0.0042 | 0.0069 |  | model against the schematic with I2 extracted |
 | ctrl_bench | 0 at most | 0 |  |  |  | RTL in Icarus |
 | ctrl_reset | 0 at most | 0 |  |  |  | RTL in Icarus |
 | flow_setup | 0 ns at least | 98.94 |  |  |  | routed netlist, OpenROAD |
 | flow_hold | 0 ns at least | 0.1244 |  |  |  | routed netlist, OpenROAD |
 | flow_violations | 0 at most | 0 |  |  |  | routed netlist, OpenROAD |
-| thd_goal (stretch) | -65 dB at most | -64.52 | -67.67 | -64.87 |  | schematic with I2 extracted |
-| noise (stretch) | 200 uV rms at most | 555.6 |  |  |  | schematic with I2 extracted |
+| thd_goal (stretch) | -65 dB at most | -67.07 | -69.86 | -67.78 |  | schematic with I2 extracted |
+| noise (stretch) | 200 uV rms at most | 596.8 |  |  |  | schematic with I2 extracted |
 <!-- end of rows -->
 
 ![Gain and group delay at the three corners, against the ideal Bessel response](datasheet_ac.png)
@@ -104,27 +107,27 @@ The spectrum below is the THD bench's own transient at the corner with the worst
 
 ## Drift at a fixed code
 
-A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process at 27 C and 3.3 V, holds the code and runs at -20 and 85 C and at 3.0 and 3.6 V. The worst departure is in the table above (row fixed_code_drift, 2% at most). The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`). There the worst point is ff devices at 85 C and 3.0 V, where temperature and supply pull the same way, with 1.08% (0.53% for tt and 0.72% for ss devices).
+A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process at 27 C and 3.3 V, holds the code and runs at -20 and 85 C and at 3.0 and 3.6 V. The worst departure is in the table above (row fixed_code_drift, 2% at most). The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`). There the worst point is ff devices at 85 C and 3.0 V, where temperature and supply pull the same way, with 1.97% (1.20% for tt and 0.41% for ss devices). The op-amps' bandwidth falls as the part warms, and the units' output conductance turns into capacitance through it, so the hot end at ff devices sets the drift.
 
 ## Mismatch
 
-Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at tt (codes 30 to 39, 0.7473 to 0.7531 us) and at fast (codes 8 to 15, 0.7471 to 0.7521 us). At slow one sample stops at code 63 with 0.7581 us, 0.6 ns past the row, where its delay asks for code 64.3 (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). The code that the delay asks for spreads by 3.15 codes at slow and 2.14 at fast, against the 1.5 codes that keep every sample inside the string at three sigma (row code_sigma_corners).
+Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at every corner: codes 33 to 36 and 0.7468 to 0.7527 us at tt, 56 to 58 and 0.7473 to 0.7517 us at slow, and 12 to 14 and 0.7470 to 0.7518 us at fast (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). The code that the delay asks for spreads by 0.97 codes at slow and 0.73 at fast, inside the 1.5 codes that keep every sample inside the string at three sigma (row code_sigma_corners).
 
-Most of the spread comes from the op-amps' common-mode offset. The CMFB holds each op-amp's output within about 15 mV rms of vcm, and a millivolt of common mode at a quad moves its resistance by about 0.2%. vcgen with its vcm buffer spreads Vc by 0.42% and the mean of vc1 and vc2 by 0.89 mV over ten samples at tt (rows vc_mismatch and vc_mean_mismatch), which is about half a code. The model's yield record splits the spread by block at every corner and crossing and gives the spare codes at three sigma (doc/model_records.md).
+The spread is split between blocks by a mismatch budget in codes. The op-amps' CMFB holds each op-amp's output common mode to 3.7 mV rms of vcm over ten samples at tt (row opamp_cm_mismatch), and vcgen with its vcm buffer spreads Vc by 0.42% and the mean of vc1 and vc2 by 0.89 mV (rows vc_mismatch and vc_mean_mismatch). The model's yield record draws every block at every corner and crossing and puts the op-amps at 0.70 codes and vcgen at 0.55 codes at their worst corners, with 0.98 codes in all (doc/model_records.md).
 
-The same offset limits THD where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the nominal filter gives -59.0 dB, and the two samples that trim lowest (codes 6 and 7) give -55.03 and -55.31 dB against the -55 dB row (thd bench, row thd_mismatch_cold). The open items are in signoff/pending.
+THD is lowest where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the five samples trim at codes 9 to 12 and give -62.1 to -60.3 dB against the -55 dB row, led by the third harmonic (thd bench, row thd_mismatch_cold).
 
 ## Noise
 
-Integrated output noise from 1 kHz to 1 MHz is 551 uV rms at tt (noise bench, from .noise of the whole filter), against the 200 uV stretch row. The model estimates 553 uV rms from .noise of one unit and one op-amp, and splits it (model bench, tt):
+Integrated output noise from 1 kHz to 1 MHz is 597 uV rms at tt (noise bench, from .noise of the whole filter), against the 200 uV stretch row. The model estimates 600 uV rms from .noise of one unit and one op-amp, and splits it (model bench, tt):
 
 | source | output noise, 1 kHz to 1 MHz |
 |---|---|
-| the four op-amps | 434 uV rms |
-| the eight units of I1 to I4 other than the inputs | 330 uV rms |
-| the two input units | 91 uV rms |
+| the four op-amps | 460 uV rms |
+| the eight units of I1 to I4 other than the inputs | 373 uV rms |
+| the two input units | 101 uV rms |
 
-A unit's noise current is 11.3 times the noise power of a plain pair of 100 kOhm rppd resistors (model bench, tt, at 100 kHz), close to its output conductance factor F of 10.7. The op-amps dominate because the same output conductance, about F/Req at every summing node, raises each op-amp's noise gain. Lowering F would cut both parts, at the cost of the unit's linearity and headroom. ngspice has no periodic noise analysis, and nothing in the filter is clocked while it runs, so .noise covers the filter in operation.
+A unit's noise current is 14.9 times the noise power of a plain pair of 100 kOhm rppd resistors (model bench, tt, at 100 kHz), close to its output conductance factor F of 13.5. The op-amps dominate because the same output conductance, about F/Req at every summing node, raises each op-amp's noise gain. Lowering F would cut both parts, at the cost of the unit's linearity and headroom. ngspice has no periodic noise analysis, and nothing in the filter is clocked while it runs, so .noise covers the filter in operation.
 
 ## Layout
 

@@ -44,9 +44,9 @@ Each entry is a failure met while building the filter, with its cause and the fi
 2. The CMFB mirror runs 1:1. Each source gives 10 uA, RA and RB are halved to 64 kOhm to keep the pairs' linear range at 0.64 V, and MNC, MN3, MN4 and MNR share one 20/10 size. For the same error a 1:1 mirror needs 28% less gate area than 1:2, and the diode carries twice the current, which keeps its node fast. The overdrive stops where MN3 still has 0.28 V above vdsat at fast, where the first-stage output sits at 0.67 V.
 3. The CMFB pairs are 30/1.6.
 
-The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the MPC sources, 1.22 mV for MPT and 0.79 mV for the pairs, 3.28 mV in all at tt, 3.63 mV at slow and 2.93 mV at fast (same scratch deck). In place, over ten fixed seeds at tt, I3's output common mode spreads by 3.01 mV and the other op-amps' by 2.5 to 2.9 mV (ota bench on the schematic, row opamp_cm_mismatch). The op-amp's DC gain rose from 76 to 81 to 83 dB with the longer loads.
+The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the MPC sources, 1.22 mV for MPT and 0.79 mV for the pairs, 3.28 mV in all at tt, 3.63 mV at slow and 2.93 mV at fast (same scratch deck). In place, over ten fixed seeds at tt, I3's output common mode spreads by 3.72 mV (row opamp_cm_mismatch in the clean-clone CI run of efd54d2), and by 3.01 mV in a run before the quads were widened (ota bench on the schematic). The model's yield record puts the op-amps at 0.59 codes at tt and 0.70 at slow, their worst corner, against 2.71 and 3.20 before. The op-amp's DC gain rose from 76 to 81 to 83 dB with the longer loads, and the CMFB's doubled current took the active power from 4.97 to 5.28 mW at tt and to 6.03 mW at fast, where no row judges it (supply bench).
 
-**The larger CMFB diode node cost the common-mode loop its margin.** With the 20/10 devices the node carries about 1.2 pF, and its pole came down near the loop's 6 MHz crossing. In the scratch deck with I4's load the common-mode margin fell to 30, 39 and 20 deg at tt, slow and fast, against 61, 67 and 54 deg before. Two things gave it back. A 0.2 pF capacitor across each degeneration resistor puts a zero near 12 MHz, because above it the pair's transconductance rises toward gm/2. Then a common-mode Miller capacitor of 0.39 pF runs from each output to each first-stage node. For a differential signal the two on a node cancel, and for the common mode they add to the Miller capacitor, which halves the crossing to about 2.7 MHz. The scratch deck then gave 68, 75 and 59 deg. These four capacitors still loaded xp and xn with 0.78 pF for the differential signal, and integ2's own bench read a differential margin of 51.1 deg at slow on the schematic and 50.4 deg as drawn, against its 55 deg row (`signoff run signoff/integ2.toml`), where the old op-amp gave 63.8 deg. A 21 kOhm rppd in series with each capacitor turns that load resistive above about 19 MHz, and the same bench now gives 91 to 107 deg as drawn, while the common-mode loop in place keeps 76.9 deg at slow (loop bench on the schematic). Removing the common-mode capacitors instead gave 61 deg differential but only 30 deg common mode at fast in the scratch deck.
+**The larger CMFB diode node cost the common-mode loop its margin.** With the 20/10 devices the node carries about 1.2 pF, and its pole came down near the loop's 6 MHz crossing. In the scratch deck with I4's load the common-mode margin fell to 30, 39 and 20 deg at tt, slow and fast, against 61, 67 and 54 deg before. Two things gave it back. A 0.2 pF capacitor across each degeneration resistor puts a zero near 12 MHz, because above it the pair's transconductance rises toward gm/2. Then a common-mode Miller capacitor of 0.39 pF runs from each output to each first-stage node. For a differential signal the two on a node cancel, and for the common mode they add to the Miller capacitor, which halves the crossing to about 2.7 MHz. The scratch deck then gave 68, 75 and 59 deg. These four capacitors still loaded xp and xn with 0.78 pF for the differential signal, and integ2's own bench read a differential margin of 51.1 deg at slow on the schematic and 50.4 deg as drawn, against its 55 deg row (`signoff run signoff/integ2.toml`), where the old op-amp gave 63.8 deg. A 21 kOhm rppd in series with each capacitor turns that load resistive above about 19 MHz, and the same bench now gives 91 to 107 deg as drawn, while the common-mode loop in place keeps 76.9 deg at slow (loop bench on the schematic). Removing the common-mode capacitors instead gave 61 deg differential but only 30 deg common mode at fast in the scratch deck. In the whole sign-off run the least common-mode margin is 62.2 deg (I4 at fast) and the least differential margin 83.9 deg, against 53.9 and 70.1 deg before (loop bench, clean-clone CI run of efd54d2).
 
 **The model's op-amp fit broke at 83 dB of gain.** The model took 1/A0 as the mean real part of 1/A from 10 kHz to 1 MHz. At 1 MHz the second pole's term, f^2/(GBW fp2), is now about six times 1/A0, and the fit gave A0 = -21311 (model bench, tt). The real part is now fitted as a line in f^2, and the op-amp model keeps that term, so the model agrees with the transistors to 0.006% at tt (model bench).
 
@@ -146,13 +146,13 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 | group | share (codes) | own figure, limit at tt | own figure now | codes now, worst corner |
 |---|---|---|---|---|
-| vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | 0.53 at ff_cold_low_3v0 |
-| the four op-amps | 1.0 | output common mode 5 mV | 3.01 mV (row opamp_cm_mismatch, I3 in place over ten samples) | see the yield record |
+| vcgen with vcmbuf and its bias line | 1.0 | Vc sigma 0.5%, mean of vc1 and vc2 1.5 mV | 0.42% and 0.89 mV (rows vc_mismatch and vc_mean_mismatch) | 0.55 at ff_cold_low_3v0 |
+| the four op-amps | 1.0 | output common mode 5 mV | 3.72 mV (row opamp_cm_mismatch, I3 in place over ten samples) | 0.70 at slow |
 | I1's input common-mode loop | 0.3 | summing-node common mode 1.6 mV | not built | |
-| units, capacitors, op-amp bias lines | 0.4 | as drawn | | 0.27 at ff_cold_low_3v0 |
-| total | 1.5 | | | 3.21 at slow, over |
+| units, capacitors, op-amp bias lines | 0.4 | as drawn | | 0.29 at ff_cold_low_3v0 |
+| total | 1.5 | | | 0.98 at ff_cold_low_3v0 |
 
-The codes in the last column are the model's (yield record, 200 draws, `make model-records`), on the code that each draw's delay asks for, unclipped. At tt the model gives 2.72 codes against 2.69 on the transistors' ten seeds. At three sigma the spread runs 3.6 codes past code 63 at slow and leaves 0.06 codes below code 0 at the cold fast crossing. On the transistors the code that the delay asks for spreads by 3.15 codes at slow (53.5 to 64.3) and 2.14 at fast (7.6 to 14.7), over ten fixed seeds of the ac bench at each corner (row code_sigma_corners). vcgen's group is now inside its share, and the op-amps' common-mode offset is what is left. Its fix (see the op-amp section) is the next work, so the rows that it sets stay in signoff/pending.
+The codes in the last column are the model's (yield record, 200 draws, `make model-records` on commit f354635), on the code that each draw's delay asks for, unclipped. At tt the model gives 0.87 codes against 0.86 on the transistors' ten seeds. At three sigma the spread leaves 3.1 codes spare above at slow and 7.1 below at the cold fast crossing. On the transistors the code that the delay asks for spreads by 0.97 codes at slow (55.6 to 58.3) and 0.73 at fast (11.9 to 14.0), over ten fixed seeds of the ac bench at each corner (row code_sigma_corners, clean-clone CI run of efd54d2). Before the CMFB was matched the model gave 3.21 codes in all at slow, 3.20 of them the op-amps', and the transistors 3.15 codes at slow and 2.14 at fast.
 
 **vcgen's core is built in series units of MA's own size.** A mirror's current error goes as its threshold spread over its overdrive, and MA's overdrive of about 0.5 V is where MA's K follows the quads' over temperature (see "MA's width sets the residue of the temperature drift"). So the overdrive stays and the cut comes from area. MA is four series units of 1.3/4.5 and thirty fingers wide (39u/4.5u with ng=30 a unit), and MB is four times MA. The series units keep the overdrive at the same current a finger, and the thirty fingers carry 52.5 uA a branch, with Rd scaled to 55 string units (5.3 kOhm) to keep Vc. The core mirror MPA and MPB is 120/10 on a gate of its own at 0.45 V of overdrive, well above what the replica node's headroom allows the feeds. The string and feed sinks are mirrored from MPC into a long NMOS diode (MND, 30/50), away from the core's gate, and MSK and MNF copy MND at 50 um of length. Their common error moves the string and the replica feed together, which the mean of vc1 and vc2 does not see. The devices were picked from the one-group-at-a-time search (mm_ok set to 0 on every other device, ten seeds, vcgen bench at tt, scratch copies). With only vcgen's devices drawn, Vc spreads by 0.30% and the mean by 0.42 mV, against 2.4 to 3.2% and 5.1 mV before. The core now gives 0.20% of Vc, MSK 0.33 mV and MNF 0.22 mV of the mean, and MPC with MND 0.015 mV, where the first core gave 2.73% and 3.5 mV, and MSK 1.07% and 4.1 mV.
 
@@ -179,11 +179,11 @@ The row is met, and with it code_sigma_corners.
 | 15/3.75 | 105 | -60.48 | 2.10, past the 2% row | flatness at fast 21.2 ns |
 | 13.5/3.75 | 106 | -59.45 | 1.82 | flatness at fast 18.4 ns |
 
-The quads are now 13.5/3.75 in two 6.75 um fingers, 1.35 times the replica's K on a little less gate area, and Rp is 106 um (104.7 um in rmos_in). A rises from about 12 to 16. The price is the wider quads' output conductance, which loads the summing nodes through the op-amps' bandwidth as it falls with temperature, so the drift at a fixed code at fast rose to 1.82% and the flatness at fast to 18.4 ns (drift and ac benches at fast, schematic). An Rp 20% longer gave -61.6 dB at nominal (code 28), but slow would then have run past code 63.
+The quads are now 13.5/3.75 in two 6.75 um fingers, 1.35 times the replica's K on a little less gate area, and Rp is 106 um (104.7 um in rmos_in). A rises from about 12 to 16. The price is the wider quads' output conductance, which loads the summing nodes through the op-amps' bandwidth as it falls with temperature, so the drift at a fixed code at fast rose to 1.82% and the flatness at fast to 18.4 ns (drift and ac benches at fast, schematic). In the whole sign-off run the row reads -62.09 to -60.33 dB at codes 9 to 12, the drift 1.85% and the flatness 14.9 ns at fast, and with the DAC's common mode 50 mV below vcm the flatness at fast rose from 27.7 to 35.7 ns, which stays on the pending list (clean-clone CI run of efd54d2). An Rp 20% longer gave -61.6 dB at nominal (code 28), but slow would then have run past code 63.
 
 ## CI time
 
-CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 12b2b3b and c29be6e), about 200 core-minutes. The sign-off starts each row's runs in the order of the rows, eight at a time, and then reruns each planted fault's row at every corner, one fault after another.
+CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 12b2b3b and c29be6e), about 200 core-minutes. The clean-clone run of efd54d2, with the matched CMFB and the ota bench's ten mismatch samples, took 888 s. The sign-off starts each row's runs in the order of the rows, eight at a time, and then reruns each planted fault's row at every corner, one fault after another.
 
 **Every operating point of the whole filter costs about 1000 Newton iterations.** The first iteration meets a singular matrix at a node between vcgen's series core units (xdut.xvcgen.ma_2), and dynamic gmin stepping then takes about 1000 iterations, 7 s at tt and 9 to 10 s at slow (`op` with `rusage` on the ac bench's netlist). Matrix load is 5.7 s of the 6.7 s, so the cost follows the devices. vcgen holds 556 of the filter's 905 MOS devices, 371 of its 421 rppd resistors and 5376 of its 9142 equations (PSP103 adds seven internal nodes a device and r3_cmc four), so the string and its two 64-way muxes make about 60% of every iteration. A gminfactor of 100 or 1000 saved only 7 to 18% of the iterations, and optran and source stepping stopped on the same singular matrix. Nodesets taken from a converged operating point at the same corner and code let Newton converge directly, but nodesets from another corner or another code did not help, so they serve only a bench that solves the same circuit many times (the loop bench below). Every other bench pays the full operating point once for each code that it tries.
 
