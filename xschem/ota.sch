@@ -38,7 +38,7 @@ C {lab_pin.sym} -280 -430 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -320 -400 0 0 {name=l10 lab=ibn}
 C {lab_pin.sym} -280 -370 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -280 -400 0 1 {name=l12 lab=vdd}
-T {tail 40 uA, eight units: 512 um2 for 0.1% against the CMFB sources} -260 -450 0 0 0.2 0.2 {}
+T {tail 40 uA, eight units, 512 um2: 1.2 mV of output common mode against the CMFB sources} -260 -450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -250 0 0 {name=MP1 l=0.8u w=120u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -280 0 1 {name=l13 lab=tail}
@@ -66,8 +66,8 @@ C {lab_pin.sym} -180 -20 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -180 -50 0 1 {name=l28 lab=vss}
 T {first-stage loads, 20 uA, the same 20/10 as the CMFB diode:
 200 um2 each, and 0.4 V of overdrive that still
-leaves 0.28 V above vdsat at ff, 85 C, so the
-mirror error is 0.26% (2.2 mV of output common mode)} -440 10 0 0 0.2 0.2 {}
+leaves 0.28 V above vdsat at ff, 85 C. MNC against
+MN3 and MN4 gives 2.7 mV of output common mode} -440 10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MP5 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l29 lab=vdd}
