@@ -44,7 +44,7 @@ Each entry is a failure met while building the filter, with its cause and the fi
 2. The CMFB mirror runs 1:1. Each source gives 10 uA, RA and RB are halved to 64 kOhm to keep the pairs' linear range at 0.64 V, and MNC, MN3, MN4 and MNR share one 20/10 size. For the same error a 1:1 mirror needs 28% less gate area than 1:2, and the diode carries twice the current, which keeps its node fast. The overdrive stops where MN3 still has 0.28 V above vdsat at fast, where the first-stage output sits at 0.67 V.
 3. The CMFB pairs are 30/1.6.
 
-The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the MPC sources, 1.22 mV for MPT and 0.79 mV for the pairs, 3.28 mV in all at tt, 3.63 mV at slow and 2.93 mV at fast (same scratch deck). In place, over ten fixed seeds at tt, I3's output common mode spreads by 3.72 mV (row opamp_cm_mismatch in the clean-clone CI run of efd54d2), and by 3.01 mV in a run before the quads were widened (ota bench on the schematic). The model's yield record puts the op-amps at 0.59 codes at tt and 0.70 at slow, their worst corner, against 2.71 and 3.20 before. The op-amp's DC gain rose from 76 to 81 to 83 dB with the longer loads, and the CMFB's doubled current took the active power from 4.97 to 5.28 mW at tt and to 6.03 mW at fast, where no row judges it (supply bench).
+The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the MPC sources, 1.22 mV for MPT and 0.79 mV for the pairs, 3.28 mV in all at tt, 3.63 mV at slow and 2.93 mV at fast (same scratch deck). In place, over ten fixed seeds at tt, I3's output common mode spreads by 3.72 mV (row opamp_cm_mismatch in the clean-clone CI run of efd54d2), and by 3.01 mV in a run before the quads were widened (ota bench on the schematic). The model's yield record puts the op-amps at 0.59 codes at tt and 0.70 at slow, their worst corner, against 2.71 and 3.20 before. Its pool of 100 op-amps spreads by 3.18, 3.52 and 2.82 mV at tt, slow and fast, so a millivolt is worth 0.19, 0.20 and 0.17 codes there, and the 5 mV of the op-amps' own figure is 0.93, 0.99 and 0.83 codes. The share in millivolts therefore needs no tighter figure at slow. The op-amp's DC gain rose from 76 to 81 to 83 dB with the longer loads, and the CMFB's doubled current took the active power from 4.97 to 5.28 mW at tt and to 6.03 mW at fast, where no row judges it (supply bench).
 
 **The larger CMFB diode node cost the common-mode loop its margin.** With the 20/10 devices the node carries about 1.2 pF, and its pole came down near the loop's 6 MHz crossing. In the scratch deck with I4's load the common-mode margin fell to 30, 39 and 20 deg at tt, slow and fast, against 61, 67 and 54 deg before. Two things gave it back. A 0.2 pF capacitor across each degeneration resistor puts a zero near 12 MHz, because above it the pair's transconductance rises toward gm/2. Then a common-mode Miller capacitor of 0.39 pF runs from each output to each first-stage node. For a differential signal the two on a node cancel, and for the common mode they add to the Miller capacitor, which halves the crossing to about 2.7 MHz. The scratch deck then gave 68, 75 and 59 deg. These four capacitors still loaded xp and xn with 0.78 pF for the differential signal, and integ2's own bench read a differential margin of 51.1 deg at slow on the schematic and 50.4 deg as drawn, against its 55 deg row (`signoff run signoff/integ2.toml`), where the old op-amp gave 63.8 deg. A 21 kOhm rppd in series with each capacitor turns that load resistive above about 19 MHz, and the same bench now gives 91 to 107 deg as drawn, while the common-mode loop in place keeps 76.9 deg at slow (loop bench on the schematic). Removing the common-mode capacitors instead gave 61 deg differential but only 30 deg common mode at fast in the scratch deck. In the whole sign-off run the least common-mode margin is 62.2 deg (I4 at fast) and the least differential margin 83.9 deg, against 53.9 and 70.1 deg before (loop bench, clean-clone CI run of efd54d2).
 
