@@ -99,6 +99,20 @@ proc fixed {cell} {
     return [cellname list property $cell FIXED_BBOX]
 }
 
+# An NMOS generator cell with nothing wired, placed with its ring's lower left corner at x_left,
+# y_base. Returns the cell and its origin, and keeps the ring in dev(...).
+proc bare_nmos {inst w l nf x_left y_base} {
+    set cell [make sg13_hv_nmos w $w l $l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
+    set box [fixed $cell]
+    set x [expr {$x_left + 0.15 - [lindex $box 0]}]
+    set y [expr {$y_base + 0.15 - [lindex $box 1]}]
+    put $inst $cell $x $y
+    set ::dev($inst,ring) [list $x_left $y_base [expr {$x + [lindex $box 2] + 0.15}] \
+        [expr {$y + [lindex $box 3] + 0.15}]]
+    return [list $cell $x $y]
+}
+
 proc label_at {cell name} {
     load $cell
     box values -999um -999um -999um -999um
@@ -398,15 +412,7 @@ proc quad {inst group x_left y_base} {
     lappend fingers {dummy bp bp bp}
     set nf [llength $fingers]
     set width [expr {$quad_w / $quad_nf}]
-    set cell [make sg13_hv_nmos w $width l $quad_l nf $nf guard 1 topc 1 botc 1 \
-        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
-    set box [fixed $cell]
-    set x0 [expr {$x_left + 0.15 - [lindex $box 0]}]
-    set y0 [expr {$y_base + 0.15 - [lindex $box 1]}]
-    put $inst $cell $x0 $y0
-    set ring [list $x_left $y_base [expr {$x0 + [lindex $box 2] + 0.15}] \
-        [expr {$y0 + [lindex $box 3] + 0.15}]]
-    set ::dev($inst,ring) $ring
+    lassign [bare_nmos $inst $width $quad_l $nf $x_left $y_base] cell x0 y0
     set first [expr {$x0 + [lindex [label_at $cell D0] 0]}]
     set step [expr {$x0 + [lindex [label_at $cell S1] 0] - $first}]
     set top [expr {$y0 + [lindex [label_at $cell G0] 1]}]
@@ -529,14 +535,7 @@ proc unit_row {inst w l units drains levels x_right y_base} {
 # strip at each end, so the two fingers can belong to different devices. Neighbouring islands
 # share a side band of their rings. Strip and gate positions go to dev(...).
 proc island {inst w l nf x_left y_base} {
-    set cell [make sg13_hv_nmos w $w l $l nf $nf guard 1 topc 1 botc 1 \
-        conn_gates 0 viasrc 0 viadrn 0 viagate 0]
-    set box [fixed $cell]
-    set x [expr {$x_left + 0.15 - [lindex $box 0]}]
-    set y [expr {$y_base + 0.15 - [lindex $box 1]}]
-    put $inst $cell $x $y
-    set ::dev($inst,ring) [list $x_left $y_base [expr {$x + [lindex $box 2] + 0.15}] \
-        [expr {$y + [lindex $box 3] + 0.15}]]
+    lassign [bare_nmos $inst $w $l $nf $x_left $y_base] cell x y
     if {$nf == 1} {
         set step [expr {2 * [lindex [label_at $cell S] 0]}]
         set ::dev($inst,top) [expr {$y + [lindex [label_at $cell G] 1]}]
