@@ -148,7 +148,7 @@ another run.
      - high
      - Rows 17 and 19 cut the spread to about 1.47:1 (rppd and MIM). The string is geometric, 0.9% of
        Vc a code and 1.76:1 over 64 codes, centred by Rp.
-     - ac bench: codes 34, 57 and 13 at tt, slow and fast; the model's trim record puts the crossings at codes 10 to 57 (doc/model_records.md), and doc/crossings.md holds the last run of make crossings.
+     - ac bench: codes 34, 57 and 13 at tt, slow and fast; the crossings trim at codes 10 to 57 (doc/crossings.md, make crossings on commit efd54d2).
    * - 19
      - Flatness 26.5 ns at fast against 25, the delay droops from about 250 kHz, and the gain error
        reaches 2 dB by 1 MHz, because each unit's F/Req acts as capacitance through the op-amp's
@@ -156,7 +156,7 @@ another run.
      - high
      - Each capacitor is drawn 160 fF smaller for each unit at its summing node (four at I1, two
        elsewhere), which matches the ideal Bessel delay at 400 kHz at tt.
-     - ac bench delay_flatness: 7.2, 4.9 and 14.9 ns at tt, slow and fast; the wider quads of row 34 raised the fast figure from 8.5 ns. doc/crossings.md holds the crossings from the last run of make crossings, before that change. The gain at 450 kHz is -2.8 dB against the ideal -3.0 dB; no row
+     - ac bench delay_flatness: 7.2, 4.9 and 14.9 ns at tt, slow and fast; the wider quads of row 34 raised the fast figure from 8.5 ns. At most 15.2 ns at the crossings (doc/crossings.md). The gain at 450 kHz is -2.8 dB against the ideal -3.0 dB; no row
        judges it.
    * - 20
      - The delay follows the supply at a fixed code: the replica feed has 0.12 to 0.18 V of drain room

@@ -3,7 +3,7 @@
 
 The sign-off holds every row at tt, slow and fast. The crossings below are the other ends of the specification's ranges, where process, passives and temperature pull the same way: each block's shortest bench is run once at each of them, outside CI, and every row that its bench carries is judged there, stretch rows and typical-only rows included. The corners are defined in crossings/crossings.toml. Each section names the cells simulated from their extracted layout, and the rest are schematics netlisted from xschem.
 
-Run of 2026-12-25 06:33 UTC, on commit 646a290. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
+Run of 2026-12-25 15:27 UTC, on commit efd54d2. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
 
 | crossing | corner | missed |
 |---|---|---|
@@ -12,12 +12,12 @@ Run of 2026-12-25 06:33 UTC, on commit 646a290. The circuit is still being chang
 | ff_cold_low_3v0 | ff devices, -20 C, low passives, 3.0 V | unit_hd3 (stretch row), thd_goal (stretch row) |
 | ff_cold_low_3v6 | ff devices, -20 C, low passives, 3.6 V | unit_hd3 (stretch row), thd_goal (stretch row) |
 | slow | slow corner: ss devices, -20 C, high passives, 3.0 V | unit_hd3 (stretch row) |
-| ff_hot_low_3v0 | ff devices, 85 C, low passives, 3.0 V | unit_hd3 (stretch row) |
+| ff_hot_low_3v0 | ff devices, 85 C, low passives, 3.0 V | none |
 | ff_cold_low_3v6, 5 samples | THD bench over mismatch | none |
 
 ## ss_hot_high_3v0
 
-ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 5.8 min (exit 1). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 2.8 min (exit 1). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -36,26 +36,31 @@ ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings
 | vcgen | vcgen | vdd_minus_vc1 | 0.3148 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.88854 |  |
 | vcgen | vcgen | ov2_min | 0.07489 |  |
-| vcgen | vcgen | vt_quad | 0.88329 |  |
-| vcgen | vcgen | ov2_min_quad | 0.080138 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.88557 |  |
+| vcgen | vcgen | ov2_min_quad | 0.077854 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 282.04 |  |
 | vcgen | vcgen | replica_ua | 33.245 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.68878 |  |
-| ota | ota | gain_dc | 73.053..74.976 |  |
-| ota | ota | gain_1m | 64.138..69.409 |  |
-| ota | ota | opamp1_dc_gain_db | 74.976 |  |
-| ota | ota | opamp1_gbw_mhz | 68.589 |  |
-| ota | ota | opamp2_dc_gain_db | 74.975 |  |
-| ota | ota | opamp2_gbw_mhz | 64.138 |  |
-| ota | ota | opamp3_dc_gain_db | 74.972 |  |
-| ota | ota | opamp3_gbw_mhz | 69.409 |  |
-| ota | ota | opamp4_dc_gain_db | 73.053 |  |
-| ota | ota | opamp4_gbw_mhz | 67.262 |  |
-| ota | ota | dc_gain_db | 73.053 | ota_dc_gain |
-| ota | ota | gbw_mhz | 64.138 | ota_gbw |
-| rmos | unit | hd2_db | -239.35 |  |
-| rmos | unit | hd3_db | -60.653 | unit_hd3 |
-| rmos | unit | req_kohm | 106.92 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.7516 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.7591 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.7562 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.756 |  |
+| ota | ota | cm_offset_mv | -2.7562 |  |
+| ota | ota | gain_dc | 79.723..81.611 |  |
+| ota | ota | gain_1m | 62.679..65.72 |  |
+| ota | ota | opamp1_dc_gain_db | 81.612 |  |
+| ota | ota | opamp1_gbw_mhz | 64.823 |  |
+| ota | ota | opamp2_dc_gain_db | 81.609 |  |
+| ota | ota | opamp2_gbw_mhz | 62.861 |  |
+| ota | ota | opamp3_dc_gain_db | 81.607 |  |
+| ota | ota | opamp3_gbw_mhz | 65.721 |  |
+| ota | ota | opamp4_dc_gain_db | 79.723 |  |
+| ota | ota | opamp4_gbw_mhz | 62.679 |  |
+| ota | ota | dc_gain_db | 79.723 | ota_dc_gain |
+| ota | ota | gbw_mhz | 62.679 | ota_gbw |
+| rmos | unit | hd2_db | -239.56 |  |
+| rmos | unit | hd3_db | -64.545 | unit_hd3 |
+| rmos | unit | req_kohm | 102.91 |  |
 | bias | bias_wake | vd_final | 0.39464..0.39464 |  |
 | bias | bias_wake | i_final | -1.0182e-05 |  |
 | bias | bias_wake | idd_off | -4.1044e-09 |  |
@@ -70,64 +75,64 @@ ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | vr_final | 0.39464 |  |
 | bias | bias_wake | t_ramp_settle | 9.8353e-05 |  |
 | bias | bias_wake | ramp_settle_us | -1.6474 |  |
-| filter | ac | gd100 | 7.3313e-07..9.3741e-07 |  |
-| filter | ac | code | 56 |  |
-| filter | ac | delay_below_us | 0.75868 |  |
-| filter | ac | delay_above_us | 0.74575 |  |
-| filter | ac | delay_us | 0.75217 | delay |
-| filter | ac | delay_dev_ns | 5.5034 | delay_flatness |
-| filter | ac | dc_gain_db | 0.028977 | dc_gain |
-| filter | ac | source_loss_db | -0.013134 |  |
-| filter | ac | code_wanted | 56.336 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4412e-07..9.6977e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 60 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75708 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74412 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75056 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.419 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.050374 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01325 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.087 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3576e-07..9.0689e-07 |  |
+| filter | ac | gd100 | 7.0829e-07..9.4326e-07 |  |
+| filter | ac | code | 57 |  |
+| filter | ac | delay_below_us | 0.75469 |  |
+| filter | ac | delay_above_us | 0.74105 |  |
+| filter | ac | delay_us | 0.74784 | delay |
+| filter | ac | delay_dev_ns | 5.2757 | delay_flatness |
+| filter | ac | dc_gain_db | 0.017147 | dc_gain |
+| filter | ac | source_loss_db | -0.013528 |  |
+| filter | ac | code_wanted | 56.682 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.3433e-07..9.8012e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75484 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74109 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74792 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 20.577 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.044704 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013617 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.698 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.1594e-07..9.0852e-07 |  |
 | filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75473 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74201 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74834 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 21.057 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12129 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.012999 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.738 |  |
-| filter | thd | gd100 | 7.3313e-07..9.3741e-07 |  |
-| filter | thd | code | 56 |  |
-| filter | thd | thd_db | -70.776 | thd, thd_goal |
-| filter | thd | hd2_db | -110.19 |  |
-| filter | thd | hd3_db | -70.781 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75557 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74205 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74877 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 18.713 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.089763 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013423 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.818 |  |
+| filter | thd | gd100 | 7.0829e-07..9.4326e-07 |  |
+| filter | thd | code | 57 |  |
+| filter | thd | thd_db | -74.823 | thd, thd_goal |
+| filter | thd | hd2_db | -96.316 |  |
+| filter | thd | hd3_db | -74.856 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.6525 dB (at most -65) at ss_hot_high_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0897629 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.044704 to 0.089763 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.545 dB (at most -65) at ss_hot_high_3v0 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0801384 V (at least 0.05) at ss_hot_high_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 73.0526 dB (at least 70) at ss_hot_high_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 64.1377 MHz (at least 30) at ss_hot_high_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0778545 V (at least 0.05) at ss_hot_high_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 79.7233 dB (at least 70) at ss_hot_high_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 62.6793 MHz (at least 30) at ss_hot_high_3v0 |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121285 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.050374 to 0.12129 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752171 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.50344 ns (at most 25) at ss_hot_high_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0289775 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -70.7764 dB (at most -55) at ss_hot_high_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -70.7764 dB (at most -65) at ss_hot_high_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.747836 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.27568 ns (at most 25) at ss_hot_high_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0171472 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -74.8227 dB (at most -55) at ss_hot_high_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -74.8227 dB (at most -65) at ss_hot_high_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -60.6525 dB (at most -65) at ss_hot_high_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -64.545 dB (at most -65) at ss_hot_high_3v0
 - row vc1_headroom (stretch row), missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0
 - row vc_wake, missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0
 
 ## ss_hot_high_3v6
 
-ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 5.0 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -146,26 +151,31 @@ ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings
 | vcgen | vcgen | vdd_minus_vc1 | 0.91149 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.88857 |  |
 | vcgen | vcgen | ov2_min | 0.075156 |  |
-| vcgen | vcgen | vt_quad | 0.88329 |  |
-| vcgen | vcgen | ov2_min_quad | 0.080428 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.88558 |  |
+| vcgen | vcgen | ov2_min_quad | 0.078144 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 284.12 |  |
 | vcgen | vcgen | replica_ua | 33.576 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.70212 |  |
-| ota | ota | gain_dc | 73.114..75.038 |  |
-| ota | ota | gain_1m | 64.728..70.047 |  |
-| ota | ota | opamp1_dc_gain_db | 75.038 |  |
-| ota | ota | opamp1_gbw_mhz | 69.22 |  |
-| ota | ota | opamp2_dc_gain_db | 75.037 |  |
-| ota | ota | opamp2_gbw_mhz | 64.728 |  |
-| ota | ota | opamp3_dc_gain_db | 75.034 |  |
-| ota | ota | opamp3_gbw_mhz | 70.047 |  |
-| ota | ota | opamp4_dc_gain_db | 73.114 |  |
-| ota | ota | opamp4_gbw_mhz | 67.887 |  |
-| ota | ota | dc_gain_db | 73.114 | ota_dc_gain |
-| ota | ota | gbw_mhz | 64.728 | ota_gbw |
-| rmos | unit | hd2_db | -246.41 |  |
-| rmos | unit | hd3_db | -60.795 | unit_hd3 |
-| rmos | unit | req_kohm | 106.79 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.5675 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.573 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.5703 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.5701 |  |
+| ota | ota | cm_offset_mv | -2.5703 |  |
+| ota | ota | gain_dc | 79.777..81.666 |  |
+| ota | ota | gain_1m | 63.134..66.176 |  |
+| ota | ota | opamp1_dc_gain_db | 81.666 |  |
+| ota | ota | opamp1_gbw_mhz | 65.279 |  |
+| ota | ota | opamp2_dc_gain_db | 81.663 |  |
+| ota | ota | opamp2_gbw_mhz | 63.298 |  |
+| ota | ota | opamp3_dc_gain_db | 81.662 |  |
+| ota | ota | opamp3_gbw_mhz | 66.176 |  |
+| ota | ota | opamp4_dc_gain_db | 79.777 |  |
+| ota | ota | opamp4_gbw_mhz | 63.134 |  |
+| ota | ota | dc_gain_db | 79.777 | ota_dc_gain |
+| ota | ota | gbw_mhz | 63.134 | ota_gbw |
+| rmos | unit | hd2_db | -242.4 |  |
+| rmos | unit | hd3_db | -64.697 | unit_hd3 |
+| rmos | unit | req_kohm | 102.79 |  |
 | bias | bias_wake | vd_final | 0.3969 |  |
 | bias | bias_wake | i_final | -1.0261e-05 |  |
 | bias | bias_wake | idd_off | -5.0534e-09 |  |
@@ -180,62 +190,62 @@ ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | vr_final | 0.3969 |  |
 | bias | bias_wake | t_ramp_settle | 9.786e-05 |  |
 | bias | bias_wake | ramp_settle_us | -2.1402 |  |
-| filter | ac | gd100 | 7.3139e-07..9.3512e-07 |  |
+| filter | ac | gd100 | 7.0663e-07..9.4102e-07 |  |
 | filter | ac | code | 56 |  |
-| filter | ac | delay_below_us | 0.75687 |  |
-| filter | ac | delay_above_us | 0.74398 |  |
-| filter | ac | delay_us | 0.75038 | delay |
-| filter | ac | delay_dev_ns | 5.4896 | delay_flatness |
-| filter | ac | dc_gain_db | 0.029155 | dc_gain |
-| filter | ac | source_loss_db | -0.013141 |  |
-| filter | ac | code_wanted | 56.059 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4226e-07..9.6726e-07 |  |
+| filter | ac | delay_below_us | 0.75985 |  |
+| filter | ac | delay_above_us | 0.74608 |  |
+| filter | ac | delay_us | 0.75292 | delay |
+| filter | ac | delay_dev_ns | 5.1734 | delay_flatness |
+| filter | ac | dc_gain_db | 0.016406 | dc_gain |
+| filter | ac | source_loss_db | -0.013532 |  |
+| filter | ac | code_wanted | 56.423 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.3251e-07..9.7768e-07 |  |
 | filter | ac | code (dac_cm_offset=-0.05) | 60 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75517 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74226 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74868 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 15.159 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.049523 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013256 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 59.795 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3411e-07..9.0479e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 52 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75949 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74665 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75303 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.997 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12062 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013005 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.471 |  |
-| filter | thd | gd100 | 7.3139e-07..9.3512e-07 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75993 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74606 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75296 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 21.606 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.045427 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01362 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.427 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.1435e-07..9.0648e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75388 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7404 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74711 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 18.62 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.089029 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.01343 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.57 |  |
+| filter | thd | gd100 | 7.0663e-07..9.4102e-07 |  |
 | filter | thd | code | 56 |  |
-| filter | thd | thd_db | -71.936 | thd, thd_goal |
-| filter | thd | hd2_db | -110.33 |  |
-| filter | thd | hd3_db | -71.938 |  |
+| filter | thd | thd_db | -75.137 | thd, thd_goal |
+| filter | thd | hd2_db | -96.233 |  |
+| filter | thd | hd3_db | -75.172 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -60.7954 dB (at most -65) at ss_hot_high_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0890292 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.045427 to 0.089029 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.6974 dB (at most -65) at ss_hot_high_3v6 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.911487 V (at least 0.35) at ss_hot_high_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0804278 V (at least 0.05) at ss_hot_high_3v6 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 73.1137 dB (at least 70) at ss_hot_high_3v6 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 64.7279 MHz (at least 30) at ss_hot_high_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0781439 V (at least 0.05) at ss_hot_high_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 79.7769 dB (at least 70) at ss_hot_high_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 63.1337 MHz (at least 30) at ss_hot_high_3v6 |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.96036 us (at most 3) at ss_hot_high_3v6 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.120618 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.049523 to 0.12062 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.750382 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.48958 ns (at most 25) at ss_hot_high_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0291549 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -71.9356 dB (at most -55) at ss_hot_high_3v6 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -71.9356 dB (at most -65) at ss_hot_high_3v6 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752918 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.17335 ns (at most 25) at ss_hot_high_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0164058 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -75.1366 dB (at most -55) at ss_hot_high_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -75.1366 dB (at most -65) at ss_hot_high_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -60.7954 dB (at most -65) at ss_hot_high_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -64.6974 dB (at most -65) at ss_hot_high_3v6
 
 ## ff_cold_low_3v0
 
-ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 6.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -254,26 +264,31 @@ ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings
 | vcgen | vcgen | vdd_minus_vc1 | 0.51007 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.84262 |  |
 | vcgen | vcgen | ov2_min | 0.080227 |  |
-| vcgen | vcgen | vt_quad | 0.83909 |  |
-| vcgen | vcgen | ov2_min_quad | 0.083753 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.8409 |  |
+| vcgen | vcgen | ov2_min_quad | 0.081948 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 241.61 |  |
 | vcgen | vcgen | replica_ua | 27.632 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.4108 |  |
-| ota | ota | gain_dc | 74.053..75.632 |  |
-| ota | ota | gain_1m | 101.74..111.66 |  |
-| ota | ota | opamp1_dc_gain_db | 75.632 |  |
-| ota | ota | opamp1_gbw_mhz | 110.45 |  |
-| ota | ota | opamp2_dc_gain_db | 75.631 |  |
-| ota | ota | opamp2_gbw_mhz | 101.74 |  |
-| ota | ota | opamp3_dc_gain_db | 75.628 |  |
-| ota | ota | opamp3_gbw_mhz | 111.66 |  |
-| ota | ota | opamp4_dc_gain_db | 74.053 |  |
-| ota | ota | opamp4_gbw_mhz | 108.13 |  |
-| ota | ota | dc_gain_db | 74.053 | ota_dc_gain |
-| ota | ota | gbw_mhz | 101.74 | ota_gbw |
-| rmos | unit | hd2_db | -242.91 |  |
-| rmos | unit | hd3_db | -55.378 | unit_hd3 |
-| rmos | unit | req_kohm | 87.907 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.0472 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.0532 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.0499 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.0498 |  |
+| ota | ota | cm_offset_mv | -2.0499 |  |
+| ota | ota | gain_dc | 81.674..83.203 |  |
+| ota | ota | gain_1m | 101.07..106.38 |  |
+| ota | ota | opamp1_dc_gain_db | 83.203 |  |
+| ota | ota | opamp1_gbw_mhz | 105.57 |  |
+| ota | ota | opamp2_dc_gain_db | 83.201 |  |
+| ota | ota | opamp2_gbw_mhz | 101.07 |  |
+| ota | ota | opamp3_dc_gain_db | 83.199 |  |
+| ota | ota | opamp3_gbw_mhz | 106.38 |  |
+| ota | ota | opamp4_dc_gain_db | 81.674 |  |
+| ota | ota | opamp4_gbw_mhz | 102.6 |  |
+| ota | ota | dc_gain_db | 81.674 | ota_dc_gain |
+| ota | ota | gbw_mhz | 101.07 | ota_gbw |
+| rmos | unit | hd2_db | -245.18 |  |
+| rmos | unit | hd3_db | -59.127 | unit_hd3 |
+| rmos | unit | req_kohm | 84.552 |  |
 | bias | bias_wake | vd_final | 0.27854..0.27854 |  |
 | bias | bias_wake | i_final | -1.0244e-05 |  |
 | bias | bias_wake | idd_off | -4.8573e-09 |  |
@@ -288,63 +303,63 @@ ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | vr_final | 0.27854 |  |
 | bias | bias_wake | t_ramp_settle | 9.8154e-05 |  |
 | bias | bias_wake | ramp_settle_us | -1.8461 |  |
-| filter | ac | gd100 | 6.2232e-07..7.6561e-07 |  |
-| filter | ac | code | 9 |  |
-| filter | ac | delay_below_us | 0.75893 |  |
-| filter | ac | delay_above_us | 0.74578 |  |
-| filter | ac | delay_us | 0.75233 | delay |
-| filter | ac | delay_dev_ns | 4.0064 | delay_flatness |
-| filter | ac | dc_gain_db | -0.022641 | dc_gain |
-| filter | ac | source_loss_db | -0.016144 |  |
-| filter | ac | code_wanted | 9.3545 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4863e-07..7.983e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75758 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74453 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75102 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.872 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13958 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016375 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.156 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9815e-07..7.6121e-07 |  |
+| filter | ac | gd100 | 6.2061e-07..7.545e-07 |  |
+| filter | ac | code | 11 |  |
+| filter | ac | delay_below_us | 0.7545 |  |
+| filter | ac | delay_above_us | 0.7411 |  |
+| filter | ac | delay_us | 0.74777 | delay |
+| filter | ac | delay_dev_ns | 10.053 | delay_flatness |
+| filter | ac | dc_gain_db | -0.0085084 | dc_gain |
+| filter | ac | source_loss_db | -0.016672 |  |
+| filter | ac | code_wanted | 10.668 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.5058e-07..7.5665e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 16 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75665 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74325 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74992 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 35.86 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10028 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01685 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 15.989 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9314e-07..7.6002e-07 |  |
 | filter | ac | code (dac_cm_offset=0.05) | 5 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75456 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74146 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74799 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.461 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13955 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015849 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 4.6927 |  |
-| filter | thd | gd100 | 6.2232e-07..7.6561e-07 |  |
-| filter | thd | code | 9 |  |
-| filter | thd | thd_db | -59.485 | thd, thd_goal |
-| filter | thd | hd2_db | -109.13 |  |
-| filter | thd | hd3_db | -59.485 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.76002 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7465 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75324 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.604 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12105 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016442 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 5.4779 |  |
+| filter | thd | gd100 | 6.2061e-07..7.545e-07 |  |
+| filter | thd | code | 11 |  |
+| filter | thd | thd_db | -62.312 | thd, thd_goal |
+| filter | thd | hd2_db | -95.373 |  |
+| filter | thd | hd3_db | -62.315 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.3784 dB (at most -65) at ff_cold_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121047 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=0.05; 2 values from -0.10028 to 0.12105 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.127 dB (at most -65) at ff_cold_low_3v0 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.51007 V (at least 0.35) at ff_cold_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0837532 V (at least 0.05) at ff_cold_low_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 74.0534 dB (at least 70) at ff_cold_low_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.744 MHz (at least 30) at ff_cold_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.081948 V (at least 0.05) at ff_cold_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.6743 dB (at least 70) at ff_cold_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.067 MHz (at least 30) at ff_cold_low_3v0 |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.7338 us (at most 3) at ff_cold_low_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.139576 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=-0.05; 2 values from -0.13958 to 0.13955 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752332 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 4.00637 ns (at most 25) at ff_cold_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0226415 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -59.4847 dB (at most -55) at ff_cold_low_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -59.4847 dB (at most -65) at ff_cold_low_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.747773 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.0525 ns (at most 25) at ff_cold_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00850839 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -62.3125 dB (at most -55) at ff_cold_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -62.3125 dB (at most -65) at ff_cold_low_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -55.3784 dB (at most -65) at ff_cold_low_3v0
-- row thd_goal (stretch row), missed on the schematic: -59.4847 dB (at most -65) at ff_cold_low_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -59.127 dB (at most -65) at ff_cold_low_3v0
+- row thd_goal (stretch row), missed on the schematic: -62.3125 dB (at most -65) at ff_cold_low_3v0
 
 ## ff_cold_low_3v6
 
-ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 5.9 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 2.9 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -363,26 +378,31 @@ ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings
 | vcgen | vcgen | vdd_minus_vc1 | 1.1081 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.84264 |  |
 | vcgen | vcgen | ov2_min | 0.080226 |  |
-| vcgen | vcgen | vt_quad | 0.83909 |  |
-| vcgen | vcgen | ov2_min_quad | 0.083767 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.8409 |  |
+| vcgen | vcgen | ov2_min_quad | 0.081962 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 243.67 |  |
 | vcgen | vcgen | replica_ua | 27.872 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.4174 |  |
-| ota | ota | gain_dc | 74.121..75.698 |  |
-| ota | ota | gain_1m | 102.83..112.85 |  |
-| ota | ota | opamp1_dc_gain_db | 75.698 |  |
-| ota | ota | opamp1_gbw_mhz | 111.63 |  |
-| ota | ota | opamp2_dc_gain_db | 75.698 |  |
-| ota | ota | opamp2_gbw_mhz | 102.83 |  |
-| ota | ota | opamp3_dc_gain_db | 75.695 |  |
-| ota | ota | opamp3_gbw_mhz | 112.85 |  |
-| ota | ota | opamp4_dc_gain_db | 74.121 |  |
-| ota | ota | opamp4_gbw_mhz | 109.29 |  |
-| ota | ota | dc_gain_db | 74.121 | ota_dc_gain |
-| ota | ota | gbw_mhz | 102.83 | ota_gbw |
-| rmos | unit | hd2_db | -239.37 |  |
-| rmos | unit | hd3_db | -55.509 | unit_hd3 |
-| rmos | unit | req_kohm | 87.7 |  |
+| ota | ota | opamp1_cm_offset_mv | -1.9375 |  |
+| ota | ota | opamp2_cm_offset_mv | -1.9423 |  |
+| ota | ota | opamp3_cm_offset_mv | -1.9392 |  |
+| ota | ota | opamp4_cm_offset_mv | -1.9391 |  |
+| ota | ota | cm_offset_mv | -1.9392 |  |
+| ota | ota | gain_dc | 81.736..83.264 |  |
+| ota | ota | gain_1m | 101.88..107.23 |  |
+| ota | ota | opamp1_dc_gain_db | 83.264 |  |
+| ota | ota | opamp1_gbw_mhz | 106.42 |  |
+| ota | ota | opamp2_dc_gain_db | 83.263 |  |
+| ota | ota | opamp2_gbw_mhz | 101.88 |  |
+| ota | ota | opamp3_dc_gain_db | 83.261 |  |
+| ota | ota | opamp3_gbw_mhz | 107.23 |  |
+| ota | ota | opamp4_dc_gain_db | 81.736 |  |
+| ota | ota | opamp4_gbw_mhz | 103.45 |  |
+| ota | ota | dc_gain_db | 81.736 | ota_dc_gain |
+| ota | ota | gbw_mhz | 101.88 | ota_gbw |
+| rmos | unit | hd2_db | -241.47 |  |
+| rmos | unit | hd3_db | -59.264 | unit_hd3 |
+| rmos | unit | req_kohm | 84.362 |  |
 | bias | bias_wake | vd_final | 0.28004..0.28004 |  |
 | bias | bias_wake | i_final | -1.0344e-05 |  |
 | bias | bias_wake | idd_off | -9.1053e-09 |  |
@@ -397,63 +417,63 @@ ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings
 | bias | bias_wake | vr_final | 0.28004 |  |
 | bias | bias_wake | t_ramp_settle | 9.8519e-05 |  |
 | bias | bias_wake | ramp_settle_us | -1.4814 |  |
-| filter | ac | gd100 | 6.2019e-07..7.6288e-07 |  |
-| filter | ac | code | 9 |  |
-| filter | ac | delay_below_us | 0.75623 |  |
-| filter | ac | delay_above_us | 0.74313 |  |
-| filter | ac | delay_us | 0.74965 | delay |
-| filter | ac | delay_dev_ns | 3.7135 | delay_flatness |
-| filter | ac | dc_gain_db | -0.022005 | dc_gain |
-| filter | ac | source_loss_db | -0.016152 |  |
-| filter | ac | code_wanted | 8.947 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4629e-07..7.9533e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75478 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74178 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74824 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 27.336 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.13814 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016382 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 13.73 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9619e-07..7.586e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 4 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.7586 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74542 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75197 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 20.468 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.13829 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015858 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 4.2992 |  |
-| filter | thd | gd100 | 6.2019e-07..7.6288e-07 |  |
-| filter | thd | code | 9 |  |
-| filter | thd | thd_db | -59.022 | thd, thd_goal |
-| filter | thd | hd2_db | -109.39 |  |
-| filter | thd | hd3_db | -59.022 |  |
+| filter | ac | gd100 | 6.1848e-07..7.5861e-07 |  |
+| filter | ac | code | 10 |  |
+| filter | ac | delay_below_us | 0.75861 |  |
+| filter | ac | delay_above_us | 0.74514 |  |
+| filter | ac | delay_us | 0.75184 | delay |
+| filter | ac | delay_dev_ns | 10.611 | delay_flatness |
+| filter | ac | dc_gain_db | -0.0090708 | dc_gain |
+| filter | ac | source_loss_db | -0.016677 |  |
+| filter | ac | code_wanted | 10.272 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4825e-07..7.5388e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 16 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75388 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74054 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74718 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 35.282 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.099501 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016855 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 15.578 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.912e-07..7.5743e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 5 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75743 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74395 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75067 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.542 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12016 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.01645 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 5.0987 |  |
+| filter | thd | gd100 | 6.1848e-07..7.5184e-07 |  |
+| filter | thd | code | 10 |  |
+| filter | thd | thd_db | -61.839 | thd, thd_goal |
+| filter | thd | hd2_db | -95.346 |  |
+| filter | thd | hd3_db | -61.841 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -55.5091 dB (at most -65) at ff_cold_low_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.12016 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=0.05; 2 values from -0.099501 to 0.12016 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.2642 dB (at most -65) at ff_cold_low_3v6 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 1.10808 V (at least 0.35) at ff_cold_low_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0837674 V (at least 0.05) at ff_cold_low_3v6 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 74.121 dB (at least 70) at ff_cold_low_3v6 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 102.826 MHz (at least 30) at ff_cold_low_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0819623 V (at least 0.05) at ff_cold_low_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.7361 dB (at least 70) at ff_cold_low_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.88 MHz (at least 30) at ff_cold_low_3v6 |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.71384 us (at most 3) at ff_cold_low_3v6 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.138289 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=0.05; 2 values from -0.13814 to 0.13829 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749654 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 3.71351 ns (at most 25) at ff_cold_low_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.022005 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -59.0222 dB (at most -55) at ff_cold_low_3v6 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -59.0222 dB (at most -65) at ff_cold_low_3v6 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751837 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.6107 ns (at most 25) at ff_cold_low_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00907084 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -61.8394 dB (at most -55) at ff_cold_low_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -61.8394 dB (at most -65) at ff_cold_low_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -55.5091 dB (at most -65) at ff_cold_low_3v6
-- row thd_goal (stretch row), missed on the schematic: -59.0222 dB (at most -65) at ff_cold_low_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -59.2642 dB (at most -65) at ff_cold_low_3v6
+- row thd_goal (stretch row), missed on the schematic: -61.8394 dB (at most -65) at ff_cold_low_3v6
 
 ## slow
 
-slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner slow --samples 0 -j 2 --out build/crossings/slow` in 5.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner slow --samples 0 -j 2 --out build/crossings/slow` in 2.3 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -472,26 +492,31 @@ slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim cross
 | vcgen | vcgen | vdd_minus_vc1 | 0.41763 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.95247 |  |
 | vcgen | vcgen | ov2_min | 0.077092 |  |
-| vcgen | vcgen | vt_quad | 0.94881 |  |
-| vcgen | vcgen | ov2_min_quad | 0.080752 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.95035 |  |
+| vcgen | vcgen | ov2_min_quad | 0.079204 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 204.31 |  |
 | vcgen | vcgen | replica_ua | 22.495 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.4829 |  |
-| ota | ota | gain_dc | 75.256..77.068 |  |
-| ota | ota | gain_1m | 82.812..89.583 |  |
-| ota | ota | opamp1_dc_gain_db | 77.067 |  |
-| ota | ota | opamp1_gbw_mhz | 88.607 |  |
-| ota | ota | opamp2_dc_gain_db | 77.067 |  |
-| ota | ota | opamp2_gbw_mhz | 82.812 |  |
-| ota | ota | opamp3_dc_gain_db | 77.064 |  |
-| ota | ota | opamp3_gbw_mhz | 89.583 |  |
-| ota | ota | opamp4_dc_gain_db | 75.256 |  |
-| ota | ota | opamp4_gbw_mhz | 87.146 |  |
-| ota | ota | dc_gain_db | 75.256 | ota_dc_gain |
-| ota | ota | gbw_mhz | 82.812 | ota_gbw |
-| rmos | unit | hd2_db | -243.97 |  |
-| rmos | unit | hd3_db | -54.802 | unit_hd3 |
-| rmos | unit | req_kohm | 109.45 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.2641 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.2709 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.268 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.2679 |  |
+| ota | ota | cm_offset_mv | -2.268 |  |
+| ota | ota | gain_dc | 82.502..84.272 |  |
+| ota | ota | gain_1m | 81.893..85.557 |  |
+| ota | ota | opamp1_dc_gain_db | 84.272 |  |
+| ota | ota | opamp1_gbw_mhz | 84.659 |  |
+| ota | ota | opamp2_dc_gain_db | 84.27 |  |
+| ota | ota | opamp2_gbw_mhz | 81.893 |  |
+| ota | ota | opamp3_dc_gain_db | 84.269 |  |
+| ota | ota | opamp3_gbw_mhz | 85.557 |  |
+| ota | ota | opamp4_dc_gain_db | 82.502 |  |
+| ota | ota | opamp4_gbw_mhz | 82.399 |  |
+| ota | ota | dc_gain_db | 82.502 | ota_dc_gain |
+| ota | ota | gbw_mhz | 81.893 | ota_gbw |
+| rmos | unit | hd2_db | -248.41 |  |
+| rmos | unit | hd3_db | -58.653 | unit_hd3 |
+| rmos | unit | req_kohm | 105.41 |  |
 | bias | bias_wake | vd_final | 0.26714..0.26714 |  |
 | bias | bias_wake | i_final | -1.0194e-05 |  |
 | bias | bias_wake | idd_off | -3.4423e-09 |  |
@@ -506,62 +531,62 @@ slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim cross
 | bias | bias_wake | vr_final | 0.26714 |  |
 | bias | bias_wake | t_ramp_settle | 9.8429e-05 |  |
 | bias | bias_wake | ramp_settle_us | -1.571 |  |
-| filter | ac | gd100 | 7.3965e-07..9.3374e-07 |  |
+| filter | ac | gd100 | 7.1732e-07..9.2886e-07 |  |
 | filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.7578 |  |
-| filter | ac | delay_above_us | 0.74564 |  |
-| filter | ac | delay_us | 0.75169 | delay |
-| filter | ac | delay_dev_ns | 6.6269 | delay_flatness |
-| filter | ac | dc_gain_db | 0.038241 | dc_gain |
-| filter | ac | source_loss_db | -0.013344 |  |
-| filter | ac | code_wanted | 57.277 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4414e-07..9.7184e-07 |  |
+| filter | ac | delay_below_us | 0.75448 |  |
+| filter | ac | delay_above_us | 0.74183 |  |
+| filter | ac | delay_us | 0.74813 | delay |
+| filter | ac | delay_dev_ns | 4.8553 | delay_flatness |
+| filter | ac | dc_gain_db | 0.023205 | dc_gain |
+| filter | ac | source_loss_db | -0.01375 |  |
+| filter | ac | code_wanted | 56.703 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4289e-07..9.7183e-07 |  |
 | filter | ac | code (dac_cm_offset=-0.05) | 62 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.7563 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74414 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75019 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 17.446 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.057636 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013514 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 62.031 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.3644e-07..8.9795e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75438 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74235 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74833 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 27.355 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.16247 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013133 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.723 |  |
-| filter | thd | gd100 | 7.3965e-07..9.3374e-07 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75562 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74289 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74922 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 23.756 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.052393 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01388 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 61.877 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.2968e-07..8.8853e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 52 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75454 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74197 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74822 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 24.629 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12361 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013585 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 51.716 |  |
+| filter | thd | gd100 | 7.1732e-07..9.2886e-07 |  |
 | filter | thd | code | 57 |  |
-| filter | thd | thd_db | -67.665 | thd, thd_goal |
-| filter | thd | hd2_db | -109.61 |  |
-| filter | thd | hd3_db | -67.674 |  |
+| filter | thd | thd_db | -69.857 | thd, thd_goal |
+| filter | thd | hd2_db | -95.138 |  |
+| filter | thd | hd3_db | -69.871 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -54.8019 dB (at most -65) at slow |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.12361 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.052393 to 0.12361 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -58.6526 dB (at most -65) at slow |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.417629 V (at least 0.35) at slow |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0807522 V (at least 0.05) at slow |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 75.2557 dB (at least 70) at slow |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 82.8121 MHz (at least 30) at slow |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0792043 V (at least 0.05) at slow |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 82.5019 dB (at least 70) at slow |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 81.8934 MHz (at least 30) at slow |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.9262 us (at most 3) at slow |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.162466 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.057636 to 0.16247 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751688 us (at least 0.7425, at most 0.7575) at slow |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 6.62688 ns (at most 25) at slow |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.038241 dB (at least -0.2, at most 0.2) at slow |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -67.6655 dB (at most -55) at slow |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -67.6655 dB (at most -65) at slow |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.748125 us (at least 0.7425, at most 0.7575) at slow |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 4.85532 ns (at most 25) at slow |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0232048 dB (at least -0.2, at most 0.2) at slow |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -69.8567 dB (at most -55) at slow |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -69.8567 dB (at most -65) at slow |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -54.8019 dB (at most -65) at slow
+- row unit_hd3 (stretch row), missed on the schematic: -58.6526 dB (at most -65) at slow
 
 ## ff_hot_low_3v0
 
-ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 4.7 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
@@ -580,26 +605,31 @@ ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.
 | vcgen | vcgen | vdd_minus_vc1 | 0.3932 | vc1_headroom |
 | vcgen | vcgen | vt_replica | 0.78054 |  |
 | vcgen | vcgen | ov2_min | 0.075317 |  |
-| vcgen | vcgen | vt_quad | 0.7754 |  |
-| vcgen | vcgen | ov2_min_quad | 0.080455 | vc2_overdrive |
+| vcgen | vcgen | vt_quad | 0.77793 |  |
+| vcgen | vcgen | ov2_min_quad | 0.07792 | vc2_overdrive |
 | vcgen | vcgen | supply_ua | 342.46 |  |
 | vcgen | vcgen | replica_ua | 41.604 |  |
 | vcgen | vcgen | vcmb_error_mv | -0.55182 |  |
-| ota | ota | gain_dc | 71.681..73.351 |  |
-| ota | ota | gain_1m | 78.432..86.127 |  |
-| ota | ota | opamp1_dc_gain_db | 73.351 |  |
-| ota | ota | opamp1_gbw_mhz | 85.117 |  |
-| ota | ota | opamp2_dc_gain_db | 73.35 |  |
-| ota | ota | opamp2_gbw_mhz | 78.432 |  |
-| ota | ota | opamp3_dc_gain_db | 73.347 |  |
-| ota | ota | opamp3_gbw_mhz | 86.127 |  |
-| ota | ota | opamp4_dc_gain_db | 71.681 |  |
-| ota | ota | opamp4_gbw_mhz | 83.045 |  |
-| ota | ota | dc_gain_db | 71.681 | ota_dc_gain |
-| ota | ota | gbw_mhz | 78.432 | ota_gbw |
-| rmos | unit | hd2_db | -242.42 |  |
-| rmos | unit | hd3_db | -61.438 | unit_hd3 |
-| rmos | unit | req_kohm | 85.226 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.6189 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.6258 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.6223 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.6221 |  |
+| ota | ota | cm_offset_mv | -2.6223 |  |
+| ota | ota | gain_dc | 78.381..80.008 |  |
+| ota | ota | gain_1m | 77.146..81.257 |  |
+| ota | ota | opamp1_dc_gain_db | 80.008 |  |
+| ota | ota | opamp1_gbw_mhz | 80.455 |  |
+| ota | ota | opamp2_dc_gain_db | 80.006 |  |
+| ota | ota | opamp2_gbw_mhz | 77.146 |  |
+| ota | ota | opamp3_dc_gain_db | 80.004 |  |
+| ota | ota | opamp3_gbw_mhz | 81.257 |  |
+| ota | ota | opamp4_dc_gain_db | 78.381 |  |
+| ota | ota | opamp4_gbw_mhz | 77.622 |  |
+| ota | ota | dc_gain_db | 78.381 | ota_dc_gain |
+| ota | ota | gbw_mhz | 77.146 | ota_gbw |
+| rmos | unit | hd2_db | -247.16 |  |
+| rmos | unit | hd3_db | -65.251 | unit_hd3 |
+| rmos | unit | req_kohm | 81.944 |  |
 | bias | bias_wake | vd_final | 0.41752..0.41752 |  |
 | bias | bias_wake | i_final | -1.0225e-05 |  |
 | bias | bias_wake | idd_off | -1.3194e-08 |  |
@@ -614,70 +644,68 @@ ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.
 | bias | bias_wake | vr_final | 0.41752 |  |
 | bias | bias_wake | t_ramp_settle | 9.8133e-05 |  |
 | bias | bias_wake | ramp_settle_us | -1.8672 |  |
-| filter | ac | gd100 | 6.2151e-07..7.7212e-07 |  |
-| filter | ac | code | 10 |  |
-| filter | ac | delay_below_us | 0.75821 |  |
-| filter | ac | delay_above_us | 0.74456 |  |
-| filter | ac | delay_us | 0.75135 | delay |
-| filter | ac | delay_dev_ns | 8.6349 | delay_flatness |
-| filter | ac | dc_gain_db | -0.048054 | dc_gain |
-| filter | ac | source_loss_db | -0.015922 |  |
-| filter | ac | code_wanted | 10.197 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4378e-07..8.0014e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75771 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74409 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75086 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 28.22 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.14637 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016079 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.127 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 6.0087e-07..7.7324e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 6 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75933 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74566 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75246 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 13.897 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.073723 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.015734 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 6.3597 |  |
-| filter | thd | gd100 | 6.2151e-07..7.7212e-07 |  |
-| filter | thd | code | 10 |  |
-| filter | thd | thd_db | -65.483 | thd, thd_goal |
-| filter | thd | hd2_db | -109.98 |  |
-| filter | thd | hd3_db | -65.483 |  |
+| filter | ac | gd100 | 6.2756e-07..7.5807e-07 |  |
+| filter | ac | code | 13 |  |
+| filter | ac | delay_below_us | 0.75807 |  |
+| filter | ac | delay_above_us | 0.74389 |  |
+| filter | ac | delay_us | 0.75095 | delay |
+| filter | ac | delay_dev_ns | 15.201 | delay_flatness |
+| filter | ac | dc_gain_db | -0.02765 | dc_gain |
+| filter | ac | source_loss_db | -0.016427 |  |
+| filter | ac | code_wanted | 13.134 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.5321e-07..7.6007e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 17 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.76007 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74584 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75291 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 36.193 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10433 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016548 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 17.41 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 6.0386e-07..7.5672e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 9 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75672 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74258 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74962 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 14.152 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.068514 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016283 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 8.9464 |  |
+| filter | thd | gd100 | 6.2756e-07..7.5807e-07 |  |
+| filter | thd | code | 13 |  |
+| filter | thd | thd_db | -68.214 | thd, thd_goal |
+| filter | thd | hd2_db | -95.994 |  |
+| filter | thd | hd3_db | -68.222 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -61.4383 dB (at most -65) at ff_hot_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.104332 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.10433 to 0.068514 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | met on the schematic: -65.2509 dB (at most -65) at ff_hot_low_3v0 |
 | vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.3932 V (at least 0.35) at ff_hot_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0804546 V (at least 0.05) at ff_hot_low_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 71.6813 dB (at least 70) at ff_hot_low_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 78.4319 MHz (at least 30) at ff_hot_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0779198 V (at least 0.05) at ff_hot_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 78.3808 dB (at least 70) at ff_hot_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 77.1459 MHz (at least 30) at ff_hot_low_3v0 |
 | vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.78928 us (at most 3) at ff_hot_low_3v0 |
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.146368 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.14637 to 0.073723 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751349 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 8.63492 ns (at most 25) at ff_hot_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0480542 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -65.4828 dB (at most -55) at ff_hot_low_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -65.4828 dB (at most -65) at ff_hot_low_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.750953 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 15.2008 ns (at most 25) at ff_hot_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0276504 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -68.2144 dB (at most -55) at ff_hot_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -68.2144 dB (at most -65) at ff_hot_low_3v0 |
 
-What missed here:
-
-- row unit_hd3 (stretch row), missed on the schematic: -61.4383 dB (at most -65) at ff_hot_low_3v0
+Every bench ran and every row judged here was met.
 
 ## THD over mismatch at ff_cold_low_3v6
 
-The crossing with the highest nominal THD, over 5 fixed-seed mismatch samples. Made by `signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 --out build/crossings/ff_cold_low_3v6_thd_samples` in 18.1 min (exit 0).
+The crossing with the highest nominal THD, over 5 fixed-seed mismatch samples. Made by `signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 --out build/crossings/ff_cold_low_3v6_thd_samples` in 5.4 min (exit 0).
 
 | run | code | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| nominal | 9 | -59.0 | -109.4 | -59.0 |
-| sample 1 | 7 | -55.3 | -59.7 | -57.3 |
-| sample 2 | 6 | -55.0 | -58.6 | -57.6 |
-| sample 3 | 15 | -61.2 | -66.0 | -63.0 |
-| sample 4 | 10 | -57.5 | -60.7 | -60.3 |
-| sample 5 | 9 | -57.9 | -68.0 | -58.3 |
+| nominal | 10 | -61.8 | -95.3 | -61.8 |
+| sample 1 | 9 | -60.4 | -73.8 | -60.6 |
+| sample 2 | 10 | -62.1 | -76.9 | -62.2 |
+| sample 3 | 12 | -60.6 | -66.7 | -61.9 |
+| sample 4 | 10 | -60.3 | -68.4 | -61.1 |
+| sample 5 | 9 | -60.8 | -74.3 | -61.0 |
 
 Every run meets the THD row's -55 dB.
