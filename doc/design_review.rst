@@ -97,7 +97,7 @@ another run.
      - Short THD transient, only measured nodes saved, the faults aimed at short benches. The trim
        search takes secant steps, the loop bench starts its sweeps from nodesets, and the clock is
        held low where no figure needs it (design notes, section "CI time").
-     - .ci/run prints its wall time and each configuration's: 888 s on 8 cores in the last clean-clone run (commit efd54d2), of which bessel took 862 s with its three planted faults, against 1895 s before the CI-time work.
+     - .ci/run prints its wall time and each configuration's: 888 s on 8 cores in the clean-clone run of commit efd54d2, of which bessel took 862 s with its three planted faults, and 928 s in the run of commit 532c173, against 1895 s before the CI-time work.
    * - 12
      - Each unit loads its summing node with F/Req, F = A r - (A - 1)/r. With a 30 MHz op-amp the extra
        capacitance distorts the ladder, and trim can't restore the ratios.
