@@ -106,7 +106,7 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 **THD lost 8 dB to the smaller overdrive.** The quads' S fell from 0.89 to 0.58 V to give the replica and followers room, and the unit's HD3 goes as 1/(A S)^2. THD is -64.7 dB at tt and the unit -57.8 dB (thd and unit benches, tt), against -72.5 and -64.2 dB before. The binding row is -55 dB.
 
-**The DC gain sat low at fast, and a DAC common mode 50 mV off vcm took it past -0.2 dB.** With the DAC 50 mV below vcm the DC gain was -0.19 dB at tt and -0.24 dB at fast, against -0.09 and -0.14 dB at vcm (ac bench at dac_cm_offset -0.05, row dc_gain_dac_cm). Three attempts were made. First, the design as above gave -0.241 dB at fast. Second, a replica feed 10% stronger raised S, but fast still gave -0.242 dB and slow ran out of codes (code 63 at 0.762 us), so the overdrive is not the cause. The low baseline is: each unit's output conductance, about F/Req with F near 12, hangs on a summing node that the op-amp holds only to its finite gain (73 dB at fast), and with four units at I1 that costs about 1% of gain, more at fast where the op-amp's gain is lower. Third, the two input units are drawn 1.2% stronger than the rest (rmos_in, Rp of 105.7 um), which puts the DC gain at +0.01, +0.04 and -0.05 dB at tt, slow and fast, and -0.15 to +0.16 dB with the DAC 50 mV either side of vcm (ac bench, tt, slow and fast).
+**The DC gain sat low at fast, and a DAC common mode 50 mV off vcm took it past -0.2 dB.** With the DAC 50 mV below vcm the DC gain was -0.19 dB at tt and -0.24 dB at fast, against -0.09 and -0.14 dB at vcm (ac bench at dac_cm_offset -0.05, row dc_gain_dac_cm). Three attempts were made. First, the design as above gave -0.241 dB at fast. Second, a replica feed 10% stronger raised S, but fast still gave -0.242 dB and slow ran out of codes (code 63 at 0.762 us), so the overdrive is not the cause. The low baseline is: each unit's output conductance, about F/Req with F near 12, hangs on a summing node that the op-amp holds only to its finite gain (73 dB at fast), and with four units at I1 that costs about 1% of gain, more at fast where the op-amp's gain is lower. Third, the two input units are drawn 1.2% stronger than the rest (rmos_in, Rp of 105.7 um), which puts the DC gain at +0.01, +0.04 and -0.05 dB at tt, slow and fast, and -0.15 to +0.16 dB with the DAC 50 mV either side of vcm (ac bench, tt, slow and fast). Once the op-amps reached 81 to 83 dB the gain sat about 0.05 dB high, so the input units are now only 0.8 um shorter than the rest (105.2 against 106 um), and the DC gain is +0.01, +0.02 and -0.03 dB at tt, slow and fast, and -0.10 to +0.12 dB with the DAC 50 mV either side of vcm (whole sign-off run of efd54d2).
 
 **Mismatch moves the trimmed code by up to 12 codes.** Over ten fixed-seed samples at tt the search lands at codes 28 to 52, and over five at slow at 51 to 63, where one sample reaches only 0.7649 us at code 63 (ac bench at slow with five samples). Each sample still trims inside the delay row at tt. Followers of 40/4 in place of 20/2 and core devices of 2.6/9 in place of 1.3/4.5 gave the same codes sample for sample (ac bench at slow, five samples), so neither the followers' nor the core's thresholds are the cause. It is listed as open.
 
