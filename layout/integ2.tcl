@@ -113,6 +113,18 @@ proc bare_nmos {inst w l nf x_left y_base} {
     return [list $cell $x $y]
 }
 
+# A gate contact on a generator's unconnected gate bar, up to metal2
+proc gate_contact {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    square via1 $x $y 0.1
+}
+
+# A dummy finger's gate tied to its outer strip, on metal1 from the gate's contact row at y
+proc dummy_gate {strip y inward} {
+    rect metal1 [expr {$strip - 0.13}] [expr {$y - 0.4}] [expr {$strip + 0.13}] [expr {$y + 0.08}]
+    rect metal1 $strip [expr {$y - 0.08}] [expr {$strip + $inward}] [expr {$y + 0.08}]
+}
+
 proc label_at {cell name} {
     load $cell
     box values -999um -999um -999um -999um
@@ -450,18 +462,13 @@ proc quad {inst group x_left y_base} {
         set x [expr {$first + ($k + 0.5) * $step}]
         switch [lindex $fingers $k 3] {
             vc1 {
-                rect metal1 [expr {$x - 0.15}] [expr {$top - 0.105}] [expr {$x + 0.15}] [expr {$top + 0.105}]
-                square via1 $x $top 0.1
+                gate_contact $x $top
             }
             vc2 {
-                rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.105}] [expr {$x + 0.15}] [expr {$bottom + 0.105}]
-                square via1 $x $bottom 0.1
+                gate_contact $x $bottom
             }
             bp {
-                set outer [expr {$k == 0 ? $first : $first + $nf * $step}]
-                set inward [expr {$k == 0 ? 0.4 : -0.4}]
-                rect metal1 [expr {$outer - 0.13}] [expr {$top - 0.4}] [expr {$outer + 0.13}] [expr {$top + 0.08}]
-                rect metal1 $outer [expr {$top - 0.08}] [expr {$outer + $inward}] [expr {$top + 0.08}]
+                dummy_gate [expr {$k == 0 ? $first : $first + $nf * $step}] $top [expr {$k == 0 ? 0.4 : -0.4}]
             }
         }
     }
@@ -519,15 +526,12 @@ proc unit_row {inst w l units drains levels x_right y_base} {
     # gates
     for {set k 1} {$k < $nf - 1} {incr k} {
         set x [expr {$first + ($k + 0.5) * $step}]
-        rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.105}] [expr {$x + 0.15}] [expr {$bottom + 0.105}]
-        square via1 $x $bottom 0.1
+        gate_contact $x $bottom
         lappend ::dev($inst,gates) $x
     }
     hwire 2 [expr {$first + 1.5 * $step}] [expr {$first + ($nf - 1.5) * $step}] $bottom
-    foreach outer [list $first $last] inward {0.4 -0.4} {
-        rect metal1 [expr {$outer - 0.13}] [expr {$top - 0.4}] [expr {$outer + 0.13}] [expr {$top + 0.08}]
-        rect metal1 $outer [expr {$top - 0.08}] [expr {$outer + $inward}] [expr {$top + 0.08}]
-    }
+    dummy_gate $first $top 0.4
+    dummy_gate $last $top -0.4
     set ::dev($inst,gate) $bottom
 }
 
@@ -770,13 +774,10 @@ foreach {inst nf strips gates} $islands {
     foreach net $gates x_gate $dev($inst,gates) {
         if {$net eq "vss"} {
             # a dummy's gate is tied to its left strip
-            set outer [lindex $dev($inst,strips) 0]
-            rect metal1 [expr {$outer - 0.13}] [expr {$y_gate - 0.4}] [expr {$outer + 0.13}] [expr {$y_gate + 0.08}]
-            rect metal1 $outer [expr {$y_gate - 0.08}] [expr {$outer + 0.4}] [expr {$y_gate + 0.08}]
+            dummy_gate [lindex $dev($inst,strips) 0] $y_gate 0.4
             continue
         }
-        rect metal1 [expr {$x_gate - 0.15}] [expr {$y_gate - 0.105}] [expr {$x_gate + 0.15}] [expr {$y_gate + 0.105}]
-        square via1 $x_gate $y_gate 0.1
+        gate_contact $x_gate $y_gate
         lappend gate_span($net) $x_gate
     }
 }
