@@ -7,6 +7,7 @@ Xd0 ibn0 ibn0 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 * common modes from the filter, then the instances, both written by the yield record
 .include bias.inc
 .include sensitivity.inc
+.save v(vc1) v(vc2)
 
 .control
 set num_threads=1

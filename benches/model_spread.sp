@@ -1,6 +1,5 @@
 * model_spread: mismatch of many unit and capacitor instances at one code, for the model's yield
 .param code=32
-.param forward=1
 .include $ROOT/benches/vcgen_env.inc
 Xd0 ibn0 ibn0 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 

@@ -107,18 +107,18 @@ def seeded(text, seed):
 
 
 def spread_include(sizes):
-    """Instances of both unit kinds with sources that drive the input or the output by 10 mV,
-    and of every drawn capacitor size, each with a test source."""
+    """Instances of both unit kinds with sources that drive the input by 10 mV (spread_load_steps
+    moves the drive to the output), and of every drawn capacitor size, each with a test source."""
     lines = []
     pools = {"unit": ("rmos", "cm_out", "cm_sum", UNIT_POOL), "input": ("rmos_in", "cm_in", "cm_s1", INPUT_POOL)}
     for kind, (cell, input_cm, output_cm, count) in pools.items():
         for index in range(count):
             name = f"{kind}{index}"
-            lines += [f"V{name}a {name}a 0 {{{input_cm} + {STEP}*forward}}",
-                      f"V{name}b {name}b 0 {{{input_cm} - {STEP}*forward}}",
+            lines += [f"V{name}a {name}a 0 {{{input_cm} + {STEP}}}",
+                      f"V{name}b {name}b 0 {{{input_cm} - {STEP}}}",
                       f"X{name} {name}a {name}b {name}c {name}d vc1 vc2 0 {cell}",
-                      f"V{name}c {name}c 0 {{{output_cm} + {STEP}*(1-forward)}}",
-                      f"V{name}d {name}d 0 {{{output_cm} - {STEP}*(1-forward)}}"]
+                      f"V{name}c {name}c 0 {{{output_cm}}}",
+                      f"V{name}d {name}d 0 {{{output_cm}}}"]
     distinct = sorted({size for integrator in sizes for size in integrator if isinstance(size, tuple)})
     for number, (width, length) in enumerate(distinct):
         for index in range(CAP_POOL):
@@ -511,6 +511,7 @@ def run_sensitivity(root, folder, header, netlist):
     run_deck(place, "model_sensitivity", flatten(root, "benches/model_sensitivity.sp", None), header, netlist)
     _, forward = rawfile.read(os.path.join(place, "sensitivity_forward.raw"))
     _, load = rawfile.read(os.path.join(place, "sensitivity_load.raw"))
+    same_operating_point(forward, load)
     return sensitivities(forward, load)
 
 
