@@ -136,7 +136,7 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 **vcgen's wake gets a row.** The bias_wake bench times vc1 - vc2 from pwr_on to within 0.1% of its final value. The wake bench can't see it, because the filter's DC gain does not depend on Vc, and a late Vc would show only in the main bench, as a delay error of 1% after ready. Row vc_wake holds it to 3 us, the wake budget's 2 us of fast-charge and 1 us for the bias and op-amps, and it is 2.60, 2.68 and 2.46 us at tt, slow and fast (same run as above). vcgen's constant-gm core is self-biased, so the row also shows that it starts from power-down.
 
-**The yield record read a restarted vcgen at ff devices, -20 C and 3.0 V.** With the wider quads, the record gave the units and capacitors 2.23 codes of sigma at that crossing, against 0.29 codes at 3.6 V, and the transistors' ac bench over ten seeds there gave only 0.97 codes in all (`signoff sim crossings/crossings.toml ac --corner ff_cold_low_3v0 --samples 10`). The spread deck measures the units' output conductance in a second operating point after alterparam and reset. That run started afresh, and vcgen's self-biased core settled with vc1 at 1.68 V and vc2 at 1.67 V instead of 2.42 and 2.19 V, so every unit was nearly off and the pool's output conductance was noise about zero. The deck now moves its drives by alter, so the second run starts from the first one's solution, and the record fails if vc1 or vc2 moves by more than 1 mV between the runs.
+**The yield record read a restarted vcgen at ff devices, -20 C and 3.0 V.** With the wider quads, the record gave the units and capacitors 2.23 codes of sigma at that crossing, against 0.29 codes at 3.6 V, and the transistors' ac bench over ten seeds there gave only 0.97 codes in all (`signoff sim crossings/crossings.toml ac --corner ff_cold_low_3v0 --samples 10`). The spread deck measures the units' output conductance in a second operating point after alterparam and reset. That run started afresh, and vcgen's self-biased core settled with vc1 at 1.68 V and vc2 at 1.67 V instead of 2.42 and 2.19 V, so every unit was nearly off and the pool's output conductance was noise about zero. The deck now moves its drives by alter, so the second run starts from the first one's solution, and the record fails if vc1 or vc2 moves by more than 1 mV between the runs. The sensitivity deck also sweeps its load run after alterparam and reset, so it saves vc1 and vc2 and the record makes the same check at every code.
 
 ## Mismatch at the corners
 
