@@ -60,6 +60,8 @@ Every run of this section ran.
 
 ## Trim yield over mismatch draws
 
+This section was made again on its own, by the run of 2026-12-25 16:07 UTC on commit 3405ce3.
+
 Each of the 200 draws (seed 1) gives every block of the model an instance of its own, picked at random from pools that ngspice simulates once at the run's corner with the kit's mismatch models, and the model trims the draw by the written procedure. The pools hold 200 rmos, 100 rmos_in and 100 of each drawn capacitor, 50 instances of vcgen with its vcm buffer and bias, and 100 op-amps. Each instance is measured against a nominal one in the same bench: a unit's forward and output conductance, a capacitor's value, vc1 and vc2 at every code with the four op-amp bias line currents, and an op-amp's DC gain, gain-bandwidth and output common mode.
 
 A draw moves every unit's conductances by their sensitivities to vc1, vc2 and the common modes at its two sides, which a nominal bench characterises at every code. The common mode at each summing node follows from the op-amp outputs that drive its units, because no DC flows into an op-amp input. A bias line moves its op-amp through the op-amp's change for a 2% step of its line current.
@@ -90,11 +92,11 @@ The worst corner for each figure:
 | spare codes below | ff_cold_low_3v6 | 7.06 | |
 | spare codes above | slow | 3.09 | |
 
-Commands: `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` (9.4 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner slow --samples 0 -j 1 --out build/records/model_yield_slow` (11.2 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner fast --samples 0 -j 1 --out build/records/model_yield_fast` (9.2 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ss_hot_high_3v0 --samples 0 -j 1 --out build/records/model_yield_ss_hot_high_3v0` (9.9 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ss_hot_high_3v6 --samples 0 -j 1 --out build/records/model_yield_ss_hot_high_3v6` (9.3 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_cold_low_3v0 --samples 0 -j 1 --out build/records/model_yield_ff_cold_low_3v0` (10.7 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_cold_low_3v6 --samples 0 -j 1 --out build/records/model_yield_ff_cold_low_3v6` (10.0 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_hot_low_3v0 --samples 0 -j 1 --out build/records/model_yield_ff_hot_low_3v0` (8.1 min, exit 0)
+Commands: `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` (8.6 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner slow --samples 0 -j 1 --out build/records/model_yield_slow` (10.1 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner fast --samples 0 -j 1 --out build/records/model_yield_fast` (8.2 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ss_hot_high_3v0 --samples 0 -j 1 --out build/records/model_yield_ss_hot_high_3v0` (8.5 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ss_hot_high_3v6 --samples 0 -j 1 --out build/records/model_yield_ss_hot_high_3v6` (8.1 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_cold_low_3v0 --samples 0 -j 1 --out build/records/model_yield_ff_cold_low_3v0` (10.2 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_cold_low_3v6 --samples 0 -j 1 --out build/records/model_yield_ff_cold_low_3v6` (9.9 min, exit 0); `signoff sim crossings/crossings.toml model_yield --corner ff_hot_low_3v0 --samples 0 -j 1 --out build/records/model_yield_ff_hot_low_3v0` (8.2 min, exit 0)
 
 ### Model and transistors at tt
 
-The model's figures were made by `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` in 9.4 min (exit 0). The transistors' were made by the record script itself, by `signoff sim signoff/bessel.toml ac --corner tt --samples 10 -j 1 --out build/records/ac_tt_samples` in 7.9 min (exit 0): the ac bench over the fixed seeds 1 to 10, the filter's schematic with I2 extracted. Sigma is the sample standard deviation, as signoff prints it for a mismatch run.
+The model's figures were made by `signoff sim crossings/crossings.toml model_yield --corner tt --samples 0 -j 1 --out build/records/model_yield_tt` in 8.6 min (exit 0). The transistors' were made by the record script itself, by `signoff sim signoff/bessel.toml ac --corner tt --samples 10 -j 1 --out build/records/ac_tt_samples` in 7.5 min (exit 0): the ac bench over the fixed seeds 1 to 10, the filter's schematic with I2 extracted. Sigma is the sample standard deviation, as signoff prints it for a mismatch run.
 
 | figure | model | transistors |
 |---|---|---|
