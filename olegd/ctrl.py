@@ -11,12 +11,15 @@ BENCH = "tb/ctrl_tb.sv"
 RESET_TEST = "tb/ctrl_reset_tb.sv"
 KIT_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
-# The design's own counts, and a shorter pair whose counter is exactly four bits wide
+# The design's own counts, a shorter pair whose counter is exactly four bits wide, and the
+# design's counts with en and rst_n declared low, so that no input moves at time zero
 PARAMETER_SETS = {
     "default": {"FAST_CYCLES": 16, "SETTLE_CYCLES": 29},
     "short": {"FAST_CYCLES": 4, "SETTLE_CYCLES": 11},
+    "declared_low": {"FAST_CYCLES": 16, "SETTLE_CYCLES": 29, "DECLARED_LOW": 1},
 }
-RESET_STARTS = (0, 1, 2, 3)
+RESET_STARTS = (0, 1, 2, 3, 4)
+DECLARED_LOW_START = 4
 RUN_MINUTES = 10
 
 BENCH_LINE = re.compile(r"ctrl_tb: checks = (\d+), wakes = (\d+), mismatches = (\d+)")
@@ -137,9 +140,13 @@ def main(argv):
 
         # Reset test from each start state
         unknown = 0
-        program = compile_bench(folder, "ctrl_reset", "ctrl_reset_tb",
-                                [os.path.join(root, RESET_TEST), os.path.join(root, RTL), cells], {})
+        sources = [os.path.join(root, RESET_TEST), os.path.join(root, RTL), cells]
+        programs = {
+            False: compile_bench(folder, "ctrl_reset", "ctrl_reset_tb", sources, {}),
+            True: compile_bench(folder, "ctrl_reset_declared_low", "ctrl_reset_tb", sources, {"DECLARED_LOW": 1}),
+        }
         for start in RESET_STARTS:
+            program = programs[start == DECLARED_LOW_START]
             text = quiet_run(["vvp", "-n", program, f"+start={start}"], folder, f"ctrl_reset_{start}")
             unknown += parse_reset(text, start)
             print(last_line(text), file=sys.stderr)

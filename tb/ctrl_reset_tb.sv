@@ -1,7 +1,9 @@
 `timescale 1ns/10ps
 
 // Unknown outputs of the wake sequencer while it is held in reset
-module ctrl_reset_tb;
+module ctrl_reset_tb #(
+    parameter bit DECLARED_LOW = 0
+);
 
     localparam real HALF_PERIOD = 62.5;
     localparam real SAMPLE_STEP = 5.0;
@@ -9,7 +11,9 @@ module ctrl_reset_tb;
 
     logic clk = 1'b0;
     logic clock_running = 1'b0;
-    logic en, rst_n;
+    // Declared low, en and rst_n hold 0 from time zero with no edge at all
+    logic en = DECLARED_LOW ? 1'b0 : 1'bx;
+    logic rst_n = DECLARED_LOW ? 1'b0 : 1'bx;
     logic pwr_on, fast_charge, ready;
 
     bessel_ctrl dut (
@@ -62,17 +66,25 @@ module ctrl_reset_tb;
     end
 
     // Start: 0 clock stopped low, en low, rst_n asserted; 1 clock stopped high, en low;
-    // 2 clock running, en low; 3 clock running, en high, rst_n asserted
+    // 2 clock running, en low; 3 clock running, en high, rst_n asserted; 4 clock running, en and
+    // rst_n declared low, then rst_n pulsed with en low
     int start;
 
     initial begin
-        if (!$value$plusargs("start=%d", start) || start < 0 || start > 3)
-            $fatal(1, "give +start=0, 1, 2 or 3");
+        if (!$value$plusargs("start=%d", start) || start < 0 || start > 4)
+            $fatal(1, "give +start=0, 1, 2, 3 or 4");
+        if ((start == 4) != DECLARED_LOW)
+            $fatal(1, "start 4 needs DECLARED_LOW, and the other starts need it clear");
         case (start)
             0: begin clk = 1'b0; clock_running = 1'b0; en = 1'b0; rst_n = 1'b0; end
             1: begin clk = 1'b1; clock_running = 1'b0; en = 1'b0; rst_n = 1'b1; end
             2: begin clk = 1'b0; clock_running = 1'b1; en = 1'b0; rst_n = 1'b1; end
-            default: begin clk = 1'b0; clock_running = 1'b1; en = 1'b1; rst_n = 1'b0; end
+            3: begin clk = 1'b0; clock_running = 1'b1; en = 1'b1; rst_n = 1'b0; end
+            default: begin
+                clock_running = 1'b1;
+                #100 rst_n = 1'b1;
+                #100 rst_n = 1'b0;
+            end
         endcase
         #1000;
 

@@ -4,7 +4,8 @@
 module ctrl_tb #(
     parameter int FAST_CYCLES = 16,
     parameter int SETTLE_CYCLES = 29,
-    parameter int SEED = 5147
+    parameter int SEED = 5147,
+    parameter bit DECLARED_LOW = 0
 );
 
     localparam real PERIOD = 125.0;
@@ -16,9 +17,11 @@ module ctrl_tb #(
     localparam int RANDOM_STEPS = 400;
     localparam int REPORT_LIMIT = 20;
 
+    // Declared low, en and rst_n hold 0 from time zero, and the power-up assignments below
+    // move nothing
     logic clk = 1'b0;
-    logic rst_n;
-    logic en;
+    logic rst_n = DECLARED_LOW ? 1'b0 : 1'bx;
+    logic en = DECLARED_LOW ? 1'b0 : 1'bx;
     logic pwr_on, fast_charge, ready;
 
     bessel_ctrl #(
@@ -178,6 +181,12 @@ module ctrl_tb #(
         end
         drive(1'b0, 1'b0);
         idle(2);
+        drive(1'b0, 1'b1);
+        idle(2);
+
+        // rst_n pulsed with en low, then the first wake below
+        drive(1'b0, 1'b0);
+        idle(1);
         drive(1'b0, 1'b1);
         idle(2);
 
