@@ -6,7 +6,7 @@ only from the requirements and the plan, by hand calculation and small numpy sol
 reading of the plan found five more cases (rows 12 to 16), and a review of the first transistor-level
 cut, which read its netlists and waveforms and ran it at the corners and crossings, found rows 17 to
 23. A review of the corners, the drawn integrator and the model found rows 24 to 27 and 34, and a
-review of the plan for the calibration loop of later work found rows 28 to 33. A review of the mismatch work found rows 35 to 42. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
+review of the plan for the calibration loop of later work found rows 28 to 33. A review of the mismatch work found rows 35 to 42, and a reading of the sequencer's reset test found row 43. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
 Figures are from the whole sign-off run (`signoff run signoff/bessel.toml`, in the clean-clone CI run of
 commit efd54d2) with I2 extracted and the other blocks from their schematics, unless a row names
 another run.
@@ -386,3 +386,8 @@ another run.
      - bias_wake bench at tt, slow and fast: release error of vc1 - vc2 -0.12%, +0.06% and -0.51%,
        settled 2.84, 2.93 and 2.75 us after pwr_on from power-down (row vc_wake), and settled before vdd
        stops rising on a 100 us supply ramp with pwr_on high.
+   * - 43
+     - With en and rst_n low from time zero the RTL's flops see no reset edge, and the first en never wakes it.
+     - low
+     - en & rst_n is an always_comb, which runs once at time zero.
+     - ctrl bench (signoff sim): 0 unknown samples from reset test start 4, 0 mismatches in the declared_low set.

@@ -3,7 +3,7 @@
 // Wake sequencer for the filter. A rising en opens the kit's clock gate and releases the reset,
 // and a two-flop synchroniser brings it into the clock domain. We then raise pwr_on and
 // fast_charge together, drop fast_charge after FAST_CYCLES and raise ready SETTLE_CYCLES later.
-// A falling en resets every flop at once and closes the gate, so nothing toggles while asleep.
+// A low en or rst_n resets every flop at once and closes the gate, so nothing toggles while asleep.
 module bessel_ctrl #(
     parameter int FAST_CYCLES = 16,
     parameter int SETTLE_CYCLES = 29
@@ -29,7 +29,9 @@ module bessel_ctrl #(
     // The gate latch can go metastable when en moves as clk rises. The runt clock that
     // may follow is harmless because at that moment every flop except sync[0] has D equal
     // to its reset value, and sync[0] is the first stage of the synchroniser.
-    assign active = en & rst_n;
+    // always_comb, not assign: it runs once at time zero after every always_ff waits, so a
+    // reset level held from time zero, with no edge, still resets the flops in simulation.
+    always_comb active = en & rst_n;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gated_clk),

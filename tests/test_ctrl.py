@@ -120,8 +120,11 @@ def fake_project(monkeypatch, tmp_path):
     return tmp_path
 
 
-SUMMARIES = """case "$*" in
-  *start=*) start=${3#+start=}; echo "ctrl_reset: start = $start, samples = 40, unknown = $((start * 2 + 1))" ;;
+# Start 4 runs only from the build with en and rst_n declared low, and the others only from the plain one
+SUMMARIES = r"""case "$*" in
+  *ctrl_reset_declared_low.vvp\ +start=4|*ctrl_reset.vvp\ +start=[0-3])
+    start=${3#+start=}; echo "ctrl_reset: start = $start, samples = 40, unknown = $((start * 2 + 1))" ;;
+  *start=*) exit 1 ;;
   *default*) echo "ctrl_tb: checks = 100, wakes = 7, mismatches = 3" ;;
   *) echo "ctrl_tb: checks = 100, wakes = 7, mismatches = 5" ;;
 esac
@@ -131,7 +134,7 @@ esac
 def test_main_adds_every_run(fake_project, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(fake_tools(fake_project, SUMMARIES)) + ":/usr/bin:/bin")
     assert ctrl.main(["ctrl"]) == 0
-    assert capsys.readouterr().out == "failures = 8\nreset_unknown = 16\n"
+    assert capsys.readouterr().out == "failures = 13\nreset_unknown = 25\n"
     assert "sg13g2_lgcp_1" in (fake_project / "run" / "kit_cells.v").read_text()
 
 

@@ -78,6 +78,8 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 **A longer input NMOS leaked more.** A 0.3/0.5 low-voltage NMOS leaked 5.7 nA at ff and 85 C against 0.67 nA at 0.13 um, so only the PMOS of the input inverter is long.
 
+**The RTL never reset when en and rst_n were low from time zero.** Every flop resets on the falling edge of en & rst_n, and with both inputs declared low there was no edge, so Icarus left the outputs unknown and the first en never woke the sequencer (640 unknown samples in the reset test and 71 mismatches in the self-checking bench). The old reset test assigned en and rst_n at time zero, and the x-to-0 step served as the edge. en & rst_n is now an always_comb, which runs once at time zero after every flop process waits, so the held level gives the flops their edge. The synthesised netlist is unchanged. The reset test's start 4 and the bench's declared_low set keep the case.
+
 **The kit's Verilog buried real messages.** The whole cell library draws hundreds of "sorry" lines from Icarus. The build copies only the kit cells that the RTL instantiates and treats any warning as an error.
 
 ## Measurement code
