@@ -2,8 +2,9 @@
 
     python3 -m olegd.drift
 
-The filter is trimmed at the corner's process with 27 C and 3.3 V, as a part is trimmed once in
-test, then run at that code at both ends of the temperature and supply ranges.
+The filter is trimmed at the corner's process and passives with 27 C and 3.3 V, as a part is
+trimmed once in test, then run at that code at each end of the temperature range with each end
+of the supply range.
 """
 
 import os
@@ -13,7 +14,7 @@ import sys
 from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_search
 
 TRIM = (27.0, 3.3)
-CASES = {"cold": (-20.0, 3.3), "hot": (85.0, 3.3), "low_supply": (27.0, 3.0), "high_supply": (27.0, 3.6)}
+CASES = {"cold_low": (-20.0, 3.0), "cold_high": (-20.0, 3.6), "hot_low": (85.0, 3.0), "hot_high": (85.0, 3.6)}
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -38,6 +39,13 @@ def departures(reference, delays):
     if not pct:
         raise BenchError("no cases")
     return pct, max(abs(value) for value in pct.values())
+
+
+def held_range(reference, delays):
+    """Least and largest delay of the held part, over the trim point and every case."""
+    departures(reference, delays)
+    values = [reference, *delays.values()]
+    return min(values), max(values)
 
 
 def one_number(text, name):
@@ -72,6 +80,7 @@ def main():
             delays[name] = one_number(run_deck(folder, name, flatten(root, "benches/drift.sp", code),
                                                header_at(name, temp, vdd), netlist), "delay_us")
         pct, worst = departures(reference, delays)
+        held_min, held_max = held_range(reference, delays)
     except (OSError, BenchError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -81,6 +90,8 @@ def main():
     for name, value in pct.items():
         print(f"{name}_pct = {value:.3f}")
     print(f"worst_pct = {worst:.3f}")
+    print(f"held_min_us = {held_min:.5f}")
+    print(f"held_max_us = {held_max:.5f}")
     return 0
 
 

@@ -53,3 +53,26 @@ def test_missing_or_garbled_figure_fails(log):
 
 def test_one_figure_is_read():
     assert drift.one_number("x\ndelay_us = 0.7512\n", "delay_us") == pytest.approx(0.7512)
+
+
+def test_known_held_range():
+    low, high = drift.held_range(0.7512, {"cold_low": 0.7470, "hot_low": 0.7640, "hot_high": 0.7590})
+    assert low == pytest.approx(0.7470)
+    assert high == pytest.approx(0.7640)
+
+
+@pytest.mark.parametrize("delays", [{"cold_low": 0.745, "hot_low": 0.762}, {"hot_low": 0.762, "cold_low": 0.745}])
+def test_held_range_in_either_order(delays):
+    assert drift.held_range(0.75, delays) == (pytest.approx(0.745), pytest.approx(0.762))
+
+
+def test_held_range_counts_the_trim_point():
+    assert drift.held_range(0.7440, {"cold_low": 0.7450, "hot_low": 0.7460}) == (0.7440, 0.7460)
+    assert drift.held_range(0.7600, {"cold_low": 0.7450, "hot_low": 0.7460}) == (0.7450, 0.7600)
+
+
+@pytest.mark.parametrize("reference, delays", [(0.75, {}), (0.75, {"hot_low": float("nan")}),
+                                               (float("nan"), {"hot_low": 0.75}), (0.75, {"hot_low": 0.0})])
+def test_held_range_of_bad_delays_fails(reference, delays):
+    with pytest.raises(BenchError):
+        drift.held_range(reference, delays)
