@@ -44,10 +44,10 @@ xd1 ibn1 ibn1 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xd2 ibn2 ibn2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xd3 ibn3 ibn3 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
-xbias ibias pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
+xbias ibias icore pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
 xbuf vcm vcmb vcmb ibn4 pwr_on pwr_on_b vdd 0 vcmbuf
 xvg low low low low low b5 high high high high high b5n vcmb fast_charge fast_charge_b pwr_on pwr_on_b
-+ vc1 vc2 cgm cgm vdd 0 vcgen
++ vc1 vc2 cgm cgm icore vdd 0 vcgen
 
 * ten units of gate load, 3.5 pF per line
 xcl1 vc1 0 cap_cmim w=48u l=48u m=1

@@ -33,10 +33,10 @@ Xd1 ibn1 ibn1 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 Xd2 ibn2 ibn2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 Xd3 ibn3 ibn3 vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
-Xbias ibias pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
+Xbias ibias icore pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
 Xvcmbuf vcm vcmb vcmb ibn4 pwr_on pwr_on_b vdd 0 vcmbuf
 Xvcgen b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n vcmb fast_charge fast_charge_b
-+ pwr_on pwr_on_b vc1 vc2 cgm cgm vdd 0 vcgen
++ pwr_on pwr_on_b vc1 vc2 cgm cgm icore vdd 0 vcgen
 
 * drive through the DAC's 1 kOhm, sink into a virtual ground at 1.2 V
 Vinp srcp 0 sin(1.2 0.4125 100k)

@@ -54,10 +54,10 @@ xd1 ibn1 ibn1 vload vload sg13_hv_pmos w=20u l=2u ng=2
 xd2 ibn2 ibn2 vload vload sg13_hv_pmos w=20u l=2u ng=2
 xd3 ibn3 ibn3 vload vload sg13_hv_pmos w=20u l=2u ng=2
 
-xbias ibias pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
+xbias ibias icore pwr_on pwr_on_b fast_charge fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd 0 bias
 xbuf vcm vcmb vcmb ibn4 pwr_on pwr_on_b vdd 0 vcmbuf
 xvg b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n vcmb fast_charge fast_charge_b pwr_on pwr_on_b
-+ vc1 vc2 cgm cgm vdd 0 vcgen
++ vc1 vc2 cgm cgm icore vdd 0 vcgen
 xunit quad quad quad quad vc1 vc2 0 rmos
 
 .control

@@ -261,11 +261,11 @@ def vcgen_include(first, count):
         name = f"x{index}"
         lines += [f"Iref{name} refsup ref{name} 10u",
                   f"Rref{name} ref{name} 0 10meg",
-                  f"Xbias{name} ref{name} pwr_on pwr_on_b fast_charge fast_charge_b line0{name} line1{name} "
+                  f"Xbias{name} ref{name} icore{name} pwr_on pwr_on_b fast_charge fast_charge_b line0{name} line1{name} "
                   f"line2{name} line3{name} line4{name} vdd 0 bias",
                   f"Xbuf{name} vcm vcmb{name} vcmb{name} line4{name} pwr_on pwr_on_b vdd 0 vcmbuf",
                   f"Xvcgen{name} b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n vcmb{name} fast_charge fast_charge_b",
-                  f"+ pwr_on pwr_on_b vc1{name} vc2{name} cgm{name} cgm{name} vdd 0 vcgen",
+                  f"+ pwr_on pwr_on_b vc1{name} vc2{name} cgm{name} cgm{name} icore{name} vdd 0 vcgen",
                   f".save v(vc1{name}) v(vc2{name})"]
         for line in range(4):
             lines += [f"Vline{line}{name} load{line}{name} line{line}{name} 0",

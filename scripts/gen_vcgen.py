@@ -24,8 +24,14 @@ NMOS_W, NMOS_L = "1u", "0.45u"
 PMOS_W, PMOS_L = "1u", "0.4u"
 
 # The constant-gm core's resistor is a chain of the same unit segments, so that its ratio to the
-# string holds over process, the heads included.
+# string holds over process, the heads included. Its last 3.5 units are one rsil instead: at +3100 ppm/K
+# it tilts Rd by +200 ppm/K against the string, which takes out the unit's fall of Req with temperature
+# at a held code. rsil spreads 4% more than rppd over the corners, 0.3% of Rd.
 DEGENERATION_UNITS = 55
+SILICIDE_UNITS = 3.5
+RSIL_W = "0.5u"
+RSIL_OHM_PER_UM = 13.46      # 0.5 um wide at 7 ohm/sq, from the kit's model at typical
+RSIL_HEAD_OHM = 18.0
 
 PORTS = (["top", "bot", "t1", "t2", "sb"]
          + [f"b{i}" for i in range(BITS)] + [f"b{i}n" for i in range(BITS)]
@@ -85,6 +91,13 @@ class Sheet:
         self.label(x, y - 30, plus, 1)
         self.label(x, y + 30, minus, 1)
 
+    def silicide(self, name, x, y, plus, minus, length):
+        self.lines.append(
+            f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 {{name={name} w={RSIL_W} l={length} "
+            f"model=rsil body=vss spiceprefix=X b=0 m=1}}")
+        self.label(x, y - 30, plus, 1)
+        self.label(x, y + 30, minus, 1)
+
     def mos(self, kind, name, x, y, drain, gate, source, bulk):
         w, l = (NMOS_W, NMOS_L) if kind == "nmos" else (PMOS_W, PMOS_L)
         self.lines.append(
@@ -132,10 +145,17 @@ def schematic():
         sheet.resistor(f"R{k + 1}", column * 200, 1200 + row * 100, string_node(k), string_node(k + 1),
                        segment_length(k))
 
-    chain = ["sb"] + [f"d{k}" for k in range(1, DEGENERATION_UNITS)] + ["vss"]
-    for k in range(DEGENERATION_UNITS):
+    # Rd: whole unit segments, a part segment, then the rsil
+    rppd_units = DEGENERATION_UNITS - SILICIDE_UNITS
+    whole = int(rppd_units)
+    part_length = ((rppd_units - whole) * UNIT_OHM - HEAD_OHM) / OHM_PER_UM
+    lengths = [SEGMENT_L] * whole + [f"{round(part_length / 0.005) * 0.005:.3f}u"]
+    chain = ["sb"] + [f"d{k}" for k in range(1, len(lengths) + 1)] + ["vss"]
+    for k, length in enumerate(lengths):
         column, row = divmod(k, 64)
-        sheet.resistor(f"RD{k + 1}", (column + 6) * 200, 1200 + row * 100, chain[k], chain[k + 1], SEGMENT_L)
+        sheet.resistor(f"RD{k + 1}", (column + 6) * 200, 1200 + row * 100, chain[k], chain[k + 1], length)
+    silicide_length = (SILICIDE_UNITS * UNIT_OHM - RSIL_HEAD_OHM) / RSIL_OHM_PER_UM
+    sheet.silicide("RDS", 1400, 1200, chain[-2], chain[-1], f"{round(silicide_length / 0.005) * 0.005:.3f}u")
 
     tree(sheet, "a", [vc1_node(c) for c in range(CODES)], "t1", 1200)
     tree(sheet, "b", [vc2_node(c) for c in range(CODES)], "t2", 4400)

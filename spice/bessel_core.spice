@@ -13,14 +13,14 @@ Xls_b4 trim4 b4 b4n vddd vdd vss lvlshift
 Xls_b5 trim5 b5 b5n vddd vdd vss lvlshift
 
 * bias and trim voltages
-Xbias ibias pwr_on_h pwr_on_b fast_charge_h fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd vss bias
+Xbias ibias icore pwr_on_h pwr_on_b fast_charge_h fast_charge_b ibn0 ibn1 ibn2 ibn3 ibn4 vdd vss bias
 Xvcmbuf vcm vcmb vcmbo ibn4 pwr_on_h pwr_on_b vdd vss vcmbuf
 
 * Loop probe, zero in operation
 Vprobe vcmbo vcmb 0
 Iprobe vss vcmb 0
 Xvcgen b0 b1 b2 b3 b4 b5 b0n b1n b2n b3n b4n b5n vcmb fast_charge_h fast_charge_b
-+ pwr_on_h pwr_on_b vc1 vc2 cgm_d cgm_g vdd vss vcgen
++ pwr_on_h pwr_on_b vc1 vc2 cgm_d cgm_g icore vdd vss vcgen
 
 * Loop probe of vcgen's constant-gm core, zero in operation
 Vcgm cgm_d cgm_g 0

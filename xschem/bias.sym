@@ -14,6 +14,9 @@ L 4 -80 100 -80 -100 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=ibias dir=inout}
 L 7 -100 -80 -80 -80 {}
 T {ibias} -75 -86 0 0 0.15 0.15 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=icore dir=inout}
+L 7 -100 -60 -80 -60 {}
+T {icore} -75 -66 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=pwr_on dir=in}
 L 7 -100 -40 -80 -40 {}
 T {pwr_on} -75 -46 0 0 0.15 0.15 {}

@@ -33,6 +33,7 @@ C {iopin.sym} -700 -140 0 0 {name=p23 lab=vss}
 T {core loop, gd (mirror output) to g (diode), joined one level up where the loop bench breaks it} -700 -90 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -60 0 0 {name=p24 lab=gd}
 C {iopin.sym} -700 -30 0 0 {name=p25 lab=g}
+C {iopin.sym} -700 0 0 0 {name=p26 lab=icore}
 
 T {constant-gm core in MA's own 1.3/4.5 units, four in series and thirty fingers wide: the series units buy area at
 the same overdrive (0.5 V, where MA's K follows the quads' over temperature) and the fingers carry 52.5 uA, so that
@@ -380,3 +381,11 @@ C {lab_pin.sym} 1000 650 0 1 {name=lwc10b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1150 620 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1150 590 0 1 {name=lwc11a lab=x}
 C {lab_pin.sym} 1150 650 0 1 {name=lwc11b lab=vss}
+
+T {op-amp bias from the core, 20/10 at MPA's density (8.3 uA at tt): the op-amps' bandwidth then follows
+1 / (K Rd) over temperature, as the units' conductance does, so the summing-node loading holds the delay} 2300 -1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1100 0 0 {name=MPO l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1130 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 2380 -1100 0 0 {name=l207 lab=pb}
+C {lab_pin.sym} 2420 -1070 0 1 {name=l208 lab=icore}
+C {lab_pin.sym} 2420 -1100 0 1 {name=l209 lab=vdd}

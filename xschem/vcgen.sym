@@ -74,6 +74,9 @@ T {gd} 20 84 0 0 0.15 0.15 {}
 B 5 97.5 107.5 102.5 112.5 {name=g dir=inout}
 L 7 80 110 100 110 {}
 T {g} 20 104 0 0 0.15 0.15 {}
+B 5 97.5 127.5 102.5 132.5 {name=icore dir=inout}
+L 7 80 130 100 130 {}
+T {icore} 50 124 0 0 0.15 0.15 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
 L 7 0 -180 0 -160 {}
 B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
