@@ -6,7 +6,9 @@
 * takes eight, and it picks the same code.
 * Leaves the code in $code, applied to the trim sources, and each delay it evaluated in the vector
 * searched (0 where it did not evaluate).
-set target = 0.75e-6
+* The target sits 0.27% under 0.75 us: a held code's delay rises by up to 0.8% as the part leaves
+* 27 C and 3.3 V, so this centres the part's delay over temperature and supply in the 1% window.
+set target = 0.748e-6
 let searched = vector(64) * 0
 let lo = -1
 let hi = 64

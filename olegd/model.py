@@ -26,7 +26,7 @@ from scipy import integrate
 from olegd import rawfile
 from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_search
 
-TARGET = 0.75e-6
+TARGET = 0.748e-6              # as benches/trim_search.ctl
 CODES = 64
 DELAY_FREQUENCY = 100e3
 FIT_BAND = (10e3, 1e6)

@@ -179,14 +179,17 @@ def test_real_ngspice_rawfile(tmp_path):
 
 def test_code_wanted_inside_the_string():
     # one code is 0.006 us here, so 0.0021 us of delay left is 0.35 of a code above code 40
-    assert measure.code_wanted(40, 0.7521, 0.7581, 0.7461) == pytest.approx(40.35, abs=1e-9)
-    assert measure.code_wanted(40, 0.7479, 0.7539, 0.7419) == pytest.approx(39.65, abs=1e-9)
+    target = measure.TARGET_US
+    assert measure.code_wanted(40, target + 0.0021, target + 0.0081, target - 0.0039) == pytest.approx(40.35, abs=1e-9)
+    assert measure.code_wanted(40, target - 0.0021, target + 0.0039, target - 0.0081) == pytest.approx(39.65, abs=1e-9)
 
 
 def test_code_wanted_past_the_top_code_is_not_clipped():
     # at code 63 the step comes from codes 62 and 63 alone
-    assert measure.code_wanted(63, 0.8445, 0.8520, 0.8445) == pytest.approx(75.6, abs=1e-9)
-    assert measure.code_wanted(0, 0.7300, 0.7300, 0.7240) == pytest.approx(-3.3333333, abs=1e-6)
+    target = measure.TARGET_US
+    assert measure.code_wanted(63, target + 0.0945, target + 0.1020, target + 0.0945) == pytest.approx(75.6, abs=1e-9)
+    assert measure.code_wanted(0, target - 0.0200, target - 0.0200, target - 0.0260) == pytest.approx(-3.3333333,
+                                                                                                   abs=1e-6)
 
 
 def test_code_wanted_with_neighbours_swapped_fails():
@@ -206,7 +209,10 @@ def test_trim_record_reads_and_feeds_main(tmp_path):
     freq = sweep()
     write_raw(tmp_path / "ac.raw", freq, filter_vectors(first_order(freq)))
     record = tmp_path / "trim.txt"
-    record.write_text("code = 57\ndelay_code_us = 0.7530\ndelay_below_us = 0.7597\ndelay_above_us = 0.7467\n")
+    # 0.003 us over the target at a step of 0.0065 us
+    target = measure.TARGET_US
+    record.write_text(f"code = 57\ndelay_code_us = {target + 0.003:.4f}\ndelay_below_us = {target + 0.0097:.4f}\n"
+                      f"delay_above_us = {target - 0.0033:.4f}\n")
     assert measure.read_trim(record)["code"] == 57
     result = subprocess.run(["python3", "-m", "olegd.measure", str(tmp_path / "ac.raw"), str(record)],
                             capture_output=True, text=True)

@@ -70,11 +70,12 @@ def test_trim_lands_on_the_nearer_code():
 
 def test_trim_picks_the_nearer_neighbour_in_both_orders():
     delays = falling()
-    delays[20], delays[21] = 0.752e-6, 0.7490e-6
+    target = model.TARGET
+    delays[20], delays[21] = target + 0.002e-6, target - 0.001e-6
     delays[:20] = np.linspace(0.9e-6, 0.76e-6, 20)
     delays[22:] = np.linspace(0.745e-6, 0.6e-6, 42)
     assert model.trim(delays) == 21
-    delays[20], delays[21] = 0.7510e-6, 0.7480e-6
+    delays[20], delays[21] = target + 0.001e-6, target - 0.002e-6
     assert model.trim(delays) == 20
 
 

@@ -293,8 +293,8 @@ def test_code_spread_in_both_orders():
 
 
 def linear_delay(code):
-    # 0.80 us at code 0, falling 0.01 us a code, so code 5 is exactly on target
-    return (0.80 - 0.01 * code) * 1e-6
+    # 0.05 us over the target at code 0, falling 0.01 us a code, so code 5 is exactly on target
+    return model.TARGET + (0.05 - 0.01 * code) * 1e-6
 
 
 def test_wanted_code_on_a_known_line():
@@ -306,7 +306,7 @@ def test_wanted_code_on_a_known_line():
 
 def test_wanted_code_at_the_ends_of_the_string():
     # past the top end: the code asks for more than 63
-    assert records.wanted_code(lambda code: (0.79 - 0.0005 * code) * 1e-6, 63) == pytest.approx(80.0)
+    assert records.wanted_code(lambda code: model.TARGET + (0.04 - 0.0005 * code) * 1e-6, 63) == pytest.approx(80.0)
     assert records.wanted_code(linear_delay, 0) == pytest.approx(5.0)
 
 

@@ -9,7 +9,8 @@ import pytest
 from olegd.logicbench import flatten
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TARGET = 0.75e-6
+with open(os.path.join(ROOT, "benches", "trim_search.ctl")) as _handle:
+    TARGET = float(re.search(r"^set target = (\S+)$", _handle.read(), re.M).group(1))
 
 DECK = """* trim search on a stand-in delay
 .param code=32
@@ -73,12 +74,13 @@ def nearest(delay):
     return lo if abs(delay(lo) - TARGET) < abs(delay(lo + 1) - TARGET) else lo + 1
 
 
+# Each law crosses the target at the code in its name
 LAWS = {
-    "linear at 33.4": ("0.75e-6 * (1 + 0.008 * (33.4 - c))", lambda c: 0.75e-6 * (1 + 0.008 * (33.4 - c)), 33),
-    "steep at 57.7": ("0.75e-6 * exp(0.012 * (57.7 - c))", lambda c: 0.75e-6 * math.exp(0.012 * (57.7 - c)), 58),
-    "shallow at 9.8": ("0.75e-6 * (1 + 0.003 * (9.8 - c))", lambda c: 0.75e-6 * (1 + 0.003 * (9.8 - c)), 10),
-    "past code 63": ("0.75e-6 * (1 + 0.008 * (64.3 - c))", lambda c: 0.75e-6 * (1 + 0.008 * (64.3 - c)), 63),
-    "below code 0": ("0.75e-6 * (1 + 0.008 * (-2.5 - c))", lambda c: 0.75e-6 * (1 + 0.008 * (-2.5 - c)), 0),
+    "linear at 33.4": (f"{TARGET} * (1 + 0.008 * (33.4 - c))", lambda c: TARGET * (1 + 0.008 * (33.4 - c)), 33),
+    "steep at 57.7": (f"{TARGET} * exp(0.012 * (57.7 - c))", lambda c: TARGET * math.exp(0.012 * (57.7 - c)), 58),
+    "shallow at 9.8": (f"{TARGET} * (1 + 0.003 * (9.8 - c))", lambda c: TARGET * (1 + 0.003 * (9.8 - c)), 10),
+    "past code 63": (f"{TARGET} * (1 + 0.008 * (64.3 - c))", lambda c: TARGET * (1 + 0.008 * (64.3 - c)), 63),
+    "below code 0": (f"{TARGET} * (1 + 0.008 * (-2.5 - c))", lambda c: TARGET * (1 + 0.008 * (-2.5 - c)), 0),
 }
 
 
@@ -100,6 +102,13 @@ def test_search_fails_without_a_delay(tmp_path):
 
 def test_search_that_never_finds_the_pair_fails(tmp_path):
     # a delay that rises with the code hides the target from every secant step
-    status, code, _ = search(tmp_path, "0.75e-6 * (1 + 0.008 * (c - 40.5))")
+    status, code, _ = search(tmp_path, f"{TARGET} * (1 + 0.008 * (c - 40.5))")
     assert status != 0
     assert code is None
+
+
+def test_the_model_and_the_code_measure_trim_to_the_same_target():
+    from olegd import measure, model
+    assert TARGET == pytest.approx(model.TARGET, rel=1e-9)
+    assert TARGET == pytest.approx(measure.TARGET_US * 1e-6, rel=1e-9)
+    assert 0.7425e-6 < TARGET < 0.7575e-6
