@@ -6,7 +6,7 @@ only from the requirements and the plan, by hand calculation and small numpy sol
 reading of the plan found five more cases (rows 12 to 16), and a review of the first transistor-level
 cut, which read its netlists and waveforms and ran it at the corners and crossings, found rows 17 to
 23. A review of the corners, the drawn integrator and the model found rows 24 to 27 and 34, and a
-review of the plan for the calibration loop of later work found rows 28 to 33. A review of the mismatch work found rows 35 to 42, and a reading of the sequencer's reset test found row 43. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
+review of the plan for the calibration loop of later work found rows 28 to 33. A review of the mismatch work found rows 35 to 42, and a reading of the sequencer's reset test found row 43, and one of the trim held over temperature found row 44. Each row gives the failing case, its severity, the fix, and the test or run that covers it now.
 Figures are from the whole sign-off run (`signoff run signoff/bessel.toml`, in the clean-clone CI run of
 commit efd54d2) with I2 extracted and the other blocks from their schematics, unless a row names
 another run.
@@ -391,3 +391,8 @@ another run.
      - low
      - en & rst_n is an always_comb, which runs once at time zero.
      - ctrl bench (signoff sim): 0 unknown samples from reset test start 4, 0 mismatches in the declared_low set.
+   * - 44
+     - A part trimmed at 27 C and 3.3 V left the 1% window at 85 C: the op-amps' bandwidth fell, and the units' loading grew.
+     - high
+     - Op-amps biased from vcgen's core, Rd ends in rsil, trim target 0.748 us.
+     - drift bench, held-delay rows: 0.7442 to 0.7569 us.

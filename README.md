@@ -2,14 +2,15 @@
 
 olegd is a fourth-order Bessel lowpass filter at transistor level, with 0.75 us of group delay and a 450 kHz corner, built from sg13_hv devices on IHP SG13G2 at 3.0 to 3.6 V. It smooths the excitation DAC of a bio-impedance patch that measures in bursts, so it wakes in a few microseconds, holds its delay within 1% after a 6-bit trim and draws almost nothing while asleep.
 
-The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated ladder. Every resistor is a unit of two rppd resistors and a Czarnul quad of triode NMOS devices, tuned by the gate voltages vc1 and vc2. The trim code moves vc1 and vc2 in opposite directions about a sum that a replica of a quad device holds, so each unit follows 1/Vc over the whole code range. vcgen runs from its own constant-gm core, built from a quad-type device and the string's rppd units, so the replica's overdrive and Vc both scale with 1/(K R) and the unit's resistance follows rppd alone, not mobility or threshold. A part trimmed once at 27 C and 3.3 V then holds its delay within 2% over -20 to 85 C and 3.0 to 3.6 V. A wake sequencer in SystemVerilog powers the analog up, runs a fast-charge phase and raises ready.
+The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated ladder. Every resistor is a unit of two rppd resistors and a Czarnul quad of triode NMOS devices, tuned by the gate voltages vc1 and vc2. The trim code moves vc1 and vc2 in opposite directions about a sum that a replica of a quad device holds, so each unit follows 1/Vc over the whole code range. vcgen runs from its own constant-gm core, built from a quad-type device and the string's rppd units, so the replica's overdrive and Vc both scale with 1/(K R) and the unit's resistance follows rppd alone, not mobility or threshold. The op-amps take their bias from a copy of the same core, so their bandwidth, and with it the loading that the units' output conductance puts on each summing node, holds over temperature. A part trimmed once at 27 C and 3.3 V then holds its delay within 1% over -20 to 85 C and 3.0 to 3.6 V. A wake sequencer in SystemVerilog powers the analog up, runs a fast-charge phase and raises ready.
 
 ```
  inp/inn ──[2 units]──► I1 (lossy, C1) ─► v1 ─► I2 (C2) ─► v2 ─► I3 (C3) ─► v3 ─► I4 (lossy, C4) ─► outp/outn
                           ▲   │  (loss unit)      ▲ │          ▲ │          ▲ │  (loss unit)
                           └─v2┘                   v1 v3        v2 v4        v3 v4
- ibias ─► bias (mirror, fast-charge, power-down) ─► ibn lines to the op-amps and vcmbuf
+ ibias ─► bias (two mirror lines, fast-charge, power-down) ─► ibn lines: the reference to vcmbuf, the core's copy to the op-amps
  vcm ───► vcmbuf ─► vcmb ─► vcgen (constant-gm core, replica, rppd string, two tree muxes, PMOS followers) ─► vc1, vc2 to all units
+                            vcgen's core copy (icore) ─► bias
  vcm ───► CMFB references of the four op-amps
  clk, rst_n, en ─► bessel_ctrl ─► pwr_on, fast_charge ─► level shifters ─► analog ; ready ◄─
  trim[5:0] ─► level shifters ─► vcgen muxes
@@ -18,11 +19,11 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 | block | source | role |
 |---|---|---|
 | `ota` | xschem/ota.sch | two-stage Miller op-amp, PMOS input pair, differential-difference CMFB to vcm, 310 uA |
-| `rmos` | xschem/rmos.sch | one R-MOSFET unit, 2 rppd of 107 um and a quad of 12/4.5 um devices |
-| `rmos_in` | xschem/rmos_in.sch | the input unit, Rp of 105.7 um, 1.2% stronger to take back the DC gain lost to the op-amps' finite gain |
-| `vcgen` | xschem/vcgen.sch, string, core resistor and muxes typed out by scripts/gen_vcgen.py | constant-gm core, replica, geometric rppd string (0.9% of Vc a code), two 64-way muxes, two PMOS followers |
+| `rmos` | xschem/rmos.sch | one R-MOSFET unit, 2 rppd of 106 um and a quad of 13.5/3.75 um devices |
+| `rmos_in` | xschem/rmos_in.sch | the input unit, Rp of 105.2 um, slightly stronger to take back the DC gain lost to the op-amps' finite gain |
+| `vcgen` | xschem/vcgen.sch, string, core resistor and muxes typed out by scripts/gen_vcgen.py | constant-gm core with its resistor ending in rsil, replica, geometric rppd string (0.9% of Vc a code), two 64-way muxes, two PMOS followers, a copy of the core's current for the op-amps |
 | `vcmbuf` | xschem/vcmbuf.sch | buffered copy of vcm that sinks the replica's current |
-| `bias` | xschem/bias.sch | mirror of the 10 uA reference, fast-charge switch, power-down |
+| `bias` | xschem/bias.sch | two mirror lines, of the 10 uA reference for vcmbuf and of vcgen's core copy for the op-amps, each with a fast-charge switch and power-down |
 | `lvlshift` | xschem/lvlshift.sch | 1.2 V to vdd level shifter, static |
 | `integ2` | spice/integ2.spice, drawn by layout/integ2.tcl | I2 as drawn: op-amp with CMFB, two units with common-centroid quads, C2 |
 | `integ_lossy`, `integ_lossless`, `integ2_place`, `filter`, `bessel_core` | spice/ | integrators, the drawn I2 with its loop probe, the leapfrog and the analog macro |
@@ -32,7 +33,7 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 
 | pin | direction | function | in power-down |
 |---|---|---|---|
-| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm. The delay moves by about 0.08% a millivolt of DAC common mode away from vcm, and 50 mV below vcm takes the flatness to 30.3 ns at tt and 35.7 ns at fast, past the 25 ns row (open in `signoff/pending`) | high impedance (quads off) |
+| inp, inn | in | DAC output, common mode at vcm. Each side sees 29.9 kOhm, resistive through the band, at tt (32.5 kOhm at slow, 27.2 kOhm at fast). The DC gain row, judged from the DAC's own source, holds for a DAC of up to 500 Ohm a side at vcm, and up to 200 Ohm with its common mode 50 mV off vcm (ac bench at rdac 250 and 500 Ohm, tt, slow and fast). The benches use 50 Ohm. The delay moves by about 0.08% a millivolt of DAC common mode away from vcm, and 50 mV below vcm takes the flatness to 29.1 ns at tt, 26.8 ns at slow and 30.3 ns at fast, past the 25 ns row (open in `signoff/pending`) | high impedance (quads off) |
 | outp, outn | out | filtered output, common mode at vcm, for 100 kOhm and 10 pF a side | released to the load |
 | vcm | in | 1.2 V common-mode reference, drives gates only | high impedance |
 | ibias | in | 10 uA reference current into the bias mirror | opened |
@@ -41,42 +42,44 @@ The filter is a fully differential R-MOSFET-C leapfrog of the doubly terminated 
 | ready | out, vddd | output settled after wake | low |
 | vdd, vddd, vss | supply | 3.0 to 3.6 V analog, 1.2 V logic, ground | |
 
-The trim code is chosen at test, at 27 C and 3.3 V, as the nearer of the two neighbouring codes whose 100 kHz group delays lie on either side of 0.75 us. `benches/trim_search.ctl` finds that pair by secant steps in three to five delay measurements.
+The trim code is chosen at test, at 27 C and 3.3 V, as the nearer of the two neighbouring codes whose 100 kHz group delays lie on either side of 0.748 us. The target sits 0.27% under 0.75 us because a held code's delay rises by up to 0.8% as the part leaves 27 C and 3.3 V, so the part stays centred in the 1% window over temperature and supply. `benches/trim_search.ctl` finds that pair by secant steps in three to five delay measurements.
 
 ## Results
 
-Every figure is from the whole sign-off run (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
+Every figure is from the whole sign-off run of commit 9d130e5 (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7529 us (code 34) | 0.7481 us (code 57) | 0.7487 us (code 13) | ac |
-| delay departure below 400 kHz | 25 ns at most | 7.2 ns | 4.9 ns | 14.9 ns | ac |
+| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7466 us (code 35) | 0.7465 us (code 59) | 0.7503 us (code 9) | ac |
+| delay departure below 400 kHz | 25 ns at most | 6.4 ns | 5.0 ns | 10.9 ns | ac |
 | DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.02 dB | -0.03 dB | ac |
-| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -67.1 dB | -69.9 dB | -67.8 dB | thd |
-| settling from the enable edge | 10 us at most | 3.63 us | 3.65 us | 3.55 us | wake |
-| ready after the output has settled | 0 us at least | 2.31 us | 2.28 us | 2.39 us | wake |
-| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7518 us | 0.7478 us | 0.7467 us | main |
-| delay drift at a fixed code, -20 to 85 C and 3.0 to 3.6 V | 2% at most | 1.09% | 0.32% | 1.85% | drift |
-| active power | 6 mW at most | 5.28 mW | | | supply |
-| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.006% | 0.004% | 0.007% | model |
+| THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -67.3 dB | -69.3 dB | -68.1 dB | thd |
+| settling from the enable edge | 10 us at most | 3.65 us | 3.73 us | 3.58 us | wake |
+| ready after the output has settled | 0 us at least | 2.29 us | 2.21 us | 2.36 us | wake |
+| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7456 us | 0.7460 us | 0.7487 us | main |
+| delay of a part trimmed at 27 C and 3.3 V, code held at -20 and 85 C each at 3.0 and 3.6 V | 0.7425 to 0.7575 us | 0.7466 to 0.7505 us | 0.7504 to 0.7531 us | 0.7479 to 0.7525 us | drift |
+| the same, ten mismatch samples at slow and ten at fast | 0.7425 to 0.7575 us | | 0.7442 to 0.7569 us over the twenty | | drift |
+| delay drift at a fixed code from its trimmed value | 2% at most | 0.52% | 0.36% | 0.62% | drift |
+| active power | 6 mW at most | 5.29 mW | | | supply |
+| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.004% | 0.002% | 0.008% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
 | power-down current, logic included | 2 uA at most | | | 0.665 uA | supply |
-| least op-amp DC gain in place (I4) | 70 dB at least | 81.0 dB | 82.5 dB | 78.4 dB | ota |
-| least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 80.6 MHz | 81.9 MHz | 77.7 MHz | ota |
-| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.84 us | 2.93 us | 2.75 us | bias_wake |
-| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7468 to 0.7527 us | 0.7473 to 0.7517 us | 0.7470 to 0.7518 us | ac |
-| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 0.97 codes | 0.73 codes | ac |
-| op-amp output common mode against vcm, sigma over ten samples (I3) | 5 mV at most | 3.72 mV | | | ota |
-| Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.42% and 0.89 mV | | | vcgen |
-| least differential loop phase margin | 55 deg at least | 98.6 deg | 99.6 deg | 83.9 deg | loop |
-| least common-mode loop phase margin | 45 deg at least | 70.4 deg | 77.0 deg | 62.2 deg | loop |
-| vcm buffer loop phase margin | 55 deg at least | 76.4 deg | 81.1 deg | 72.0 deg | loop |
+| least op-amp DC gain in place (I4) | 70 dB at least | 81.0 dB | 81.6 dB | 79.0 dB | ota |
+| least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 80.4 MHz | 67.6 MHz | 99.1 MHz | ota |
+| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.83 us | 2.92 us | 2.76 us | bias_wake |
+| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7467 to 0.7510 us | 0.7474 to 0.7511 us | 0.7453 to 0.7514 us | ac |
+| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 0.83 codes | 0.74 codes | ac |
+| op-amp output common mode against vcm, sigma over ten samples (I3) | 5 mV at most | 2.57 mV | | | ota |
+| Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.43% and 0.85 mV | | | vcgen |
+| least differential loop phase margin | 55 deg at least | 98.5 deg | 101.6 deg | 95.2 deg | loop |
+| least common-mode loop phase margin | 45 deg at least | 70.3 deg | 73.1 deg | 67.2 deg | loop |
+| vcm buffer loop phase margin | 55 deg at least | 76.4 deg | 81.1 deg | 72.1 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -3.9 dB | -4.1 dB | -3.7 dB | loop |
-| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 597 uV rms, missed | | | noise |
-| THD (stretch) | -65 dB at most | -67.1 dB | -69.9 dB | -67.8 dB | thd |
+| output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 589 uV rms, missed | | | noise |
+| THD (stretch) | -65 dB at most | -67.3 dB | -69.3 dB | -68.1 dB | thd |
 
-Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7468 to 0.7527 us and the DC gain within -0.066 to +0.158 dB, and THD over five samples is -64.5 dB at worst. At ff devices, low passives, 3.6 V and -20 C, where the trim runs lowest, THD over five samples is -60.3 dB at worst (row thd_mismatch_cold). With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.10 to +0.12 dB at every corner (row dc_gain_dac_cm). The drift row trims at each corner's process with 27 C and 3.3 V, as a part is trimmed once in test, and then runs at both ends of the temperature and supply ranges with the code held.
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7467 to 0.7510 us and the DC gain within -0.036 to +0.099 dB, and THD over five samples is -61.8 dB at worst. At ff devices, low passives, 3.6 V and -20 C, where the trim runs lowest, THD over five samples is -58.9 dB at worst (row thd_mismatch_cold). With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.10 to +0.12 dB at every corner (row dc_gain_dac_cm). The drift rows trim at each corner's process and passives with 27 C and 3.3 V, as a part is trimmed once in test, and then run at -20 and 85 C, each at 3.0 and 3.6 V, with the code held. The held delay rises by 0 to 0.8% from its trimmed value over those four points, so the test target of 0.748 us centres it in the window. Active power at fast is 7.96 mW (supply bench in the same run), because the op-amps' current follows vcgen's core up with temperature and with fast devices and low passives, and the specification sets no limit there.
 
 ![Gain and group delay of the trimmed filter at each corner](doc/datasheet_ac.png)
 

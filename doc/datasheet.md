@@ -1,14 +1,15 @@
 # Bessel smoothing filter: datasheet
 
-The filter is a fourth-order Bessel lowpass with 0.75 us of group delay and a 450 kHz corner, for the excitation DAC of a bio-impedance patch. It is a fully differential R-MOSFET-C leapfrog on IHP SG13G2 sg13_hv devices at 3.0 to 3.6 V. A 6-bit trim code sets the delay to within 1% at every corner, a wake sequencer brings it from power-down to a settled output in about 3.6 us, and it draws 0.66 uA while asleep at the fast corner, most of it in the sequencer's standard cells.
+The filter is a fourth-order Bessel lowpass with 0.75 us of group delay and a 450 kHz corner, for the excitation DAC of a bio-impedance patch. It is a fully differential R-MOSFET-C leapfrog on IHP SG13G2 sg13_hv devices at 3.0 to 3.6 V. A 6-bit trim code, chosen once at test, sets the delay to within 1% at every corner and holds it there over temperature and supply, a wake sequencer brings it from power-down to a settled output in about 3.6 us, and it draws 0.66 uA while asleep at the fast corner, most of it in the sequencer's standard cells.
 
-Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a quad of triode NMOS devices whose gates sit on vc1 and vc2. vcgen makes vc1 and vc2 from a constant-gm core and a geometric rppd string, so the unit's resistance follows rppd and the trim code, not mobility or threshold. The trim moves vc1 and vc2 apart by 0.9% of Vc a code.
+Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a quad of triode NMOS devices whose gates sit on vc1 and vc2. vcgen makes vc1 and vc2 from a constant-gm core and a geometric rppd string, so the unit's resistance follows rppd and the trim code, not mobility or threshold. The op-amps take their bias from a copy of the same core, so their bandwidth holds over temperature, and with it the summing-node loading that the units' output conductance makes through it. The trim moves vc1 and vc2 apart by 0.9% of Vc a code.
 
 ```
  inp/inn ──[2 units]──► I1 (lossy, C1) ─► v1 ─► I2 (C2) ─► v2 ─► I3 (C3) ─► v3 ─► I4 (lossy, C4) ─► outp/outn
                           ▲   │  (loss unit)      ▲ │          ▲ │          ▲ │  (loss unit)
                           └─v2┘                   v1 v3        v2 v4        v3 v4
- ibias ─► bias (mirror, fast-charge, power-down) ─► op-amps, vcmbuf
+ ibias ─► bias (reference line, fast-charge, power-down) ─► vcmbuf
+ vcgen's core copy ─► bias (core line, fast-charge, power-down) ─► op-amps
  vcm ───► vcmbuf ─► vcgen (constant-gm core, replica, rppd string, muxes, followers) ─► vc1, vc2 to all units
  clk, rst_n, en ─► bessel_ctrl ─► pwr_on, fast_charge ─► level shifters ─► analog ; ready ◄─
  trim[5:0] ─► level shifters ─► vcgen muxes
@@ -31,72 +32,76 @@ Every resistor of the ladder is an R-MOSFET unit: two rppd resistors around a qu
 | vddd | supply | 1.08 to 1.32 V logic supply | |
 | vss | supply | ground | |
 
-The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, because it shifts the common mode of I1's summing nodes and so the resistance of I1's units. The trim takes out a fixed offset, but with the DAC 50 mV off vcm the delay's flatness below 400 kHz reaches 30.3 ns at tt and 35.7 ns at fast (both -50 mV), past the 25 ns of the flatness row, and 24.6 ns at slow (+50 mV) (ac bench at dac_cm_offset -0.05 and +0.05, in the sign-off run below). With the DAC 50 mV off vcm the DC gain row still holds, but the flatness row is only shown with the DAC at vcm, and the item is open in signoff/pending until a common-mode hold at I1's inputs is built. The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
+The DAC's common mode moves the delay by about 0.08% a millivolt away from vcm, because it shifts the common mode of I1's summing nodes and so the resistance of I1's units. The trim takes out a fixed offset, but with the DAC 50 mV off vcm the delay's flatness below 400 kHz reaches 29.1 ns at tt, 26.8 ns at slow and 30.3 ns at fast (all -50 mV), past the 25 ns of the flatness row (ac bench at dac_cm_offset -0.05 and +0.05, in the sign-off run below). With the DAC 50 mV off vcm the DC gain row still holds, but the flatness row is only shown with the DAC at vcm, and the item is open in signoff/pending until a common-mode hold at I1's inputs is built. The DAC is modelled as a 50 Ohm source a side in every bench. The DC gain row, taken from the DAC's own source, holds for a DAC output impedance of up to 500 Ohm a side with its common mode at vcm, and up to 200 Ohm with its common mode 50 mV away from vcm (ac bench at rdac of 250 and 500 Ohm, all three corners).
 
 ## Operation
 
-A rising en opens the sequencer's clock gate and releases its reset through a two-flop synchroniser. The sequencer then raises pwr_on and fast_charge together, drops fast_charge after 16 clocks (2 us at 8 MHz) and raises ready 29 clocks later. During the fast-charge phase the bias mirror and vcgen charge their nodes at a higher current, and the filter is settled within 1% about 3.6 us after the enable edge and ready rises another 2.3 to 2.4 us after that. A falling en resets every flop at once and closes the sequencer's clock gate, so while the clock runs on the logic draws its leakage and the gate's own clock load, 0.59 uA at the fast corner (supply bench).
+A rising en opens the sequencer's clock gate and releases its reset through a two-flop synchroniser. The sequencer then raises pwr_on and fast_charge together, drops fast_charge after 16 clocks (2 us at 8 MHz) and raises ready 29 clocks later. During the fast-charge phase the bias mirror and vcgen charge their nodes at a higher current, and the filter is settled within 1% 3.6 to 3.7 us after the enable edge and ready rises another 2.2 to 2.4 us after that. A falling en resets every flop at once and closes the sequencer's clock gate, so while the clock runs on the logic draws its leakage and the gate's own clock load, 0.59 uA at the fast corner (supply bench).
 
 ![Wake at tt: the output, en and ready](datasheet_wake.png)
 
-Active power is 5.28 mW at tt (row active_power) and 6.03 mW at fast, where the specification sets no limit (`signoff sim` of the supply bench at fast).
+Active power is 5.29 mW at tt (row active_power) and 7.96 mW at fast, where the specification sets no limit (supply bench at fast, in the sign-off run below). The op-amps' current follows vcgen's core, which rises with temperature and is highest with fast devices and low passives.
 
 In power-down every internal node of the analog macro is held at a rail, the op-amps, vcgen and the bias mirror draw no current, and the outputs are released. The power-down current counts every pin: both supplies, vcm, ibias, the inputs and the outputs' load.
 
 ## Trim
 
-The trim code is chosen once at test, at 27 C and 3.3 V. The 100 kHz group delay is measured at the code that halves the remaining range, from 0 to 63, until two neighbouring codes are left, and the nearer of those two to 0.75 us is kept. The delay falls as the code rises, by 0.85% to 0.94% a code, so half a step is under 0.5% at every corner. `benches/trim_search.ctl` does the same on the transistors, and `olegd/model.py` does it on the model.
+The trim code is chosen once at test, at 27 C and 3.3 V. The 100 kHz group delay is measured at the code that halves the remaining range, from 0 to 63, until two neighbouring codes are left, and the nearer of those two to 0.748 us is kept. The target sits 0.27% under 0.75 us, because a held code's delay rises by 0 to 0.8% as the part leaves 27 C and 3.3 V (see Drift at a fixed code), and the lower target centres the part in the 1% window. The delay falls as the code rises, by 0.85% to 0.94% a code, so half a step is under 0.5% at every corner. `benches/trim_search.ctl` does the same on the transistors, and `olegd/model.py` does it on the model.
 
 The corners trim at codes 13 (fast) to 57 (slow), and the crossings of process, passives and temperature at codes 10 to 57 (doc/model_records.md), which leaves six codes or more spare at each end. Mismatch moves the code further (see Mismatch below).
 
 ## Results
 
-Each row of the specification and of the project is listed below with its limit and its figure at the three corners. tt is tt devices at 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C. Every analog figure comes from the whole sign-off run (`signoff run signoff/bessel.toml`), with I2 simulated from its extracted layout and every other block from its xschem schematic with the kit's junction areas and estimated wire loads. "Other runs" are the mismatch samples at tt and the sweeps of the DAC's common mode. The table is written by `make datasheet-table` from that run's values file, here the run that `.ci/run` made on a clean clone of commit efd54d2. The logic's rows (ctrl and flow) have no process corner and stand in the tt column.
+Each row of the specification and of the project is listed below with its limit and its figure at the three corners. tt is tt devices at 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C. Every analog figure comes from the whole sign-off run (`signoff run signoff/bessel.toml`), with I2 simulated from its extracted layout and every other block from its xschem schematic with the kit's junction areas and estimated wire loads. "Other runs" are the mismatch samples and the sweeps of the DAC's common mode. The table is written by `make datasheet-table` from that run's values file, here the whole sign-off run of commit 9d130e5. The logic's rows (ctrl and flow) have no process corner and stand in the tt column.
 
 <!-- rows: generated by scripts/datasheet_table.py (make datasheet-table); edit the script, not the table -->
 | row | limit | tt | slow | fast | other runs | view |
 |---|---|---|---|---|---|---|
-| dc_gain_dac_cm | -0.2 to 0.2 dB |  |  |  | -0.1036 to 0.1236 over 6 runs | schematic with I2 extracted |
-| delay_mismatch_corners | 0.7425 to 0.7575 us |  |  |  | 0.747 to 0.7518 over 20 runs | schematic with I2 extracted |
-| thd_mismatch_cold | -55 dB at most |  |  |  | -62.09 to -60.33 over 5 runs | schematic with I2 extracted |
-| code_sigma_corners | 1.5 codes at most |  |  |  | 0.7285 to 0.9678 over 2 runs | schematic with I2 extracted |
+| dc_gain_dac_cm | -0.2 to 0.2 dB |  |  |  | -0.1038 to 0.1183 over 6 runs | schematic with I2 extracted |
+| held_delay_mismatch_low | 0.7425 to 0.7575 us |  |  |  | 0.7442 to 0.7512 over 20 runs | schematic with I2 extracted |
+| held_delay_mismatch_high | 0.7425 to 0.7575 us |  |  |  | 0.7481 to 0.7569 over 20 runs | schematic with I2 extracted |
+| held_delay_low | 0.7425 to 0.7575 us | 0.7466 | 0.7504 | 0.7479 |  | schematic with I2 extracted |
+| held_delay_high | 0.7425 to 0.7575 us | 0.7505 | 0.7531 | 0.7525 |  | schematic with I2 extracted |
+| delay_mismatch_corners | 0.7425 to 0.7575 us |  |  |  | 0.7453 to 0.7514 over 20 runs | schematic with I2 extracted |
+| thd_mismatch_cold | -55 dB at most |  |  |  | -61.84 to -58.9 over 5 runs | schematic with I2 extracted |
+| code_sigma_corners | 1.5 codes at most |  |  |  | 0.7417 to 0.8266 over 2 runs | schematic with I2 extracted |
 | unit_hd3 (stretch) | -65 dB at most | -61.6 |  |  |  | schematic with I2 extracted |
-| vc1_headroom (stretch) | 0.35 V at least | 0.7224 | 0.4176 | 0.9901 |  | schematic with I2 extracted |
-| vc2_overdrive (stretch) | 0.05 V at least | 0.07839 | 0.0792 | 0.07797 |  | schematic with I2 extracted |
-| fixed_code_drift | 2 % at most | 1.09 | 0.315 | 1.845 |  | schematic with I2 extracted |
-| ready_after_settle | 0 us at least | 2.312 | 2.284 | 2.388 |  | schematic with I2 extracted |
-| cm_kick | 5 % at most | 0.001291 | 0.001165 | 0.001016 |  | schematic with I2 extracted |
-| cgm_loop_gain | -3 dB at most | -3.934 | -4.113 | -3.739 |  | schematic with I2 extracted |
-| vcm_stability | 55 deg at least | 76.42 | 81.12 | 72.03 |  | schematic with I2 extracted |
-| cm_error | 10 mV at most | 2.235 | 2.271 | 2.501 |  | schematic with I2 extracted |
-| ota_dc_gain | 70 dB at least | 81.02 | 82.5 | 78.43 |  | schematic with I2 extracted |
-| ota_gbw | 30 MHz at least | 80.56 | 81.89 | 77.73 |  | schematic with I2 extracted |
-| vc_wake | 3 us at most | 2.835 | 2.926 | 2.75 |  | schematic with I2 extracted |
-| opamp_cm_mismatch | 5 mV at most |  |  |  | 3.724 to 3.724 over 1 runs | schematic with I2 extracted |
-| vc_mismatch | 0.005 at most |  |  |  | 0.004163 to 0.004163 over 1 runs | schematic with I2 extracted |
-| vc_mean_mismatch | 0.0015 V at most |  |  |  | 0.0008858 to 0.0008858 over 1 runs | schematic with I2 extracted |
-| delay | 0.7425 to 0.7575 us | 0.7529 | 0.7481 | 0.7487 |  | schematic with I2 extracted |
-| delay_flatness | 25 ns at most | 7.197 | 4.855 | 14.88 |  | schematic with I2 extracted |
-| dc_gain | -0.2 to 0.2 dB | 0.005109 | 0.0232 | -0.02751 |  | schematic with I2 extracted |
-| thd | -55 dB at most | -67.07 | -69.86 | -67.78 |  | schematic with I2 extracted |
-| wake | 10 us at most | 3.626 | 3.655 | 3.551 |  | schematic with I2 extracted |
-| active_power | 6 mW at most | 5.28 |  |  |  | schematic with I2 extracted |
-| sleep_current | 2 uA at most |  |  | 0.6652 |  | schematic with I2 extracted |
-| main_typical | 0.7425 to 0.7575 us | 0.7518 |  |  |  | schematic with I2 extracted |
-| main | 0.7425 to 0.7575 us | 0.7518 | 0.7478 | 0.7467 |  | schematic with I2 extracted |
-| dm_stability | 55 deg at least | 98.63 | 99.62 | 83.92 |  | schematic with I2 extracted |
-| cm_stability | 45 deg at least | 70.37 | 77.02 | 62.15 |  | schematic with I2 extracted |
-| delay_mismatch | 0.7425 to 0.7575 us |  |  |  | 0.7468 to 0.7527 over 10 runs | schematic with I2 extracted |
-| dc_gain_mismatch | -0.2 to 0.2 dB |  |  |  | -0.06625 to 0.1575 over 10 runs | schematic with I2 extracted |
-| thd_mismatch | -55 dB at most |  |  |  | -67.52 to -64.45 over 5 runs | schematic with I2 extracted |
-| model_agreement | 0.5 % at most | 0.0061 | 0.0042 | 0.0069 |  | model against the schematic with I2 extracted |
+| vc1_headroom (stretch) | 0.35 V at least | 0.7225 | 0.4153 | 0.9944 |  | schematic with I2 extracted |
+| vc2_overdrive (stretch) | 0.05 V at least | 0.07845 | 0.07741 | 0.08154 |  | schematic with I2 extracted |
+| fixed_code_drift | 2 % at most | 0.517 | 0.36 | 0.616 |  | schematic with I2 extracted |
+| ready_after_settle | 0 us at least | 2.293 | 2.208 | 2.357 |  | schematic with I2 extracted |
+| cm_kick | 5 % at most | 0.001287 | 0.001312 | 0.0008932 |  | schematic with I2 extracted |
+| cgm_loop_gain | -3 dB at most | -3.934 | -4.11 | -3.744 |  | schematic with I2 extracted |
+| vcm_stability | 55 deg at least | 76.41 | 81.06 | 72.11 |  | schematic with I2 extracted |
+| cm_error | 10 mV at most | 2.228 | 1.736 | 3.608 |  | schematic with I2 extracted |
+| ota_dc_gain | 70 dB at least | 81.01 | 81.64 | 78.98 |  | schematic with I2 extracted |
+| ota_gbw | 30 MHz at least | 80.37 | 67.62 | 99.14 |  | schematic with I2 extracted |
+| vc_wake | 3 us at most | 2.834 | 2.919 | 2.755 |  | schematic with I2 extracted |
+| opamp_cm_mismatch | 5 mV at most |  |  |  | 2.568 to 2.568 over 1 runs | schematic with I2 extracted |
+| vc_mismatch | 0.005 at most |  |  |  | 0.004322 to 0.004322 over 1 runs | schematic with I2 extracted |
+| vc_mean_mismatch | 0.0015 V at most |  |  |  | 0.000853 to 0.000853 over 1 runs | schematic with I2 extracted |
+| delay | 0.7425 to 0.7575 us | 0.7466 | 0.7465 | 0.7503 |  | schematic with I2 extracted |
+| delay_flatness | 25 ns at most | 6.424 | 5.003 | 10.86 |  | schematic with I2 extracted |
+| dc_gain | -0.2 to 0.2 dB | 0.005696 | 0.02142 | -0.02755 |  | schematic with I2 extracted |
+| thd | -55 dB at most | -67.29 | -69.34 | -68.11 |  | schematic with I2 extracted |
+| wake | 10 us at most | 3.646 | 3.731 | 3.581 |  | schematic with I2 extracted |
+| active_power | 6 mW at most | 5.293 |  |  |  | schematic with I2 extracted |
+| sleep_current | 2 uA at most |  |  | 0.6648 |  | schematic with I2 extracted |
+| main_typical | 0.7425 to 0.7575 us | 0.7456 |  |  |  | schematic with I2 extracted |
+| main | 0.7425 to 0.7575 us | 0.7456 | 0.746 | 0.7487 |  | schematic with I2 extracted |
+| dm_stability | 55 deg at least | 98.52 | 101.6 | 95.19 |  | schematic with I2 extracted |
+| cm_stability | 45 deg at least | 70.32 | 73.14 | 67.18 |  | schematic with I2 extracted |
+| delay_mismatch | 0.7425 to 0.7575 us |  |  |  | 0.7467 to 0.751 over 10 runs | schematic with I2 extracted |
+| dc_gain_mismatch | -0.2 to 0.2 dB |  |  |  | -0.03614 to 0.09926 over 10 runs | schematic with I2 extracted |
+| thd_mismatch | -55 dB at most |  |  |  | -66.83 to -61.84 over 5 runs | schematic with I2 extracted |
+| model_agreement | 0.5 % at most | 0.0041 | 0.0015 | 0.008 |  | model against the schematic with I2 extracted |
 | ctrl_bench | 0 at most | 0 |  |  |  | RTL in Icarus |
 | ctrl_reset | 0 at most | 0 |  |  |  | RTL in Icarus |
 | flow_setup | 0 ns at least | 98.94 |  |  |  | routed netlist, OpenROAD |
 | flow_hold | 0 ns at least | 0.1244 |  |  |  | routed netlist, OpenROAD |
 | flow_violations | 0 at most | 0 |  |  |  | routed netlist, OpenROAD |
-| thd_goal (stretch) | -65 dB at most | -67.07 | -69.86 | -67.78 |  | schematic with I2 extracted |
-| noise (stretch) | 200 uV rms at most | 596.8 |  |  |  | schematic with I2 extracted |
+| thd_goal (stretch) | -65 dB at most | -67.29 | -69.34 | -68.11 |  | schematic with I2 extracted |
+| noise (stretch) | 200 uV rms at most | 588.8 |  |  |  | schematic with I2 extracted |
 <!-- end of rows -->
 
 ![Gain and group delay at the three corners, against the ideal Bessel response](datasheet_ac.png)
@@ -107,24 +112,26 @@ The spectrum below is the THD bench's own transient at the corner with the worst
 
 ## Drift at a fixed code
 
-A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process at 27 C and 3.3 V, holds the code and runs at -20 and 85 C and at 3.0 and 3.6 V. The worst departure is in the table above (row fixed_code_drift, 2% at most). The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`). There the worst point is ff devices at 85 C and 3.0 V, where temperature and supply pull the same way, with 1.97% (1.20% for tt and 0.41% for ss devices). The op-amps' bandwidth falls as the part warms, and the units' output conductance turns into capacitance through it, so the hot end at ff devices sets the drift.
+A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process and passives at 27 C and 3.3 V, holds the code and runs at -20 and 85 C, each at 3.0 and 3.6 V. Held there, the delay stays within 0.7466 to 0.7531 us at the three corners and within 0.7442 to 0.7569 us over ten mismatch samples at slow and ten at fast (rows held_delay_low and held_delay_high and their mismatch forms), and it departs from its trimmed value by 0.62% at most (row fixed_code_drift). The departure is one-sided. The delay is lowest near 27 C, rises by about 0.35% toward both ends of the temperature range and by another 0.36% from 3.6 to 3.0 V, most of that from the core current's own rise with the supply. The test target of 0.748 us centres this rise in the window.
+
+Two terms set the drift, and each is held at its cause. At a fixed current the op-amps' bandwidth falls by 13.5% from 27 to 85 C, and the units' output conductance turns into summing-node capacitance through it. Biased from vcgen's core, whose current goes as 1/(K Rd^2), the op-amps keep their bandwidth at every process. At a held code the unit's Req falls with temperature, and the 3.5 units of rsil at the end of the core's resistor tilt it back. The model's grid over -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process is in doc/model_records.md (`make model-records`).
 
 ## Mismatch
 
-Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at every corner: codes 33 to 36 and 0.7468 to 0.7527 us at tt, 56 to 58 and 0.7473 to 0.7517 us at slow, and 12 to 14 and 0.7470 to 0.7518 us at fast (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). The code that the delay asks for spreads by 0.97 codes at slow and 0.73 at fast, inside the 1.5 codes that keep every sample inside the string at three sigma (row code_sigma_corners).
+Each mismatch sample is trimmed by the written procedure, so mismatch shows as a spread of the trimmed code rather than of the delay. Over ten fixed-seed samples every sample trims inside the delay row at every corner: codes 33 to 36 and 0.7467 to 0.7510 us at tt, 57 to 60 and 0.7474 to 0.7511 us at slow, and 8 to 10 and 0.7453 to 0.7514 us at fast (ac bench with ten samples, rows delay_mismatch and delay_mismatch_corners). The code that the delay asks for spreads by 0.83 codes at slow and 0.74 at fast, inside the 1.5 codes that keep every sample inside the string at three sigma (row code_sigma_corners).
 
-The spread is split between blocks by a mismatch budget in codes. The op-amps' CMFB holds each op-amp's output common mode to 3.7 mV rms of vcm over ten samples at tt (row opamp_cm_mismatch), and vcgen with its vcm buffer spreads Vc by 0.42% and the mean of vc1 and vc2 by 0.89 mV (rows vc_mismatch and vc_mean_mismatch). The model's yield record draws every block at every corner and crossing and puts the op-amps at 0.70 codes and vcgen at 0.55 codes at their worst corners, with 0.98 codes in all (doc/model_records.md).
+The spread is split between blocks by a mismatch budget in codes. The op-amps' CMFB holds each op-amp's output common mode to 2.6 mV rms of vcm over ten samples at tt (row opamp_cm_mismatch), and vcgen with its vcm buffer spreads Vc by 0.43% and the mean of vc1 and vc2 by 0.85 mV (rows vc_mismatch and vc_mean_mismatch). The model's yield record draws every block at every corner and crossing and puts the op-amps at 0.70 codes and vcgen at 0.55 codes at their worst corners, with 0.98 codes in all (doc/model_records.md). That record was made before the op-amps took their bias from vcgen's core and has not been made again since.
 
-THD is lowest where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the five samples trim at codes 9 to 12 and give -62.1 to -60.3 dB against the -55 dB row, led by the third harmonic (thd bench, row thd_mismatch_cold).
+THD is lowest where the trim runs lowest. At ff devices, low passives, 3.6 V and -20 C the five samples trim at codes 9 and 10 and give -61.8 to -58.9 dB against the -55 dB row, led by the third harmonic (thd bench, row thd_mismatch_cold).
 
 ## Noise
 
-Integrated output noise from 1 kHz to 1 MHz is 597 uV rms at tt (noise bench, from .noise of the whole filter), against the 200 uV stretch row. The model estimates 600 uV rms from .noise of one unit and one op-amp, and splits it (model bench, tt):
+Integrated output noise from 1 kHz to 1 MHz is 589 uV rms at tt (noise bench, from .noise of the whole filter), against the 200 uV stretch row. The model estimates 593 uV rms from .noise of one unit and one op-amp, and splits it (model bench, tt):
 
 | source | output noise, 1 kHz to 1 MHz |
 |---|---|
-| the four op-amps | 460 uV rms |
-| the eight units of I1 to I4 other than the inputs | 373 uV rms |
+| the four op-amps | 453 uV rms |
+| the eight units of I1 to I4 other than the inputs | 370 uV rms |
 | the two input units | 101 uV rms |
 
 A unit's noise current is 14.9 times the noise power of a plain pair of 100 kOhm rppd resistors (model bench, tt, at 100 kHz), close to its output conductance factor F of 13.5. The op-amps dominate because the same output conductance, about F/Req at every summing node, raises each op-amp's noise gain. Lowering F would cut both parts, at the cost of the unit's linearity and headroom. ngspice has no periodic noise analysis, and nothing in the filter is clocked while it runs, so .noise covers the filter in operation.

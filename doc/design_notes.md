@@ -114,6 +114,12 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 **The common-mode break of I2 was a dangling node in the drawn cell.** The extracted netlist is flat and names the op-amp's sense node xota_senp, so the source that the loop bench placed at xota.senp joined nothing, and the margin read "below one". The bench now names the extracted node.
 
+**A part trimmed at 27 C and 3.3 V left the 1% window at 85 C.** The drift row held only 2%, and the ac bench trims every corner again at its own temperature and supply. With the code held, the 100 kHz delay at 85 C and 3.3 V was 0.7611 us at tt and 0.7643 us at ff devices with low passives (+1.09% and +1.85%), and two fast mismatch samples moved by 2.00% and 2.10% (scratch copies of the drift deck, and the drift bench at fast with two samples). Two terms made it. I3's gain-bandwidth in place (|A| f at 1 MHz) fell by 13.5% from 27 to 85 C at every process, 84.5 to 73.1 MHz at tt, and the units' output conductance turns into summing-node capacitance through it. The unit's Req at a held code fell by 1.3% from 27 to 85 C and rose by 1.6% at -20 C (DC runs of vcgen with one unit at tt), which partly cancelled the first term. The loading's share depends on the trim code, so at 85 C it moved the delay by 1.9% at ss, 2.5% at tt and 3.1% at ff devices, and no tilt of Req alone could hold all three. With the op-amps' current raised until I3's bandwidth matched its 27 C value, the same decks gave -1.3% to -1.6% at 85 C and +1.9% at -20 C at all three processes, so a held bandwidth leaves a term that a tilt of Req can take out. A bias mirror degenerated in weak inversion gave only 1.08 times its current at 85 C, where the bandwidth needs 1.21 (scratch DC runs).
+
+vcgen's core current goes as 1/(K Rd^2), and it read 0.84 and 1.255 times its 27 C value at -20 and 85 C at every process. The op-amps now take their bias from a 20/10 copy of the core (MPO), through a second line of the bias mirror with its own filter, fast-charge short and clamps, and vcmbuf keeps the reference current. The Rd chain ends in 3.5 units of rsil, whose +3100 ppm/K tilts Req up with temperature: 3, 3.5 and 4 units gave held spans of 0 to 0.80%, 0 to 0.63% and -0.09 to 0.96% at ff (scratch drift decks with the core-fed bias). In the whole sign-off run the held delay then rose by 0 to 0.62% over the four ends at tt, slow and fast, and by -0.11 to 0.79% over the twenty mismatch samples. What is left is a bowl of about 0.35% at both ends of temperature and 0.36% between 3.0 and 3.6 V, most of it the core current's own rise with the supply. In this first attempt one fast sample of twenty trimmed 0.27% long at code 7 and reached 0.75787 us at 85 C and 3.0 V. The op-amps' current now spreads with process as the core does, so at ff devices, low passives and 85 C they draw about 40% more than at tt, and the cold fast THD samples lost 1.5 dB (-58.8 dB at worst).
+
+**The trim target is 0.748 us.** With the circuit above, a held code's delay only rises from its trimmed value, by 0 to 0.79% over the four ends of temperature and supply, while half a code step puts the trimmed value anywhere within 0.46% of the target. A target of 0.75 us therefore let a sample that trimmed long leave the window when hot, and in the second attempt a target 0.27% lower centres the rise. The search deck, the model and the code measure share it, and a test holds them equal. In the whole sign-off run of commit 9d130e5 every held delay lies within 0.7442 to 0.7569 us over the twenty samples at slow and fast and within 0.7466 to 0.7531 us at the three corners, and the corners trim to 0.7465 to 0.7503 us at their own temperature and supply. The corners' codes are 35, 59 and 9 at tt, slow and fast, where they were 34, 57 and 13.
+
 ## The model
 
 **The first cut of the model read the delay 1% short.** With every unit characterised with both sides at 1.2 V, the model's 100 kHz delay at code 34 was 0.7412 us against the transistors' 0.7485 us (tt). A check of each integrator's KCL against the filter's own node voltages showed each unit carrying 0.4% to 0.75% less current in place than the model gave it (probe sources in a scratch copy of the netlist, tt, code 34). The op-amps hold their outputs 2.9 mV below vcm, I1's summing node sits between that and the DAC's common mode, and 3 mV of common mode moves the quad's Req by about 0.6%, because it moves S and so Ga + Gb but not Ga - Gb. The model bench now reads the common modes from the filter's operating point and characterises each kind of unit where it sits: the input units between the DAC and I1's summing node, I1's other two units between the op-amp outputs and that node, and the rest between op-amp outputs and summing nodes. It also takes the coupling that the extracted I2 adds between each output and its summing node (16 fF a side). The model then agrees with the transistors to 0.003% at tt, 0.008% at slow and 0.003% at fast (model bench).
@@ -233,5 +239,7 @@ The clean-clone CI run of commit 0b6c47e with an empty HOME took 937 s on 8 core
 | model | delay_error_pct | tt, slow, fast | 0.0028, 0.0074, 0.0025 | 0.0028, 0.0074, 0.0025 | up to 131 | 71 to 81 |
 | noise | out_uvrms | tt | 555.6 | 555.6 | | 40 |
 | unit | hd3_db | tt | -57.79 | -57.79 | 87 | 43 |
+
+The held-delay rows add twenty drift runs over mismatch at slow and fast, each a trim search and four AC runs, about two and a half minutes apiece. The whole sign-off of bessel took 1799 s for its rows and 205 s for its planted faults on 8 cores (run of commit 9d130e5), against 761 s and 143 s before.
 
 The supply bench is still the longest single run, about 10 minutes, and starts 39 s into the rows. About 70% of its steps fall in the wake, most of them at the clock edges that the sequencer needs to count to ready.
