@@ -84,17 +84,10 @@ class Sheet:
     def text(self, x, y, body, size=0.3):
         self.lines.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def resistor(self, name, x, y, plus, minus, length):
+    def resistor(self, name, x, y, plus, minus, length, model="rppd", width=SEGMENT_W):
         self.lines.append(
-            f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={SEGMENT_W} l={length} "
-            f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
-        self.label(x, y - 30, plus, 1)
-        self.label(x, y + 30, minus, 1)
-
-    def silicide(self, name, x, y, plus, minus, length):
-        self.lines.append(
-            f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 {{name={name} w={RSIL_W} l={length} "
-            f"model=rsil body=vss spiceprefix=X b=0 m=1}}")
+            f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} w={width} l={length} "
+            f"model={model} body=vss spiceprefix=X b=0 m=1}}")
         self.label(x, y - 30, plus, 1)
         self.label(x, y + 30, minus, 1)
 
@@ -155,7 +148,8 @@ def schematic():
         column, row = divmod(k, 64)
         sheet.resistor(f"RD{k + 1}", (column + 6) * 200, 1200 + row * 100, chain[k], chain[k + 1], length)
     silicide_length = (SILICIDE_UNITS * UNIT_OHM - RSIL_HEAD_OHM) / RSIL_OHM_PER_UM
-    sheet.silicide("RDS", 1400, 1200, chain[-2], chain[-1], f"{round(silicide_length / 0.005) * 0.005:.3f}u")
+    sheet.resistor("RDS", 1400, 1200, chain[-2], chain[-1], f"{round(silicide_length / 0.005) * 0.005:.3f}u",
+                   model="rsil", width=RSIL_W)
 
     tree(sheet, "a", [vc1_node(c) for c in range(CODES)], "t1", 1200)
     tree(sheet, "b", [vc2_node(c) for c in range(CODES)], "t2", 4400)
