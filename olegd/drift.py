@@ -43,7 +43,7 @@ def departures(reference, delays):
 
 def held_range(reference, delays):
     """Least and largest delay of the held part, over the trim point and every case."""
-    departures(reference, delays)
+    departures(reference, delays)  # the same checks on every delay
     values = [reference, *delays.values()]
     return min(values), max(values)
 

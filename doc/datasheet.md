@@ -48,7 +48,7 @@ In power-down every internal node of the analog macro is held at a rail, the op-
 
 The trim code is chosen once at test, at 27 C and 3.3 V. The 100 kHz group delay is measured at the code that halves the remaining range, from 0 to 63, until two neighbouring codes are left, and the nearer of those two to 0.748 us is kept. The target sits 0.27% under 0.75 us, because a held code's delay rises by 0 to 0.8% as the part leaves 27 C and 3.3 V (see Drift at a fixed code), and the lower target centres the part in the 1% window. The delay falls as the code rises, by 0.85% to 0.94% a code, so half a step is under 0.5% at every corner. `benches/trim_search.ctl` does the same on the transistors, and `olegd/model.py` does it on the model.
 
-The corners trim at codes 13 (fast) to 57 (slow), and the crossings of process, passives and temperature at codes 10 to 57 (doc/model_records.md), which leaves six codes or more spare at each end. Mismatch moves the code further (see Mismatch below).
+The corners trim at codes 9 (fast) to 59 (slow), and the crossings of process, passives and temperature at codes 9 to 59 (doc/model_records.md), which leaves four codes or more spare at each end. Mismatch moves the code further (see Mismatch below).
 
 ## Results
 
@@ -114,7 +114,7 @@ The spectrum below is the THD bench's own transient at the corner with the worst
 
 A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process and passives at 27 C and 3.3 V, holds the code and runs at -20 and 85 C, each at 3.0 and 3.6 V. Held there, the delay stays within 0.7466 to 0.7531 us at the three corners and within 0.7442 to 0.7569 us over ten mismatch samples at slow and ten at fast (rows held_delay_low and held_delay_high and their mismatch forms), and it departs from its trimmed value by 0.62% at most (row fixed_code_drift). The departure is one-sided. The delay is lowest near 27 C, rises by about 0.35% toward both ends of the temperature range and by another 0.36% from 3.6 to 3.0 V, most of that from the core current's own rise with the supply. The test target of 0.748 us centres this rise in the window.
 
-Two terms set the drift, and each is held at its cause. At a fixed current the op-amps' bandwidth falls by 13.5% from 27 to 85 C, and the units' output conductance turns into summing-node capacitance through it. Biased from vcgen's core, whose current goes as 1/(K Rd^2), the op-amps keep their bandwidth at every process. At a held code the unit's Req falls with temperature, and the 3.5 units of rsil at the end of the core's resistor tilt it back. The model's grid over -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process is in doc/model_records.md (`make model-records`).
+Two terms set the drift, and each is held at its cause. At a fixed current the op-amps' bandwidth falls by 13.5% from 27 to 85 C, and the units' output conductance turns into summing-node capacitance through it. Biased from vcgen's core, whose current goes as 1/(K Rd^2), the op-amps keep their bandwidth at every process. At a held code the unit's Req falls with temperature, and the 3.5 units of rsil at the end of the core's resistor tilt it back. The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`), where every point lies between -0.17% and +0.62% of the trimmed delay, the largest at ff devices, 85 C and 3.0 V.
 
 ## Mismatch
 

@@ -240,6 +240,6 @@ The clean-clone CI run of commit 0b6c47e with an empty HOME took 937 s on 8 core
 | noise | out_uvrms | tt | 555.6 | 555.6 | | 40 |
 | unit | hd3_db | tt | -57.79 | -57.79 | 87 | 43 |
 
-The held-delay rows add twenty drift runs over mismatch at slow and fast, each a trim search and four AC runs, about two and a half minutes apiece. The whole sign-off of bessel took 1799 s for its rows and 205 s for its planted faults on 8 cores (run of commit 9d130e5), against 761 s and 143 s before.
+The held-delay rows add twenty drift runs over mismatch at slow and fast, each a trim search and four AC runs, about two and a half minutes apiece. The whole sign-off of bessel took 1799 s for its rows and 205 s for its planted faults on 8 cores (run of commit 9d130e5), against 761 s and 143 s in the clean-clone run of 0b6c47e.
 
 The supply bench is still the longest single run, about 10 minutes, and starts 39 s into the rows. About 70% of its steps fall in the wake, most of them at the clock edges that the sequencer needs to count to ready.

@@ -5,18 +5,20 @@ Run of 2026-12-25 14:43 UTC on commit f354635, 6 runs at a time. Every figure he
 
 ## Trim code at every corner and crossing
 
+This section was made again on its own, by the run of 2026-12-26 02:57 UTC on commit 9d130e5.
+
 The model bench at each corner, run as in CI: the model picks its code by the written procedure, and the transistors are searched and simulated at the model's code. I2 is extracted in every run.
 
 | corner | model code | transistor code | model delay (us) | transistor delay (us) | error (%) | model noise (uV rms) | note |
 |---|---|---|---|---|---|---|---|
-| tt | 34 | 34 | 0.75287 | 0.75291 | 0.0061 | 600.3 | typical corner: tt devices, 27 C, typical passives, 3.3 V |
-| fast | 13 | 13 | 0.74866 | 0.74871 | 0.0069 | 811.5 | fast corner: ff devices, 85 C, low passives, 3.6 V |
-| ss_hot_high_3v0 | 57 | 57 | 0.74781 | 0.74783 | 0.0026 | 524.3 | ss devices, 85 C, high passives, 3.0 V |
-| ss_hot_high_3v6 | 56 | 56 | 0.75285 | 0.75292 | 0.0082 | 531.2 | ss devices, 85 C, high passives, 3.6 V |
-| ff_cold_low_3v0 | 11 | 11 | 0.74771 | 0.74777 | 0.0081 | 663 | ff devices, -20 C, low passives, 3.0 V |
-| ff_cold_low_3v6 | 10 | 10 | 0.75179 | 0.75184 | 0.0068 | 668.8 | ff devices, -20 C, low passives, 3.6 V |
-| slow | 57 | 57 | 0.74809 | 0.74812 | 0.0042 | 442.3 | slow corner: ss devices, -20 C, high passives, 3.0 V |
-| ff_hot_low_3v0 | 13 | 13 | 0.75089 | 0.75095 | 0.0085 | 813.1 | ff devices, 85 C, low passives, 3.0 V |
+| tt | 35 | 35 | 0.7466 | 0.74663 | 0.0041 | 593.3 | typical corner: tt devices, 27 C, typical passives, 3.3 V |
+| fast | 9 | 9 | 0.75021 | 0.75028 | 0.008 | 806.9 | fast corner: ff devices, 85 C, low passives, 3.6 V |
+| ss_hot_high_3v0 | 59 | 59 | 0.74634 | 0.74637 | 0.0037 | 524.8 | ss devices, 85 C, high passives, 3.0 V |
+| ss_hot_high_3v6 | 58 | 58 | 0.75121 | 0.75123 | 0.0025 | 531.4 | ss devices, 85 C, high passives, 3.6 V |
+| ff_cold_low_3v0 | 10 | 10 | 0.74518 | 0.74523 | 0.0064 | 660.1 | ff devices, -20 C, low passives, 3.0 V |
+| ff_cold_low_3v6 | 9 | 9 | 0.74922 | 0.74926 | 0.0055 | 665.9 | ff devices, -20 C, low passives, 3.6 V |
+| slow | 59 | 59 | 0.74647 | 0.74648 | 0.0015 | 441.2 | slow corner: ss devices, -20 C, high passives, 3.0 V |
+| ff_hot_low_3v0 | 10 | 10 | 0.74559 | 0.74564 | 0.0065 | 798.9 | ff devices, 85 C, low passives, 3.0 V |
 
 Commands: `signoff sim crossings/crossings.toml model --corner tt --samples 0 -j 1 --out build/records/model_tt`; `signoff sim crossings/crossings.toml model --corner fast --samples 0 -j 1 --out build/records/model_fast`; `signoff sim crossings/crossings.toml model --corner ss_hot_high_3v0 --samples 0 -j 1 --out build/records/model_ss_hot_high_3v0`; `signoff sim crossings/crossings.toml model --corner ss_hot_high_3v6 --samples 0 -j 1 --out build/records/model_ss_hot_high_3v6`; `signoff sim crossings/crossings.toml model --corner ff_cold_low_3v0 --samples 0 -j 1 --out build/records/model_ff_cold_low_3v0`; `signoff sim crossings/crossings.toml model --corner ff_cold_low_3v6 --samples 0 -j 1 --out build/records/model_ff_cold_low_3v6`; `signoff sim crossings/crossings.toml model --corner slow --samples 0 -j 1 --out build/records/model_slow`; `signoff sim crossings/crossings.toml model --corner ff_hot_low_3v0 --samples 0 -j 1 --out build/records/model_ff_hot_low_3v0`
 
@@ -24,37 +26,39 @@ Every run of this section ran.
 
 ## Delay at a fixed code over temperature and supply
 
+This section was made again on its own, by the run of 2026-12-26 02:57 UTC on commit 9d130e5.
+
 Each process corner is trimmed by the model at 27 C and 3.3 V and the code is held. The table gives the model's 100 kHz delay at that code as a departure from its trimmed value, in percent. The model is characterised afresh at every point.
 
 ### tt
 
-Made by `signoff sim crossings/crossings.toml model_drift --corner tt --samples 0 -j 1 --out build/records/model_drift_tt` in 6.4 min (exit 0). Code 34, trimmed delay 0.75287 us, worst 1.204 %.
+Made by `signoff sim crossings/crossings.toml model_drift --corner tt --samples 0 -j 1 --out build/records/model_drift_tt` in 12.1 min (exit 0). Code 35, trimmed delay 0.7466 us, worst 0.516 %.
 
 | temperature | 3.0 V | 3.3 V | 3.6 V |
 |---|---|---|---|
-| -20 C | -0.006 | -0.174 | -0.342 |
-| 27 C | 0.152 | 0 | -0.159 |
-| 85 C | 1.204 | 1.092 | 0.932 |
+| -20 C | 0.399 | 0.229 | 0.055 |
+| 27 C | 0.154 | 0 | -0.162 |
+| 85 C | 0.516 | 0.391 | 0.232 |
 
 ### slow
 
-Made by `signoff sim crossings/crossings.toml model_drift --corner slow --samples 0 -j 1 --out build/records/model_drift_slow` in 6.6 min (exit 0). Code 56, trimmed delay 0.7516 us, worst 0.412 %.
+Made by `signoff sim crossings/crossings.toml model_drift --corner slow --samples 0 -j 1 --out build/records/model_drift_slow` in 11.8 min (exit 0). Code 58, trimmed delay 0.75042 us, worst 0.359 %.
 
 | temperature | 3.0 V | 3.3 V | 3.6 V |
 |---|---|---|---|
-| -20 C | 0.382 | 0.218 | 0.061 |
-| 27 C | 0.145 | 0 | -0.148 |
-| 85 C | 0.412 | 0.314 | 0.166 |
+| -20 C | 0.341 | 0.182 | 0.017 |
+| 27 C | 0.138 | 0 | -0.155 |
+| 85 C | 0.359 | 0.253 | 0.106 |
 
 ### fast
 
-Made by `signoff sim crossings/crossings.toml model_drift --corner fast --samples 0 -j 1 --out build/records/model_drift_fast` in 6.4 min (exit 0). Code 11, trimmed delay 0.75042 us, worst 1.971 %.
+Made by `signoff sim crossings/crossings.toml model_drift --corner fast --samples 0 -j 1 --out build/records/model_drift_fast` in 11.0 min (exit 0). Code 9, trimmed delay 0.74787 us, worst 0.619 %.
 
 | temperature | 3.0 V | 3.3 V | 3.6 V |
 |---|---|---|---|
-| -20 C | -0.361 | -0.535 | -0.711 |
-| 27 C | 0.158 | 0 | -0.174 |
-| 85 C | 1.971 | 1.842 | 1.668 |
+| -20 C | 0.542 | 0.362 | 0.181 |
+| 27 C | 0.166 | 0 | -0.168 |
+| 85 C | 0.619 | 0.477 | 0.314 |
 
 Every run of this section ran.
 
