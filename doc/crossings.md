@@ -3,7 +3,7 @@
 
 The sign-off holds every row at tt, slow and fast. The crossings below are the other ends of the specification's ranges, where process, passives and temperature pull the same way: each block's shortest bench is run once at each of them, outside CI, and every row that its bench carries is judged there, stretch rows and typical-only rows included. The corners are defined in crossings/crossings.toml. Each section names the cells simulated from their extracted layout, and the rest are schematics netlisted from xschem.
 
-Run of 2026-12-25 15:27 UTC, on commit efd54d2. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
+Run of 2026-12-26 02:57 UTC, on commit 9d130e5. The circuit is still being changed, so these figures are one run's record and move with the design; `make crossings` makes them again.
 
 | crossing | corner | missed |
 |---|---|---|
@@ -12,700 +12,702 @@ Run of 2026-12-25 15:27 UTC, on commit efd54d2. The circuit is still being chang
 | ff_cold_low_3v0 | ff devices, -20 C, low passives, 3.0 V | unit_hd3 (stretch row), thd_goal (stretch row) |
 | ff_cold_low_3v6 | ff devices, -20 C, low passives, 3.6 V | unit_hd3 (stretch row), thd_goal (stretch row) |
 | slow | slow corner: ss devices, -20 C, high passives, 3.0 V | unit_hd3 (stretch row) |
-| ff_hot_low_3v0 | ff devices, 85 C, low passives, 3.0 V | none |
+| ff_hot_low_3v0 | ff devices, 85 C, low passives, 3.0 V | unit_hd3 (stretch row) |
 | ff_cold_low_3v6, 5 samples | THD bench over mismatch | none |
 
 ## ss_hot_high_3v0
 
-ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 2.8 min (exit 1). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v0 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v0` in 5.2 min (exit 1). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.5725 |  |
-| vcgen | vcgen | vc2_code0 | 2.2762 |  |
-| vcgen | vcgen | vc_code0 | 0.29631 |  |
-| vcgen | vcgen | vc1_code32 | 2.6217 |  |
-| vcgen | vcgen | vc2_code32 | 2.227 |  |
-| vcgen | vcgen | vc_code32 | 0.39464 |  |
-| vcgen | vcgen | ov_mid | 0.33581 |  |
-| vcgen | vcgen | vc_trim | 0.40179 |  |
-| vcgen | vcgen | vc_mean_trim | 2.4243 |  |
-| vcgen | vcgen | vc1_code63 | 2.6852 |  |
-| vcgen | vcgen | vc2_code63 | 2.1634 |  |
-| vcgen | vcgen | vc_code63 | 0.52177 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.3148 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.88854 |  |
-| vcgen | vcgen | ov2_min | 0.07489 |  |
-| vcgen | vcgen | vt_quad | 0.88557 |  |
-| vcgen | vcgen | ov2_min_quad | 0.077854 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 282.04 |  |
-| vcgen | vcgen | replica_ua | 33.245 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.68878 |  |
-| ota | ota | opamp1_cm_offset_mv | -2.7516 |  |
-| ota | ota | opamp2_cm_offset_mv | -2.7591 |  |
-| ota | ota | opamp3_cm_offset_mv | -2.7562 |  |
-| ota | ota | opamp4_cm_offset_mv | -2.756 |  |
-| ota | ota | cm_offset_mv | -2.7562 |  |
-| ota | ota | gain_dc | 79.723..81.611 |  |
-| ota | ota | gain_1m | 62.679..65.72 |  |
-| ota | ota | opamp1_dc_gain_db | 81.612 |  |
-| ota | ota | opamp1_gbw_mhz | 64.823 |  |
-| ota | ota | opamp2_dc_gain_db | 81.609 |  |
-| ota | ota | opamp2_gbw_mhz | 62.861 |  |
-| ota | ota | opamp3_dc_gain_db | 81.607 |  |
-| ota | ota | opamp3_gbw_mhz | 65.721 |  |
-| ota | ota | opamp4_dc_gain_db | 79.723 |  |
-| ota | ota | opamp4_gbw_mhz | 62.679 |  |
-| ota | ota | dc_gain_db | 79.723 | ota_dc_gain |
-| ota | ota | gbw_mhz | 62.679 | ota_gbw |
-| rmos | unit | hd2_db | -239.56 |  |
-| rmos | unit | hd3_db | -64.545 | unit_hd3 |
-| rmos | unit | req_kohm | 102.91 |  |
-| bias | bias_wake | vd_final | 0.39464..0.39464 |  |
-| bias | bias_wake | i_final | -1.0182e-05 |  |
-| bias | bias_wake | idd_off | -4.1044e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.549e-06 |  |
-| bias | bias_wake | t_bias_settle | 8.8866e-07 |  |
-| bias | bias_wake | vd_release | 0.32613 |  |
-| bias | bias_wake | idd_off_na | 4.1044 |  |
-| bias | bias_wake | t_vd_settle_us | 3.049 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 1.049 |  |
-| bias | bias_wake | t_bias_after_fc_us | -1.6113 |  |
-| bias | bias_wake | release_err_pct | -17.36 |  |
-| bias | bias_wake | vr_final | 0.39464 |  |
-| bias | bias_wake | t_ramp_settle | 9.8353e-05 |  |
-| bias | bias_wake | ramp_settle_us | -1.6474 |  |
-| filter | ac | gd100 | 7.0829e-07..9.4326e-07 |  |
-| filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.75469 |  |
-| filter | ac | delay_above_us | 0.74105 |  |
-| filter | ac | delay_us | 0.74784 | delay |
-| filter | ac | delay_dev_ns | 5.2757 | delay_flatness |
-| filter | ac | dc_gain_db | 0.017147 | dc_gain |
-| filter | ac | source_loss_db | -0.013528 |  |
-| filter | ac | code_wanted | 56.682 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.3433e-07..9.8012e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 61 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75484 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74109 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74792 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 20.577 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.044704 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013617 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.698 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.1594e-07..9.0852e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75557 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74205 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74877 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 18.713 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.089763 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013423 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.818 |  |
-| filter | thd | gd100 | 7.0829e-07..9.4326e-07 |  |
-| filter | thd | code | 57 |  |
-| filter | thd | thd_db | -74.823 | thd, thd_goal |
-| filter | thd | hd2_db | -96.316 |  |
-| filter | thd | hd3_db | -74.856 |  |
+| vcgen | vcgen | vc1_code0 | 2.5677 |  |
+| vcgen | vcgen | vc2_code0 | 2.2795 |  |
+| vcgen | vcgen | vc_code0 | 0.28823 |  |
+| vcgen | vcgen | vc1_code32 | 2.6155 |  |
+| vcgen | vcgen | vc2_code32 | 2.2317 |  |
+| vcgen | vcgen | vc_code32 | 0.38388 |  |
+| vcgen | vcgen | ov_mid | 0.33513 |  |
+| vcgen | vcgen | vc_trim | 0.39083 |  |
+| vcgen | vcgen | vc_mean_trim | 2.4236 |  |
+| vcgen | vcgen | vc1_code63 | 2.6773 |  |
+| vcgen | vcgen | vc2_code63 | 2.1698 |  |
+| vcgen | vcgen | vc_code63 | 0.50755 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.32266 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.88846 |  |
+| vcgen | vcgen | ov2_min | 0.081329 |  |
+| vcgen | vcgen | vt_quad | 0.88564 |  |
+| vcgen | vcgen | ov2_min_quad | 0.084145 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 284.56 |  |
+| vcgen | vcgen | replica_ua | 32.342 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.69542 |  |
+| ota | ota | opamp1_cm_offset_mv | -3.0412 |  |
+| ota | ota | opamp2_cm_offset_mv | -3.0501 |  |
+| ota | ota | opamp3_cm_offset_mv | -3.0468 |  |
+| ota | ota | opamp4_cm_offset_mv | -3.0465 |  |
+| ota | ota | cm_offset_mv | -3.0468 |  |
+| ota | ota | gain_dc | 79.961..81.822 |  |
+| ota | ota | gain_1m | 67.29..70.378 |  |
+| ota | ota | opamp1_dc_gain_db | 81.822 |  |
+| ota | ota | opamp1_gbw_mhz | 69.465 |  |
+| ota | ota | opamp2_dc_gain_db | 81.819 |  |
+| ota | ota | opamp2_gbw_mhz | 67.323 |  |
+| ota | ota | opamp3_dc_gain_db | 81.817 |  |
+| ota | ota | opamp3_gbw_mhz | 70.378 |  |
+| ota | ota | opamp4_dc_gain_db | 79.962 |  |
+| ota | ota | opamp4_gbw_mhz | 67.29 |  |
+| ota | ota | dc_gain_db | 79.962 | ota_dc_gain |
+| ota | ota | gbw_mhz | 67.29 | ota_gbw |
+| rmos | unit | hd2_db | -244.04 |  |
+| rmos | unit | hd3_db | -64.109 | unit_hd3 |
+| rmos | unit | req_kohm | 105.24 |  |
+| bias | bias_wake | vd_final | 0.38388..0.38388 |  |
+| bias | bias_wake | i_final | -1.1018e-05 |  |
+| bias | bias_wake | idd_off | -4.1248e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.5682e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.6616e-06 |  |
+| bias | bias_wake | vd_release | 0.32212 |  |
+| bias | bias_wake | idd_off_na | 4.1248 |  |
+| bias | bias_wake | t_vd_settle_us | 3.0682 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 1.0682 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.16159 |  |
+| bias | bias_wake | release_err_pct | -16.089 |  |
+| bias | bias_wake | vr_final | 0.38388 |  |
+| bias | bias_wake | t_ramp_settle | 9.8343e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.6568 |  |
+| filter | ac | gd100 | 7.2005e-07..9.5668e-07 |  |
+| filter | ac | code | 59 |  |
+| filter | ac | delay_below_us | 0.75314 |  |
+| filter | ac | delay_above_us | 0.73968 |  |
+| filter | ac | delay_us | 0.74637 | delay |
+| filter | ac | delay_dev_ns | 5.1591 | delay_flatness |
+| filter | ac | dc_gain_db | 0.017804 | dc_gain |
+| filter | ac | source_loss_db | -0.013525 |  |
+| filter | ac | code_wanted | 58.758 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4642e-07..9.9357e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 63 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75323 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74642 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74642 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 19.658 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.044682 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013614 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 62.768 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.0864e-07..9.218e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 55 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75401 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74065 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.7473 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 19.194 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.091394 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013419 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 54.894 |  |
+| filter | thd | gd100 | 7.2005e-07..9.5668e-07 |  |
+| filter | thd | code | 59 |  |
+| filter | thd | thd_db | -74.888 | thd, thd_goal |
+| filter | thd | hd2_db | -96.591 |  |
+| filter | thd | hd3_db | -74.922 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0897629 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.044704 to 0.089763 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.545 dB (at most -65) at ss_hot_high_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0778545 V (at least 0.05) at ss_hot_high_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 79.7233 dB (at least 70) at ss_hot_high_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 62.6793 MHz (at least 30) at ss_hot_high_3v0 |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.747836 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.27568 ns (at most 25) at ss_hot_high_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0171472 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -74.8227 dB (at most -55) at ss_hot_high_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -74.8227 dB (at most -65) at ss_hot_high_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0913943 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 dac_cm_offset=0.05; 2 values from -0.044682 to 0.091394 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.1086 dB (at most -65) at ss_hot_high_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | missed on the schematic: 0.322665 V (at least 0.35) at ss_hot_high_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0841455 V (at least 0.05) at ss_hot_high_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 79.9615 dB (at least 70) at ss_hot_high_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 67.2896 MHz (at least 30) at ss_hot_high_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | missed on the schematic: 3.0682 us (at most 3) at ss_hot_high_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.746372 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.15911 ns (at most 25) at ss_hot_high_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0178037 dB (at least -0.2, at most 0.2) at ss_hot_high_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -74.8883 dB (at most -55) at ss_hot_high_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -74.8883 dB (at most -65) at ss_hot_high_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -64.545 dB (at most -65) at ss_hot_high_3v0
-- row vc1_headroom (stretch row), missed on the schematic: 0.3148 V (at least 0.35) at ss_hot_high_3v0
-- row vc_wake, missed on the schematic: 3.049 us (at most 3) at ss_hot_high_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -64.1086 dB (at most -65) at ss_hot_high_3v0
+- row vc1_headroom (stretch row), missed on the schematic: 0.322665 V (at least 0.35) at ss_hot_high_3v0
+- row vc_wake, missed on the schematic: 3.0682 us (at most 3) at ss_hot_high_3v0
 
 ## ss_hot_high_3v6
 
-ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ss devices, 85 C, high passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ss_hot_high_3v6 --samples 0 -j 2 --out build/crossings/ss_hot_high_3v6` in 5.0 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.5751 |  |
-| vcgen | vcgen | vc2_code0 | 2.2771 |  |
-| vcgen | vcgen | vc_code0 | 0.298 |  |
-| vcgen | vcgen | vc1_code32 | 2.6246 |  |
-| vcgen | vcgen | vc2_code32 | 2.2277 |  |
-| vcgen | vcgen | vc_code32 | 0.3969 |  |
-| vcgen | vcgen | ov_mid | 0.33755 |  |
-| vcgen | vcgen | vc_trim | 0.40409 |  |
-| vcgen | vcgen | vc_mean_trim | 2.4261 |  |
-| vcgen | vcgen | vc1_code63 | 2.6885 |  |
-| vcgen | vcgen | vc2_code63 | 2.1637 |  |
-| vcgen | vcgen | vc_code63 | 0.52479 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.91149 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.88857 |  |
-| vcgen | vcgen | ov2_min | 0.075156 |  |
-| vcgen | vcgen | vt_quad | 0.88558 |  |
-| vcgen | vcgen | ov2_min_quad | 0.078144 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 284.12 |  |
-| vcgen | vcgen | replica_ua | 33.576 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.70212 |  |
-| ota | ota | opamp1_cm_offset_mv | -2.5675 |  |
-| ota | ota | opamp2_cm_offset_mv | -2.573 |  |
-| ota | ota | opamp3_cm_offset_mv | -2.5703 |  |
-| ota | ota | opamp4_cm_offset_mv | -2.5701 |  |
-| ota | ota | cm_offset_mv | -2.5703 |  |
-| ota | ota | gain_dc | 79.777..81.666 |  |
-| ota | ota | gain_1m | 63.134..66.176 |  |
-| ota | ota | opamp1_dc_gain_db | 81.666 |  |
-| ota | ota | opamp1_gbw_mhz | 65.279 |  |
-| ota | ota | opamp2_dc_gain_db | 81.663 |  |
-| ota | ota | opamp2_gbw_mhz | 63.298 |  |
-| ota | ota | opamp3_dc_gain_db | 81.662 |  |
-| ota | ota | opamp3_gbw_mhz | 66.176 |  |
-| ota | ota | opamp4_dc_gain_db | 79.777 |  |
-| ota | ota | opamp4_gbw_mhz | 63.134 |  |
-| ota | ota | dc_gain_db | 79.777 | ota_dc_gain |
-| ota | ota | gbw_mhz | 63.134 | ota_gbw |
-| rmos | unit | hd2_db | -242.4 |  |
-| rmos | unit | hd3_db | -64.697 | unit_hd3 |
-| rmos | unit | req_kohm | 102.79 |  |
-| bias | bias_wake | vd_final | 0.3969 |  |
-| bias | bias_wake | i_final | -1.0261e-05 |  |
-| bias | bias_wake | idd_off | -5.0534e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.4604e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6404e-06 |  |
-| bias | bias_wake | vd_release | 0.39438 |  |
-| bias | bias_wake | idd_off_na | 5.0534 |  |
-| bias | bias_wake | t_vd_settle_us | 2.9604 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 0.96036 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.1404 |  |
-| bias | bias_wake | release_err_pct | -0.63324 |  |
-| bias | bias_wake | vr_final | 0.3969 |  |
-| bias | bias_wake | t_ramp_settle | 9.786e-05 |  |
-| bias | bias_wake | ramp_settle_us | -2.1402 |  |
-| filter | ac | gd100 | 7.0663e-07..9.4102e-07 |  |
-| filter | ac | code | 56 |  |
-| filter | ac | delay_below_us | 0.75985 |  |
-| filter | ac | delay_above_us | 0.74608 |  |
-| filter | ac | delay_us | 0.75292 | delay |
-| filter | ac | delay_dev_ns | 5.1734 | delay_flatness |
-| filter | ac | dc_gain_db | 0.016406 | dc_gain |
-| filter | ac | source_loss_db | -0.013532 |  |
-| filter | ac | code_wanted | 56.423 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.3251e-07..9.7768e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 60 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75993 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74606 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75296 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 21.606 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.045427 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01362 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 60.427 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.1435e-07..9.0648e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 53 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75388 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7404 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74711 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 18.62 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.089029 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.01343 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 52.57 |  |
-| filter | thd | gd100 | 7.0663e-07..9.4102e-07 |  |
-| filter | thd | code | 56 |  |
-| filter | thd | thd_db | -75.137 | thd, thd_goal |
-| filter | thd | hd2_db | -96.233 |  |
-| filter | thd | hd3_db | -75.172 |  |
+| vcgen | vcgen | vc1_code0 | 2.5702 |  |
+| vcgen | vcgen | vc2_code0 | 2.2804 |  |
+| vcgen | vcgen | vc_code0 | 0.28986 |  |
+| vcgen | vcgen | vc1_code32 | 2.6183 |  |
+| vcgen | vcgen | vc2_code32 | 2.2323 |  |
+| vcgen | vcgen | vc_code32 | 0.38605 |  |
+| vcgen | vcgen | ov_mid | 0.33683 |  |
+| vcgen | vcgen | vc_trim | 0.39305 |  |
+| vcgen | vcgen | vc_mean_trim | 2.4253 |  |
+| vcgen | vcgen | vc1_code63 | 2.6805 |  |
+| vcgen | vcgen | vc2_code63 | 2.1701 |  |
+| vcgen | vcgen | vc_code63 | 0.51045 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.91946 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.88848 |  |
+| vcgen | vcgen | ov2_min | 0.081605 |  |
+| vcgen | vcgen | vt_quad | 0.88564 |  |
+| vcgen | vcgen | ov2_min_quad | 0.084443 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 286.62 |  |
+| vcgen | vcgen | replica_ua | 32.658 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.70903 |  |
+| ota | ota | opamp1_cm_offset_mv | -2.8323 |  |
+| ota | ota | opamp2_cm_offset_mv | -2.8387 |  |
+| ota | ota | opamp3_cm_offset_mv | -2.8356 |  |
+| ota | ota | opamp4_cm_offset_mv | -2.8354 |  |
+| ota | ota | cm_offset_mv | -2.8356 |  |
+| ota | ota | gain_dc | 80.017..81.878 |  |
+| ota | ota | gain_1m | 67.82..70.91 |  |
+| ota | ota | opamp1_dc_gain_db | 81.878 |  |
+| ota | ota | opamp1_gbw_mhz | 69.997 |  |
+| ota | ota | opamp2_dc_gain_db | 81.876 |  |
+| ota | ota | opamp2_gbw_mhz | 67.834 |  |
+| ota | ota | opamp3_dc_gain_db | 81.874 |  |
+| ota | ota | opamp3_gbw_mhz | 70.91 |  |
+| ota | ota | opamp4_dc_gain_db | 80.017 |  |
+| ota | ota | opamp4_gbw_mhz | 67.82 |  |
+| ota | ota | dc_gain_db | 80.017 | ota_dc_gain |
+| ota | ota | gbw_mhz | 67.82 | ota_gbw |
+| rmos | unit | hd2_db | -243.66 |  |
+| rmos | unit | hd3_db | -64.257 | unit_hd3 |
+| rmos | unit | req_kohm | 105.1 |  |
+| bias | bias_wake | vd_final | 0.38605..0.38605 |  |
+| bias | bias_wake | i_final | -1.1107e-05 |  |
+| bias | bias_wake | idd_off | -5.0774e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.4714e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.5335e-06 |  |
+| bias | bias_wake | vd_release | 0.38389 |  |
+| bias | bias_wake | idd_off_na | 5.0774 |  |
+| bias | bias_wake | t_vd_settle_us | 2.9714 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.97144 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.033451 |  |
+| bias | bias_wake | release_err_pct | -0.5613 |  |
+| bias | bias_wake | vr_final | 0.38605 |  |
+| bias | bias_wake | t_ramp_settle | 9.788e-05 |  |
+| bias | bias_wake | ramp_settle_us | -2.1196 |  |
+| filter | ac | gd100 | 7.1824e-07..9.542e-07 |  |
+| filter | ac | code | 58 |  |
+| filter | ac | delay_below_us | 0.75806 |  |
+| filter | ac | delay_above_us | 0.74448 |  |
+| filter | ac | delay_us | 0.75123 | delay |
+| filter | ac | delay_dev_ns | 5.0317 | delay_flatness |
+| filter | ac | dc_gain_db | 0.017056 | dc_gain |
+| filter | ac | source_loss_db | -0.013529 |  |
+| filter | ac | code_wanted | 58.476 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4443e-07..9.9087e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 62 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.7581 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74443 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75123 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 20.602 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.045406 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013618 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 62.472 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.0695e-07..9.1953e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 55 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75219 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.73886 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74549 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 19.114 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.090637 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013425 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 54.623 |  |
+| filter | thd | gd100 | 7.1824e-07..9.542e-07 |  |
+| filter | thd | code | 58 |  |
+| filter | thd | thd_db | -75.339 | thd, thd_goal |
+| filter | thd | hd2_db | -96.508 |  |
+| filter | thd | hd3_db | -75.374 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0890292 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.045427 to 0.089029 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.6974 dB (at most -65) at ss_hot_high_3v6 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.911487 V (at least 0.35) at ss_hot_high_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0781439 V (at least 0.05) at ss_hot_high_3v6 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 79.7769 dB (at least 70) at ss_hot_high_3v6 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 63.1337 MHz (at least 30) at ss_hot_high_3v6 |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.96036 us (at most 3) at ss_hot_high_3v6 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.752918 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.17335 ns (at most 25) at ss_hot_high_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0164058 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -75.1366 dB (at most -55) at ss_hot_high_3v6 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -75.1366 dB (at most -65) at ss_hot_high_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.0906367 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 dac_cm_offset=0.05; 2 values from -0.045406 to 0.090637 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.2575 dB (at most -65) at ss_hot_high_3v6 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.91946 V (at least 0.35) at ss_hot_high_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0844434 V (at least 0.05) at ss_hot_high_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 80.0167 dB (at least 70) at ss_hot_high_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 67.8196 MHz (at least 30) at ss_hot_high_3v6 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.97144 us (at most 3) at ss_hot_high_3v6 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751233 us (at least 0.7425, at most 0.7575) at ss_hot_high_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.0317 ns (at most 25) at ss_hot_high_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.017056 dB (at least -0.2, at most 0.2) at ss_hot_high_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -75.3388 dB (at most -55) at ss_hot_high_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -75.3388 dB (at most -65) at ss_hot_high_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -64.6974 dB (at most -65) at ss_hot_high_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -64.2575 dB (at most -65) at ss_hot_high_3v6
 
 ## ff_cold_low_3v0
 
-ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v0 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v0` in 9.3 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4109 |  |
-| vcgen | vcgen | vc2_code0 | 2.2018 |  |
-| vcgen | vcgen | vc_code0 | 0.20909 |  |
-| vcgen | vcgen | vc1_code32 | 2.4457 |  |
-| vcgen | vcgen | vc2_code32 | 2.1671 |  |
-| vcgen | vcgen | vc_code32 | 0.27854 |  |
-| vcgen | vcgen | ov_mid | 0.26377 |  |
-| vcgen | vcgen | vc_trim | 0.28355 |  |
-| vcgen | vcgen | vc_mean_trim | 2.3064 |  |
-| vcgen | vcgen | vc1_code63 | 2.4899 |  |
-| vcgen | vcgen | vc2_code63 | 2.1229 |  |
-| vcgen | vcgen | vc_code63 | 0.36708 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.51007 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.84262 |  |
-| vcgen | vcgen | ov2_min | 0.080227 |  |
-| vcgen | vcgen | vt_quad | 0.8409 |  |
-| vcgen | vcgen | ov2_min_quad | 0.081948 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 241.61 |  |
-| vcgen | vcgen | replica_ua | 27.632 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.4108 |  |
-| ota | ota | opamp1_cm_offset_mv | -2.0472 |  |
-| ota | ota | opamp2_cm_offset_mv | -2.0532 |  |
-| ota | ota | opamp3_cm_offset_mv | -2.0499 |  |
-| ota | ota | opamp4_cm_offset_mv | -2.0498 |  |
-| ota | ota | cm_offset_mv | -2.0499 |  |
-| ota | ota | gain_dc | 81.674..83.203 |  |
-| ota | ota | gain_1m | 101.07..106.38 |  |
-| ota | ota | opamp1_dc_gain_db | 83.203 |  |
-| ota | ota | opamp1_gbw_mhz | 105.57 |  |
-| ota | ota | opamp2_dc_gain_db | 83.201 |  |
-| ota | ota | opamp2_gbw_mhz | 101.07 |  |
-| ota | ota | opamp3_dc_gain_db | 83.199 |  |
-| ota | ota | opamp3_gbw_mhz | 106.38 |  |
-| ota | ota | opamp4_dc_gain_db | 81.674 |  |
-| ota | ota | opamp4_gbw_mhz | 102.6 |  |
-| ota | ota | dc_gain_db | 81.674 | ota_dc_gain |
-| ota | ota | gbw_mhz | 101.07 | ota_gbw |
-| rmos | unit | hd2_db | -245.18 |  |
-| rmos | unit | hd3_db | -59.127 | unit_hd3 |
-| rmos | unit | req_kohm | 84.552 |  |
-| bias | bias_wake | vd_final | 0.27854..0.27854 |  |
-| bias | bias_wake | i_final | -1.0244e-05 |  |
-| bias | bias_wake | idd_off | -4.8573e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.2338e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6539e-06 |  |
-| bias | bias_wake | vd_release | 0.27841 |  |
-| bias | bias_wake | idd_off_na | 4.8573 |  |
-| bias | bias_wake | t_vd_settle_us | 2.7338 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 0.7338 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.15392 |  |
-| bias | bias_wake | release_err_pct | -0.046241 |  |
-| bias | bias_wake | vr_final | 0.27854 |  |
-| bias | bias_wake | t_ramp_settle | 9.8154e-05 |  |
-| bias | bias_wake | ramp_settle_us | -1.8461 |  |
-| filter | ac | gd100 | 6.2061e-07..7.545e-07 |  |
-| filter | ac | code | 11 |  |
-| filter | ac | delay_below_us | 0.7545 |  |
-| filter | ac | delay_above_us | 0.7411 |  |
-| filter | ac | delay_us | 0.74777 | delay |
-| filter | ac | delay_dev_ns | 10.053 | delay_flatness |
-| filter | ac | dc_gain_db | -0.0085084 | dc_gain |
-| filter | ac | source_loss_db | -0.016672 |  |
-| filter | ac | code_wanted | 10.668 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.5058e-07..7.5665e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 16 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75665 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74325 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74992 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 35.86 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10028 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01685 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 15.989 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.9314e-07..7.6002e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 5 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.76002 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.7465 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75324 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.604 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12105 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016442 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 5.4779 |  |
-| filter | thd | gd100 | 6.2061e-07..7.545e-07 |  |
-| filter | thd | code | 11 |  |
-| filter | thd | thd_db | -62.312 | thd, thd_goal |
-| filter | thd | hd2_db | -95.373 |  |
-| filter | thd | hd3_db | -62.315 |  |
+| vcgen | vcgen | vc1_code0 | 2.4135 |  |
+| vcgen | vcgen | vc2_code0 | 2.2 |  |
+| vcgen | vcgen | vc_code0 | 0.21348 |  |
+| vcgen | vcgen | vc1_code32 | 2.4489 |  |
+| vcgen | vcgen | vc2_code32 | 2.1646 |  |
+| vcgen | vcgen | vc_code32 | 0.28438 |  |
+| vcgen | vcgen | ov_mid | 0.26409 |  |
+| vcgen | vcgen | vc_trim | 0.2895 |  |
+| vcgen | vcgen | vc_mean_trim | 2.3068 |  |
+| vcgen | vcgen | vc1_code63 | 2.4941 |  |
+| vcgen | vcgen | vc2_code63 | 2.1194 |  |
+| vcgen | vcgen | vc_code63 | 0.37478 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.50587 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.84266 |  |
+| vcgen | vcgen | ov2_min | 0.076697 |  |
+| vcgen | vcgen | vt_quad | 0.84086 |  |
+| vcgen | vcgen | ov2_min_quad | 0.078494 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 253.7 |  |
+| vcgen | vcgen | replica_ua | 28.21 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.40882 |  |
+| ota | ota | opamp1_cm_offset_mv | -1.9436 |  |
+| ota | ota | opamp2_cm_offset_mv | -1.949 |  |
+| ota | ota | opamp3_cm_offset_mv | -1.946 |  |
+| ota | ota | opamp4_cm_offset_mv | -1.9459 |  |
+| ota | ota | cm_offset_mv | -1.946 |  |
+| ota | ota | gain_dc | 81.506..83.046 |  |
+| ota | ota | gain_1m | 97.316..102.43 |  |
+| ota | ota | opamp1_dc_gain_db | 83.046 |  |
+| ota | ota | opamp1_gbw_mhz | 101.64 |  |
+| ota | ota | opamp2_dc_gain_db | 83.045 |  |
+| ota | ota | opamp2_gbw_mhz | 97.316 |  |
+| ota | ota | opamp3_dc_gain_db | 83.043 |  |
+| ota | ota | opamp3_gbw_mhz | 102.43 |  |
+| ota | ota | opamp4_dc_gain_db | 81.506 |  |
+| ota | ota | opamp4_gbw_mhz | 98.695 |  |
+| ota | ota | dc_gain_db | 81.506 | ota_dc_gain |
+| ota | ota | gbw_mhz | 97.316 | ota_gbw |
+| rmos | unit | hd2_db | -247.45 |  |
+| rmos | unit | hd3_db | -59.432 | unit_hd3 |
+| rmos | unit | req_kohm | 83.152 |  |
+| bias | bias_wake | vd_final | 0.28438..0.28438 |  |
+| bias | bias_wake | i_final | -9.6247e-06 |  |
+| bias | bias_wake | idd_off | -4.8732e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.2266e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.5011e-06 |  |
+| bias | bias_wake | vd_release | 0.28429 |  |
+| bias | bias_wake | idd_off_na | 4.8732 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7266 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.72662 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.001078 |  |
+| bias | bias_wake | release_err_pct | -0.032808 |  |
+| bias | bias_wake | vr_final | 0.28438 |  |
+| bias | bias_wake | t_ramp_settle | 9.8121e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.8786 |  |
+| filter | ac | gd100 | 6.1266e-07..7.5197e-07 |  |
+| filter | ac | code | 10 |  |
+| filter | ac | delay_below_us | 0.75197 |  |
+| filter | ac | delay_above_us | 0.73857 |  |
+| filter | ac | delay_us | 0.74523 | delay |
+| filter | ac | delay_dev_ns | 10.408 | delay_flatness |
+| filter | ac | dc_gain_db | -0.0089677 | dc_gain |
+| filter | ac | source_loss_db | -0.016675 |  |
+| filter | ac | code_wanted | 9.5867 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4242e-07..7.5424e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 15 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75423 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74085 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74752 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 36.044 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10024 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016853 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.928 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.8546e-07..7.5737e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 4 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75737 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74386 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75058 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.345 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.1197 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016447 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 4.3812 |  |
+| filter | thd | gd100 | 6.1266e-07..7.5197e-07 |  |
+| filter | thd | code | 10 |  |
+| filter | thd | thd_db | -62.36 | thd, thd_goal |
+| filter | thd | hd2_db | -95.227 |  |
+| filter | thd | hd3_db | -62.363 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.121047 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=0.05; 2 values from -0.10028 to 0.12105 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.127 dB (at most -65) at ff_cold_low_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.51007 V (at least 0.35) at ff_cold_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.081948 V (at least 0.05) at ff_cold_low_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.6743 dB (at least 70) at ff_cold_low_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.067 MHz (at least 30) at ff_cold_low_3v0 |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.7338 us (at most 3) at ff_cold_low_3v0 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.747773 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.0525 ns (at most 25) at ff_cold_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00850839 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -62.3125 dB (at most -55) at ff_cold_low_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -62.3125 dB (at most -65) at ff_cold_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.119702 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 dac_cm_offset=0.05; 2 values from -0.10024 to 0.1197 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.4322 dB (at most -65) at ff_cold_low_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.505865 V (at least 0.35) at ff_cold_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0784941 V (at least 0.05) at ff_cold_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.5056 dB (at least 70) at ff_cold_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 97.3164 MHz (at least 30) at ff_cold_low_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.72661 us (at most 3) at ff_cold_low_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.745233 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.4082 ns (at most 25) at ff_cold_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00896767 dB (at least -0.2, at most 0.2) at ff_cold_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -62.3603 dB (at most -55) at ff_cold_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -62.3603 dB (at most -65) at ff_cold_low_3v0 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -59.127 dB (at most -65) at ff_cold_low_3v0
-- row thd_goal (stretch row), missed on the schematic: -62.3125 dB (at most -65) at ff_cold_low_3v0
+- row unit_hd3 (stretch row), missed on the schematic: -59.4322 dB (at most -65) at ff_cold_low_3v0
+- row thd_goal (stretch row), missed on the schematic: -62.3603 dB (at most -65) at ff_cold_low_3v0
 
 ## ff_cold_low_3v6
 
-ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 2.9 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, -20 C, low passives, 3.6 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_cold_low_3v6 --samples 0 -j 2 --out build/crossings/ff_cold_low_3v6` in 10.3 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4125 |  |
-| vcgen | vcgen | vc2_code0 | 2.2023 |  |
-| vcgen | vcgen | vc_code0 | 0.21022 |  |
-| vcgen | vcgen | vc1_code32 | 2.4474 |  |
-| vcgen | vcgen | vc2_code32 | 2.1674 |  |
-| vcgen | vcgen | vc_code32 | 0.28004 |  |
-| vcgen | vcgen | ov_mid | 0.26475 |  |
-| vcgen | vcgen | vc_trim | 0.28508 |  |
-| vcgen | vcgen | vc_mean_trim | 2.3074 |  |
-| vcgen | vcgen | vc1_code63 | 2.4919 |  |
-| vcgen | vcgen | vc2_code63 | 2.1229 |  |
-| vcgen | vcgen | vc_code63 | 0.36906 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 1.1081 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.84264 |  |
-| vcgen | vcgen | ov2_min | 0.080226 |  |
-| vcgen | vcgen | vt_quad | 0.8409 |  |
-| vcgen | vcgen | ov2_min_quad | 0.081962 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 243.67 |  |
-| vcgen | vcgen | replica_ua | 27.872 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.4174 |  |
-| ota | ota | opamp1_cm_offset_mv | -1.9375 |  |
-| ota | ota | opamp2_cm_offset_mv | -1.9423 |  |
-| ota | ota | opamp3_cm_offset_mv | -1.9392 |  |
-| ota | ota | opamp4_cm_offset_mv | -1.9391 |  |
-| ota | ota | cm_offset_mv | -1.9392 |  |
-| ota | ota | gain_dc | 81.736..83.264 |  |
-| ota | ota | gain_1m | 101.88..107.23 |  |
-| ota | ota | opamp1_dc_gain_db | 83.264 |  |
-| ota | ota | opamp1_gbw_mhz | 106.42 |  |
-| ota | ota | opamp2_dc_gain_db | 83.263 |  |
-| ota | ota | opamp2_gbw_mhz | 101.88 |  |
-| ota | ota | opamp3_dc_gain_db | 83.261 |  |
-| ota | ota | opamp3_gbw_mhz | 107.23 |  |
-| ota | ota | opamp4_dc_gain_db | 81.736 |  |
-| ota | ota | opamp4_gbw_mhz | 103.45 |  |
-| ota | ota | dc_gain_db | 81.736 | ota_dc_gain |
-| ota | ota | gbw_mhz | 101.88 | ota_gbw |
-| rmos | unit | hd2_db | -241.47 |  |
-| rmos | unit | hd3_db | -59.264 | unit_hd3 |
-| rmos | unit | req_kohm | 84.362 |  |
-| bias | bias_wake | vd_final | 0.28004..0.28004 |  |
-| bias | bias_wake | i_final | -1.0344e-05 |  |
-| bias | bias_wake | idd_off | -9.1053e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.2138e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.7317e-06 |  |
-| bias | bias_wake | vd_release | 0.28047 |  |
-| bias | bias_wake | idd_off_na | 9.1053 |  |
-| bias | bias_wake | t_vd_settle_us | 2.7138 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 0.71384 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.23172 |  |
-| bias | bias_wake | release_err_pct | 0.15451 |  |
-| bias | bias_wake | vr_final | 0.28004 |  |
-| bias | bias_wake | t_ramp_settle | 9.8519e-05 |  |
-| bias | bias_wake | ramp_settle_us | -1.4814 |  |
-| filter | ac | gd100 | 6.1848e-07..7.5861e-07 |  |
-| filter | ac | code | 10 |  |
-| filter | ac | delay_below_us | 0.75861 |  |
-| filter | ac | delay_above_us | 0.74514 |  |
-| filter | ac | delay_us | 0.75184 | delay |
-| filter | ac | delay_dev_ns | 10.611 | delay_flatness |
-| filter | ac | dc_gain_db | -0.0090708 | dc_gain |
-| filter | ac | source_loss_db | -0.016677 |  |
-| filter | ac | code_wanted | 10.272 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4825e-07..7.5388e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 16 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75388 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74054 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74718 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 35.282 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.099501 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016855 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 15.578 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 5.912e-07..7.5743e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 5 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75743 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74395 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.75067 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.542 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12016 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.01645 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 5.0987 |  |
-| filter | thd | gd100 | 6.1848e-07..7.5184e-07 |  |
-| filter | thd | code | 10 |  |
-| filter | thd | thd_db | -61.839 | thd, thd_goal |
-| filter | thd | hd2_db | -95.346 |  |
-| filter | thd | hd3_db | -61.841 |  |
+| vcgen | vcgen | vc1_code0 | 2.415 |  |
+| vcgen | vcgen | vc2_code0 | 2.2004 |  |
+| vcgen | vcgen | vc_code0 | 0.21462 |  |
+| vcgen | vcgen | vc1_code32 | 2.4507 |  |
+| vcgen | vcgen | vc2_code32 | 2.1648 |  |
+| vcgen | vcgen | vc_code32 | 0.28591 |  |
+| vcgen | vcgen | ov_mid | 0.26507 |  |
+| vcgen | vcgen | vc_trim | 0.29105 |  |
+| vcgen | vcgen | vc_mean_trim | 2.3077 |  |
+| vcgen | vcgen | vc1_code63 | 2.4961 |  |
+| vcgen | vcgen | vc2_code63 | 2.1193 |  |
+| vcgen | vcgen | vc_code63 | 0.37679 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 1.1039 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.84268 |  |
+| vcgen | vcgen | ov2_min | 0.076672 |  |
+| vcgen | vcgen | vt_quad | 0.84086 |  |
+| vcgen | vcgen | ov2_min_quad | 0.078485 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 255.82 |  |
+| vcgen | vcgen | replica_ua | 28.454 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.4154 |  |
+| ota | ota | opamp1_cm_offset_mv | -1.8426 |  |
+| ota | ota | opamp2_cm_offset_mv | -1.847 |  |
+| ota | ota | opamp3_cm_offset_mv | -1.8441 |  |
+| ota | ota | opamp4_cm_offset_mv | -1.844 |  |
+| ota | ota | cm_offset_mv | -1.8441 |  |
+| ota | ota | gain_dc | 81.569..83.109 |  |
+| ota | ota | gain_1m | 98.131..103.29 |  |
+| ota | ota | opamp1_dc_gain_db | 83.109 |  |
+| ota | ota | opamp1_gbw_mhz | 102.49 |  |
+| ota | ota | opamp2_dc_gain_db | 83.108 |  |
+| ota | ota | opamp2_gbw_mhz | 98.131 |  |
+| ota | ota | opamp3_dc_gain_db | 83.106 |  |
+| ota | ota | opamp3_gbw_mhz | 103.29 |  |
+| ota | ota | opamp4_dc_gain_db | 81.569 |  |
+| ota | ota | opamp4_gbw_mhz | 99.547 |  |
+| ota | ota | dc_gain_db | 81.569 | ota_dc_gain |
+| ota | ota | gbw_mhz | 98.131 | ota_gbw |
+| rmos | unit | hd2_db | -245.81 |  |
+| rmos | unit | hd3_db | -59.572 | unit_hd3 |
+| rmos | unit | req_kohm | 82.979 |  |
+| bias | bias_wake | vd_final | 0.28591..0.28591 |  |
+| bias | bias_wake | i_final | -9.7167e-06 |  |
+| bias | bias_wake | idd_off | -9.1247e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.2062e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.6559e-06 |  |
+| bias | bias_wake | vd_release | 0.28641 |  |
+| bias | bias_wake | idd_off_na | 9.1247 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7062 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.70618 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.15592 |  |
+| bias | bias_wake | release_err_pct | 0.17432 |  |
+| bias | bias_wake | vr_final | 0.28591 |  |
+| bias | bias_wake | t_ramp_settle | 9.8451e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.549 |  |
+| filter | ac | gd100 | 6.1052e-07..7.5602e-07 |  |
+| filter | ac | code | 9 |  |
+| filter | ac | delay_below_us | 0.75602 |  |
+| filter | ac | delay_above_us | 0.74255 |  |
+| filter | ac | delay_us | 0.74926 | delay |
+| filter | ac | delay_dev_ns | 10.968 | delay_flatness |
+| filter | ac | dc_gain_db | -0.0095095 | dc_gain |
+| filter | ac | source_loss_db | -0.01668 |  |
+| filter | ac | code_wanted | 9.187 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.4007e-07..7.5142e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 15 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75142 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.73809 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74472 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 35.44 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.099432 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016858 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 14.509 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.8351e-07..7.5473e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 4 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75473 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74127 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74797 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 17.294 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.11886 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016455 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 3.9948 |  |
+| filter | thd | gd100 | 6.1052e-07..7.4926e-07 |  |
+| filter | thd | code | 9 |  |
+| filter | thd | thd_db | -61.934 | thd, thd_goal |
+| filter | thd | hd2_db | -95.204 |  |
+| filter | thd | hd3_db | -61.936 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.12016 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=0.05; 2 values from -0.099501 to 0.12016 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.2642 dB (at most -65) at ff_cold_low_3v6 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 1.10808 V (at least 0.35) at ff_cold_low_3v6 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0819623 V (at least 0.05) at ff_cold_low_3v6 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.7361 dB (at least 70) at ff_cold_low_3v6 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 101.88 MHz (at least 30) at ff_cold_low_3v6 |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.71384 us (at most 3) at ff_cold_low_3v6 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.751837 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.6107 ns (at most 25) at ff_cold_low_3v6 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00907084 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -61.8394 dB (at most -55) at ff_cold_low_3v6 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -61.8394 dB (at most -65) at ff_cold_low_3v6 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.118855 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 dac_cm_offset=0.05; 2 values from -0.099432 to 0.11886 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -59.5718 dB (at most -65) at ff_cold_low_3v6 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 1.10386 V (at least 0.35) at ff_cold_low_3v6 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.078485 V (at least 0.05) at ff_cold_low_3v6 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.5689 dB (at least 70) at ff_cold_low_3v6 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 98.1314 MHz (at least 30) at ff_cold_low_3v6 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.70618 us (at most 3) at ff_cold_low_3v6 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.749261 us (at least 0.7425, at most 0.7575) at ff_cold_low_3v6 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.968 ns (at most 25) at ff_cold_low_3v6 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.00950948 dB (at least -0.2, at most 0.2) at ff_cold_low_3v6 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -61.934 dB (at most -55) at ff_cold_low_3v6 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | missed on the schematic: -61.934 dB (at most -65) at ff_cold_low_3v6 |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -59.2642 dB (at most -65) at ff_cold_low_3v6
-- row thd_goal (stretch row), missed on the schematic: -61.8394 dB (at most -65) at ff_cold_low_3v6
+- row unit_hd3 (stretch row), missed on the schematic: -59.5718 dB (at most -65) at ff_cold_low_3v6
+- row thd_goal (stretch row), missed on the schematic: -61.934 dB (at most -65) at ff_cold_low_3v6
 
 ## slow
 
-slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner slow --samples 0 -j 2 --out build/crossings/slow` in 2.3 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+slow corner: ss devices, -20 C, high passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner slow --samples 0 -j 2 --out build/crossings/slow` in 6.5 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.5063 |  |
-| vcgen | vcgen | vc2_code0 | 2.3057 |  |
-| vcgen | vcgen | vc_code0 | 0.20056 |  |
-| vcgen | vcgen | vc1_code32 | 2.5395 |  |
-| vcgen | vcgen | vc2_code32 | 2.2724 |  |
-| vcgen | vcgen | vc_code32 | 0.26714 |  |
-| vcgen | vcgen | ov_mid | 0.2535 |  |
-| vcgen | vcgen | vc_trim | 0.27197 |  |
-| vcgen | vcgen | vc_mean_trim | 2.406 |  |
-| vcgen | vcgen | vc1_code63 | 2.5824 |  |
-| vcgen | vcgen | vc2_code63 | 2.2296 |  |
-| vcgen | vcgen | vc_code63 | 0.35281 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.41763 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.95247 |  |
-| vcgen | vcgen | ov2_min | 0.077092 |  |
-| vcgen | vcgen | vt_quad | 0.95035 |  |
-| vcgen | vcgen | ov2_min_quad | 0.079204 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 204.31 |  |
-| vcgen | vcgen | replica_ua | 22.495 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.4829 |  |
-| ota | ota | opamp1_cm_offset_mv | -2.2641 |  |
-| ota | ota | opamp2_cm_offset_mv | -2.2709 |  |
-| ota | ota | opamp3_cm_offset_mv | -2.268 |  |
-| ota | ota | opamp4_cm_offset_mv | -2.2679 |  |
-| ota | ota | cm_offset_mv | -2.268 |  |
-| ota | ota | gain_dc | 82.502..84.272 |  |
-| ota | ota | gain_1m | 81.893..85.557 |  |
-| ota | ota | opamp1_dc_gain_db | 84.272 |  |
-| ota | ota | opamp1_gbw_mhz | 84.659 |  |
-| ota | ota | opamp2_dc_gain_db | 84.27 |  |
-| ota | ota | opamp2_gbw_mhz | 81.893 |  |
-| ota | ota | opamp3_dc_gain_db | 84.269 |  |
-| ota | ota | opamp3_gbw_mhz | 85.557 |  |
-| ota | ota | opamp4_dc_gain_db | 82.502 |  |
-| ota | ota | opamp4_gbw_mhz | 82.399 |  |
-| ota | ota | dc_gain_db | 82.502 | ota_dc_gain |
-| ota | ota | gbw_mhz | 81.893 | ota_gbw |
-| rmos | unit | hd2_db | -248.41 |  |
-| rmos | unit | hd3_db | -58.653 | unit_hd3 |
-| rmos | unit | req_kohm | 105.41 |  |
-| bias | bias_wake | vd_final | 0.26714..0.26714 |  |
-| bias | bias_wake | i_final | -1.0194e-05 |  |
-| bias | bias_wake | idd_off | -3.4423e-09 |  |
-| bias | bias_wake | t_vd_settle | 3.4262e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.5763e-06 |  |
-| bias | bias_wake | vd_release | 0.2673 |  |
-| bias | bias_wake | idd_off_na | 3.4423 |  |
-| bias | bias_wake | t_vd_settle_us | 2.9262 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 0.9262 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.076322 |  |
-| bias | bias_wake | release_err_pct | 0.062327 |  |
-| bias | bias_wake | vr_final | 0.26714 |  |
-| bias | bias_wake | t_ramp_settle | 9.8429e-05 |  |
-| bias | bias_wake | ramp_settle_us | -1.571 |  |
-| filter | ac | gd100 | 7.1732e-07..9.2886e-07 |  |
-| filter | ac | code | 57 |  |
-| filter | ac | delay_below_us | 0.75448 |  |
-| filter | ac | delay_above_us | 0.74183 |  |
-| filter | ac | delay_us | 0.74813 | delay |
-| filter | ac | delay_dev_ns | 4.8553 | delay_flatness |
-| filter | ac | dc_gain_db | 0.023205 | dc_gain |
-| filter | ac | source_loss_db | -0.01375 |  |
-| filter | ac | code_wanted | 56.703 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.4289e-07..9.7183e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 62 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75562 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74289 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74922 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 23.756 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.052393 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.01388 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 61.877 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 7.2968e-07..8.8853e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 52 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75454 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74197 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74822 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 24.629 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.12361 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013585 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 51.716 |  |
-| filter | thd | gd100 | 7.1732e-07..9.2886e-07 |  |
-| filter | thd | code | 57 |  |
-| filter | thd | thd_db | -69.857 | thd, thd_goal |
-| filter | thd | hd2_db | -95.138 |  |
-| filter | thd | hd3_db | -69.871 |  |
+| vcgen | vcgen | vc1_code0 | 2.5076 |  |
+| vcgen | vcgen | vc2_code0 | 2.3048 |  |
+| vcgen | vcgen | vc_code0 | 0.20289 |  |
+| vcgen | vcgen | vc1_code32 | 2.5413 |  |
+| vcgen | vcgen | vc2_code32 | 2.2711 |  |
+| vcgen | vcgen | vc_code32 | 0.27025 |  |
+| vcgen | vcgen | ov_mid | 0.25371 |  |
+| vcgen | vcgen | vc_trim | 0.27513 |  |
+| vcgen | vcgen | vc_mean_trim | 2.4062 |  |
+| vcgen | vcgen | vc1_code63 | 2.5847 |  |
+| vcgen | vcgen | vc2_code63 | 2.2277 |  |
+| vcgen | vcgen | vc_code63 | 0.35692 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.41534 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.95249 |  |
+| vcgen | vcgen | ov2_min | 0.075252 |  |
+| vcgen | vcgen | vt_quad | 0.95033 |  |
+| vcgen | vcgen | ov2_min_quad | 0.077408 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 212.59 |  |
+| vcgen | vcgen | replica_ua | 22.757 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.48192 |  |
+| ota | ota | opamp1_cm_offset_mv | -1.7315 |  |
+| ota | ota | opamp2_cm_offset_mv | -1.7357 |  |
+| ota | ota | opamp3_cm_offset_mv | -1.7339 |  |
+| ota | ota | opamp4_cm_offset_mv | -1.7337 |  |
+| ota | ota | cm_offset_mv | -1.7339 |  |
+| ota | ota | gain_dc | 81.643..83.491 |  |
+| ota | ota | gain_1m | 67.621..70.667 |  |
+| ota | ota | opamp1_dc_gain_db | 83.491 |  |
+| ota | ota | opamp1_gbw_mhz | 69.804 |  |
+| ota | ota | opamp2_dc_gain_db | 83.49 |  |
+| ota | ota | opamp2_gbw_mhz | 67.621 |  |
+| ota | ota | opamp3_dc_gain_db | 83.488 |  |
+| ota | ota | opamp3_gbw_mhz | 70.667 |  |
+| ota | ota | opamp4_dc_gain_db | 81.643 |  |
+| ota | ota | opamp4_gbw_mhz | 67.632 |  |
+| ota | ota | dc_gain_db | 81.643 | ota_dc_gain |
+| ota | ota | gbw_mhz | 67.621 | ota_gbw |
+| rmos | unit | hd2_db | -249.37 |  |
+| rmos | unit | hd3_db | -58.815 | unit_hd3 |
+| rmos | unit | req_kohm | 104.44 |  |
+| bias | bias_wake | vd_final | 0.27025..0.27025 |  |
+| bias | bias_wake | i_final | -7.7629e-06 |  |
+| bias | bias_wake | idd_off | -3.4573e-09 |  |
+| bias | bias_wake | t_vd_settle | 3.4193e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.5011e-06 |  |
+| bias | bias_wake | vd_release | 0.27053 |  |
+| bias | bias_wake | idd_off_na | 3.4573 |  |
+| bias | bias_wake | t_vd_settle_us | 2.9193 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.9193 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.001144 |  |
+| bias | bias_wake | release_err_pct | 0.10376 |  |
+| bias | bias_wake | vr_final | 0.27025 |  |
+| bias | bias_wake | t_ramp_settle | 9.8402e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.5983 |  |
+| filter | ac | gd100 | 7.2115e-07..9.4821e-07 |  |
+| filter | ac | code | 59 |  |
+| filter | ac | delay_below_us | 0.75299 |  |
+| filter | ac | delay_above_us | 0.74004 |  |
+| filter | ac | delay_us | 0.74648 | delay |
+| filter | ac | delay_dev_ns | 5.003 | delay_flatness |
+| filter | ac | dc_gain_db | 0.021417 | dc_gain |
+| filter | ac | source_loss_db | -0.013755 |  |
+| filter | ac | code_wanted | 58.765 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 7.5453e-07..9.9377e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 63 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.76116 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.75453 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75453 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 26.833 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.05347 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.013883 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 63.986 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 7.213e-07..9.0557e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 54 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75281 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.73999 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74637 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 22.942 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.11832 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.013593 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 53.745 |  |
+| filter | thd | gd100 | 7.2115e-07..9.4821e-07 |  |
+| filter | thd | code | 59 |  |
+| filter | thd | thd_db | -69.34 | thd, thd_goal |
+| filter | thd | hd2_db | -94.516 |  |
+| filter | thd | hd3_db | -69.353 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.12361 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.052393 to 0.12361 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -58.6526 dB (at most -65) at slow |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.417629 V (at least 0.35) at slow |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0792043 V (at least 0.05) at slow |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 82.5019 dB (at least 70) at slow |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 81.8934 MHz (at least 30) at slow |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.9262 us (at most 3) at slow |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.748125 us (at least 0.7425, at most 0.7575) at slow |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 4.85532 ns (at most 25) at slow |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0232048 dB (at least -0.2, at most 0.2) at slow |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -69.8567 dB (at most -55) at slow |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -69.8567 dB (at most -65) at slow |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: 0.118318 dB (at least -0.2, at most 0.2) at slow dac_cm_offset=0.05; 2 values from -0.05347 to 0.11832 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -58.8146 dB (at most -65) at slow |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.415339 V (at least 0.35) at slow |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0774082 V (at least 0.05) at slow |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 81.6432 dB (at least 70) at slow |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 67.6209 MHz (at least 30) at slow |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.9193 us (at most 3) at slow |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.74648 us (at least 0.7425, at most 0.7575) at slow |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 5.00296 ns (at most 25) at slow |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: 0.0214172 dB (at least -0.2, at most 0.2) at slow |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -69.3402 dB (at most -55) at slow |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -69.3402 dB (at most -65) at slow |
 
 What missed here:
 
-- row unit_hd3 (stretch row), missed on the schematic: -58.6526 dB (at most -65) at slow
+- row unit_hd3 (stretch row), missed on the schematic: -58.8146 dB (at most -65) at slow
 
 ## ff_hot_low_3v0
 
-ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 2.1 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
+ff devices, 85 C, low passives, 3.0 V. Made by `signoff sim crossings/crossings.toml vcgen ota unit bias_wake ac thd --corner ff_hot_low_3v0 --samples 0 -j 2 --out build/crossings/ff_hot_low_3v0` in 5.0 min (exit 0). Extracted layout: integ2. Every other cell is the schematic.
 
 | block | bench | figure | value | rows |
 |---|---|---|---|---|
-| vcgen | vcgen | vc1_code0 | 2.4881 |  |
-| vcgen | vcgen | vc2_code0 | 2.1746 |  |
-| vcgen | vcgen | vc_code0 | 0.31345 |  |
-| vcgen | vcgen | vc1_code32 | 2.5401 |  |
-| vcgen | vcgen | vc2_code32 | 2.1226 |  |
-| vcgen | vcgen | vc_code32 | 0.41752 |  |
-| vcgen | vcgen | ov_mid | 0.35081 |  |
-| vcgen | vcgen | vc_trim | 0.42506 |  |
-| vcgen | vcgen | vc_mean_trim | 2.3314 |  |
-| vcgen | vcgen | vc1_code63 | 2.6068 |  |
-| vcgen | vcgen | vc2_code63 | 2.0558 |  |
-| vcgen | vcgen | vc_code63 | 0.55095 |  |
-| vcgen | vcgen | vdd_minus_vc1 | 0.3932 | vc1_headroom |
-| vcgen | vcgen | vt_replica | 0.78054 |  |
-| vcgen | vcgen | ov2_min | 0.075317 |  |
-| vcgen | vcgen | vt_quad | 0.77793 |  |
-| vcgen | vcgen | ov2_min_quad | 0.07792 | vc2_overdrive |
-| vcgen | vcgen | supply_ua | 342.46 |  |
-| vcgen | vcgen | replica_ua | 41.604 |  |
-| vcgen | vcgen | vcmb_error_mv | -0.55182 |  |
-| ota | ota | opamp1_cm_offset_mv | -2.6189 |  |
-| ota | ota | opamp2_cm_offset_mv | -2.6258 |  |
-| ota | ota | opamp3_cm_offset_mv | -2.6223 |  |
-| ota | ota | opamp4_cm_offset_mv | -2.6221 |  |
-| ota | ota | cm_offset_mv | -2.6223 |  |
-| ota | ota | gain_dc | 78.381..80.008 |  |
-| ota | ota | gain_1m | 77.146..81.257 |  |
-| ota | ota | opamp1_dc_gain_db | 80.008 |  |
-| ota | ota | opamp1_gbw_mhz | 80.455 |  |
-| ota | ota | opamp2_dc_gain_db | 80.006 |  |
-| ota | ota | opamp2_gbw_mhz | 77.146 |  |
-| ota | ota | opamp3_dc_gain_db | 80.004 |  |
-| ota | ota | opamp3_gbw_mhz | 81.257 |  |
-| ota | ota | opamp4_dc_gain_db | 78.381 |  |
-| ota | ota | opamp4_gbw_mhz | 77.622 |  |
-| ota | ota | dc_gain_db | 78.381 | ota_dc_gain |
-| ota | ota | gbw_mhz | 77.146 | ota_gbw |
-| rmos | unit | hd2_db | -247.16 |  |
-| rmos | unit | hd3_db | -65.251 | unit_hd3 |
-| rmos | unit | req_kohm | 81.944 |  |
-| bias | bias_wake | vd_final | 0.41752..0.41752 |  |
-| bias | bias_wake | i_final | -1.0225e-05 |  |
-| bias | bias_wake | idd_off | -1.3194e-08 |  |
-| bias | bias_wake | t_vd_settle | 3.2893e-06 |  |
-| bias | bias_wake | t_bias_settle | 2.6159e-06 |  |
-| bias | bias_wake | vd_release | 0.37478 |  |
-| bias | bias_wake | idd_off_na | 13.194 |  |
-| bias | bias_wake | t_vd_settle_us | 2.7893 | vc_wake |
-| bias | bias_wake | t_vd_after_fc_us | 0.78928 |  |
-| bias | bias_wake | t_bias_after_fc_us | 0.1159 |  |
-| bias | bias_wake | release_err_pct | -10.238 |  |
-| bias | bias_wake | vr_final | 0.41752 |  |
-| bias | bias_wake | t_ramp_settle | 9.8133e-05 |  |
-| bias | bias_wake | ramp_settle_us | -1.8672 |  |
-| filter | ac | gd100 | 6.2756e-07..7.5807e-07 |  |
-| filter | ac | code | 13 |  |
-| filter | ac | delay_below_us | 0.75807 |  |
-| filter | ac | delay_above_us | 0.74389 |  |
-| filter | ac | delay_us | 0.75095 | delay |
-| filter | ac | delay_dev_ns | 15.201 | delay_flatness |
-| filter | ac | dc_gain_db | -0.02765 | dc_gain |
-| filter | ac | source_loss_db | -0.016427 |  |
-| filter | ac | code_wanted | 13.134 |  |
-| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.5321e-07..7.6007e-07 |  |
-| filter | ac | code (dac_cm_offset=-0.05) | 17 |  |
-| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.76007 |  |
-| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74584 |  |
-| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.75291 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 36.193 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10433 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016548 |  |
-| filter | ac | code_wanted (dac_cm_offset=-0.05) | 17.41 |  |
-| filter | ac | gd100 (dac_cm_offset=0.05) | 6.0386e-07..7.5672e-07 |  |
-| filter | ac | code (dac_cm_offset=0.05) | 9 |  |
-| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75672 |  |
-| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.74258 |  |
-| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74962 |  |
-| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 14.152 |  |
-| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.068514 | dc_gain_dac_cm |
-| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.016283 |  |
-| filter | ac | code_wanted (dac_cm_offset=0.05) | 8.9464 |  |
-| filter | thd | gd100 | 6.2756e-07..7.5807e-07 |  |
-| filter | thd | code | 13 |  |
-| filter | thd | thd_db | -68.214 | thd, thd_goal |
-| filter | thd | hd2_db | -95.994 |  |
-| filter | thd | hd3_db | -68.222 |  |
+| vcgen | vcgen | vc1_code0 | 2.4855 |  |
+| vcgen | vcgen | vc2_code0 | 2.1765 |  |
+| vcgen | vcgen | vc_code0 | 0.30899 |  |
+| vcgen | vcgen | vc1_code32 | 2.5368 |  |
+| vcgen | vcgen | vc2_code32 | 2.1252 |  |
+| vcgen | vcgen | vc_code32 | 0.41158 |  |
+| vcgen | vcgen | ov_mid | 0.35052 |  |
+| vcgen | vcgen | vc_trim | 0.41901 |  |
+| vcgen | vcgen | vc_mean_trim | 2.331 |  |
+| vcgen | vcgen | vc1_code63 | 2.6025 |  |
+| vcgen | vcgen | vc2_code63 | 2.0594 |  |
+| vcgen | vcgen | vc_code63 | 0.54311 |  |
+| vcgen | vcgen | vdd_minus_vc1 | 0.39745 | vc1_headroom |
+| vcgen | vcgen | vt_replica | 0.7805 |  |
+| vcgen | vcgen | ov2_min | 0.078949 |  |
+| vcgen | vcgen | vt_quad | 0.77797 |  |
+| vcgen | vcgen | ov2_min_quad | 0.081476 | vc2_overdrive |
+| vcgen | vcgen | supply_ua | 349.67 |  |
+| vcgen | vcgen | replica_ua | 41.012 |  |
+| vcgen | vcgen | vcmb_error_mv | -0.55536 |  |
+| ota | ota | opamp1_cm_offset_mv | -3.7972 |  |
+| ota | ota | opamp2_cm_offset_mv | -3.8096 |  |
+| ota | ota | opamp3_cm_offset_mv | -3.804 |  |
+| ota | ota | opamp4_cm_offset_mv | -3.8036 |  |
+| ota | ota | cm_offset_mv | -3.804 |  |
+| ota | ota | gain_dc | 78.929..80.476 |  |
+| ota | ota | gain_1m | 98.414..103.64 |  |
+| ota | ota | opamp1_dc_gain_db | 80.476 |  |
+| ota | ota | opamp1_gbw_mhz | 102.7 |  |
+| ota | ota | opamp2_dc_gain_db | 80.472 |  |
+| ota | ota | opamp2_gbw_mhz | 98.414 |  |
+| ota | ota | opamp3_dc_gain_db | 80.469 |  |
+| ota | ota | opamp3_gbw_mhz | 103.64 |  |
+| ota | ota | opamp4_dc_gain_db | 78.929 |  |
+| ota | ota | opamp4_gbw_mhz | 99.66 |  |
+| ota | ota | dc_gain_db | 78.929 | ota_dc_gain |
+| ota | ota | gbw_mhz | 98.414 | ota_gbw |
+| rmos | unit | hd2_db | -247.21 |  |
+| rmos | unit | hd3_db | -64.999 | unit_hd3 |
+| rmos | unit | req_kohm | 82.894 |  |
+| bias | bias_wake | vd_final | 0.41158..0.41158 |  |
+| bias | bias_wake | i_final | -1.3964e-05 |  |
+| bias | bias_wake | idd_off | -1.3251e-08 |  |
+| bias | bias_wake | t_vd_settle | 3.2983e-06 |  |
+| bias | bias_wake | t_bias_settle | 2.5363e-06 |  |
+| bias | bias_wake | vd_release | 0.37186 |  |
+| bias | bias_wake | idd_off_na | 13.251 |  |
+| bias | bias_wake | t_vd_settle_us | 2.7983 | vc_wake |
+| bias | bias_wake | t_vd_after_fc_us | 0.79827 |  |
+| bias | bias_wake | t_bias_after_fc_us | 0.036283 |  |
+| bias | bias_wake | release_err_pct | -9.6502 |  |
+| bias | bias_wake | vr_final | 0.41158 |  |
+| bias | bias_wake | t_ramp_settle | 9.8122e-05 |  |
+| bias | bias_wake | ramp_settle_us | -1.8777 |  |
+| filter | ac | gd100 | 6.0947e-07..7.5254e-07 |  |
+| filter | ac | code | 10 |  |
+| filter | ac | delay_below_us | 0.75254 |  |
+| filter | ac | delay_above_us | 0.73882 |  |
+| filter | ac | delay_us | 0.74564 | delay |
+| filter | ac | delay_dev_ns | 10.172 | delay_flatness |
+| filter | ac | dc_gain_db | -0.026525 | dc_gain |
+| filter | ac | source_loss_db | -0.016425 |  |
+| filter | ac | code_wanted | 9.6562 |  |
+| filter | ac | gd100 (dac_cm_offset=-0.05) | 6.3312e-07..7.5387e-07 |  |
+| filter | ac | code (dac_cm_offset=-0.05) | 14 |  |
+| filter | ac | delay_below_us (dac_cm_offset=-0.05) | 0.75387 |  |
+| filter | ac | delay_above_us (dac_cm_offset=-0.05) | 0.74013 |  |
+| filter | ac | delay_us (dac_cm_offset=-0.05) | 0.74696 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=-0.05) | 30.745 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=-0.05) | -0.10439 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=-0.05) | -0.016546 |  |
+| filter | ac | code_wanted (dac_cm_offset=-0.05) | 13.849 |  |
+| filter | ac | gd100 (dac_cm_offset=0.05) | 5.8754e-07..7.5173e-07 |  |
+| filter | ac | code (dac_cm_offset=0.05) | 6 |  |
+| filter | ac | delay_below_us (dac_cm_offset=0.05) | 0.75174 |  |
+| filter | ac | delay_above_us (dac_cm_offset=0.05) | 0.73804 |  |
+| filter | ac | delay_us (dac_cm_offset=0.05) | 0.74486 |  |
+| filter | ac | delay_dev_ns (dac_cm_offset=0.05) | 14.304 |  |
+| filter | ac | dc_gain_db (dac_cm_offset=0.05) | 0.071516 | dc_gain_dac_cm |
+| filter | ac | source_loss_db (dac_cm_offset=0.05) | -0.01628 |  |
+| filter | ac | code_wanted (dac_cm_offset=0.05) | 5.5401 |  |
+| filter | thd | gd100 | 6.0947e-07..7.5254e-07 |  |
+| filter | thd | code | 10 |  |
+| filter | thd | thd_db | -69.345 | thd, thd_goal |
+| filter | thd | hd2_db | -97.313 |  |
+| filter | thd | hd3_db | -69.353 |  |
 | filter | thd | input_vpp | 1.65 |  |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
-| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.104332 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.10433 to 0.068514 |
-| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | met on the schematic: -65.2509 dB (at most -65) at ff_hot_low_3v0 |
-| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.3932 V (at least 0.35) at ff_hot_low_3v0 |
-| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.0779198 V (at least 0.05) at ff_hot_low_3v0 |
-| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 78.3808 dB (at least 70) at ff_hot_low_3v0 |
-| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 77.1459 MHz (at least 30) at ff_hot_low_3v0 |
-| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.78928 us (at most 3) at ff_hot_low_3v0 |
-| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.750953 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
-| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 15.2008 ns (at most 25) at ff_hot_low_3v0 |
-| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0276504 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
-| thd | thd.thd_db | at most -55 dB | met on the schematic: -68.2144 dB (at most -55) at ff_hot_low_3v0 |
-| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -68.2144 dB (at most -65) at ff_hot_low_3v0 |
+| dc_gain_dac_cm | ac.dc_gain_db | -0.2 to 0.2 dB at dac_cm_offset = [-0.05, 0.05] | met on the schematic: -0.104392 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 dac_cm_offset=-0.05; 2 values from -0.10439 to 0.071516 |
+| unit_hd3 | unit.hd3_db | at most -65 dB (stretch) | missed on the schematic: -64.9991 dB (at most -65) at ff_hot_low_3v0 |
+| vc1_headroom | vcgen.vdd_minus_vc1 | at least 0.35 V (stretch) | met on the schematic: 0.397446 V (at least 0.35) at ff_hot_low_3v0 |
+| vc2_overdrive | vcgen.ov2_min_quad | at least 0.05 V (stretch) | met on the schematic: 0.081476 V (at least 0.05) at ff_hot_low_3v0 |
+| ota_dc_gain | ota.dc_gain_db | at least 70 dB | met on the schematic: 78.9292 dB (at least 70) at ff_hot_low_3v0 |
+| ota_gbw | ota.gbw_mhz | at least 30 MHz | met on the schematic: 98.4136 MHz (at least 30) at ff_hot_low_3v0 |
+| vc_wake | bias_wake.t_vd_settle_us | at most 3 us | met on the schematic: 2.79827 us (at most 3) at ff_hot_low_3v0 |
+| delay | ac.delay_us | 0.7425 to 0.7575 us | met on the schematic: 0.745642 us (at least 0.7425, at most 0.7575) at ff_hot_low_3v0 |
+| delay_flatness | ac.delay_dev_ns | at most 25 ns | met on the schematic: 10.1718 ns (at most 25) at ff_hot_low_3v0 |
+| dc_gain | ac.dc_gain_db | -0.2 to 0.2 dB | met on the schematic: -0.0265248 dB (at least -0.2, at most 0.2) at ff_hot_low_3v0 |
+| thd | thd.thd_db | at most -55 dB | met on the schematic: -69.3452 dB (at most -55) at ff_hot_low_3v0 |
+| thd_goal | thd.thd_db | at most -65 dB (stretch) | met on the schematic: -69.3452 dB (at most -65) at ff_hot_low_3v0 |
 
-Every bench ran and every row judged here was met.
+What missed here:
+
+- row unit_hd3 (stretch row), missed on the schematic: -64.9991 dB (at most -65) at ff_hot_low_3v0
 
 ## THD over mismatch at ff_cold_low_3v6
 
-The crossing with the highest nominal THD, over 5 fixed-seed mismatch samples. Made by `signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 --out build/crossings/ff_cold_low_3v6_thd_samples` in 5.4 min (exit 0).
+The crossing with the highest nominal THD, over 5 fixed-seed mismatch samples. Made by `signoff sim crossings/crossings.toml thd --corner ff_cold_low_3v6 --samples 5 -j 2 --out build/crossings/ff_cold_low_3v6_thd_samples` in 11.3 min (exit 0).
 
 | run | code | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| nominal | 10 | -61.8 | -95.3 | -61.8 |
-| sample 1 | 9 | -60.4 | -73.8 | -60.6 |
-| sample 2 | 10 | -62.1 | -76.9 | -62.2 |
-| sample 3 | 12 | -60.6 | -66.7 | -61.9 |
-| sample 4 | 10 | -60.3 | -68.4 | -61.1 |
-| sample 5 | 9 | -60.8 | -74.3 | -61.0 |
+| nominal | 9 | -61.9 | -95.2 | -61.9 |
+| sample 1 | 10 | -61.4 | -69.7 | -62.1 |
+| sample 2 | 10 | -61.8 | -73.6 | -62.1 |
+| sample 3 | 9 | -58.9 | -62.4 | -61.4 |
+| sample 4 | 10 | -61.2 | -67.6 | -62.4 |
+| sample 5 | 9 | -60.5 | -66.7 | -61.7 |
 
 Every run meets the THD row's -55 dB.
