@@ -106,4 +106,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 532c173, took 928 s on 8 cores (12 s for the build and tests, 898 s for bessel and 14 s for integ2, as `.ci/run` prints them) and ended SIGNOFF PASS for both configurations. The figures in the table come from the run of commit efd54d2 (888 s), and the later run gave the same figures. The project's own open items are listed in `signoff/pending`: the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well.
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit fefee09, took 1971 s on 8 cores (20 s for the build and tests, 1923 s for bessel and 20 s for integ2, as `.ci/run` prints them) and ended SIGNOFF PASS for both configurations. That is past the 30 minutes that CI aims at, because the held-delay rows add twenty drift runs over mismatch. The figures in the table come from the whole sign-off run of commit 9d130e5, and the clean-clone run gave the same values file. The project's own open items are listed in `signoff/pending`: the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well.
