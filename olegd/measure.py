@@ -13,7 +13,7 @@ from olegd import rawfile
 DELAY_AT_HZ = 100e3
 FLAT_BELOW_HZ = 400e3
 DC_BELOW_HZ = 100.0
-TARGET_US = 0.748              # as benches/trim_search.ctl
+TARGET_US = 0.748              # as benches/trim_search.ctl; the model takes it from here
 CODES = 64
 TRIM_KEYS = ("code", "delay_code_us", "delay_below_us", "delay_above_us")
 PINS = ("v(inp)", "v(inn)")

@@ -23,10 +23,10 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import integrate
 
-from olegd import rawfile
+from olegd import measure, rawfile
 from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit, trim_search
 
-TARGET = 0.748e-6              # as benches/trim_search.ctl
+TARGET = measure.TARGET_US * 1e-6
 CODES = 64
 DELAY_FREQUENCY = 100e3
 FIT_BAND = (10e3, 1e6)

@@ -61,7 +61,7 @@ C {lab_pin.sym} 880 -100 0 0 {name=l22 lab=pwr_on_b}
 C {lab_pin.sym} 920 -70 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -100 0 1 {name=l24 lab=vss}
 
-T {op-amp lines, 24/10 on the core's line (1.2 times its diode); 10 um long, so that the supply moves them by 0.5%} 0 80 0 0 0.2 0.2 {}
+T {op-amp lines, 24/10 on the core's line (1.2 times its diode); 10 um long, so that 3.0 to 3.6 V moves them by 0.4%} 0 80 0 0 0.2 0.2 {}
 T {vcmbuf line, a copy of the reference diode (10/4, ng=2)} 1100 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M10 l=10u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l30 lab=ibn0}
