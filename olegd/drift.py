@@ -1,10 +1,12 @@
 """Command bench: the delay at a fixed code over temperature and supply.
 
-    python3 -m olegd.drift
+    python3 -m olegd.drift            the corner's process and passives
+    python3 -m olegd.drift crossed    the corner's process with the other end's passives
 
-The filter is trimmed at the corner's process and passives with 27 C and 3.3 V, as a part is
-trimmed once in test, then run at that code at each end of the temperature range with each end
-of the supply range.
+The filter is trimmed at 27 C and 3.3 V, as a part is trimmed once in test, then run at that code
+at each end of the temperature range with each end of the supply range. The crossed form swaps the
+resistor and capacitor corners between wcs and bcs, so that the slow corner gives slow devices with
+low passives and the fast corner fast devices with high passives.
 """
 
 import os
@@ -17,6 +19,9 @@ TRIM = (27.0, 3.3)
 CASES = {"cold_low": (-20.0, 3.0), "cold_high": (-20.0, 3.6), "hot_low": (85.0, 3.0), "hot_high": (85.0, 3.6)}
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+PASSIVE_LINE = {kind: re.compile(rf"^(\.lib\s+\S*corner{kind.upper()}\.lib\s+{kind}_)(\w+)\s*$", re.MULTILINE)
+                for kind in ("res", "cap")}
+OTHER_END = {"wcs": "bcs", "bcs": "wcs"}
 
 
 def retarget(header, temp, vdd):
@@ -25,6 +30,19 @@ def retarget(header, temp, vdd):
         raise BenchError("the header must hold exactly one .temp line and one .param vdd line")
     header = TEMP_LINE.sub(f".temp {temp:g}", header)
     return VDD_LINE.sub(f".param vdd={vdd:g}", header)
+
+
+def cross_passives(header):
+    """The corner's header with its resistor and capacitor corners each moved to the other end."""
+    for kind, line in PASSIVE_LINE.items():
+        found = line.findall(header)
+        if len(found) != 1:
+            raise BenchError(f"the header must hold exactly one {kind} corner line, found {len(found)}")
+        end = found[0][1]
+        if end not in OTHER_END:
+            raise BenchError(f"{kind}_{end} has no other end to cross to")
+        header = line.sub(lambda match: match.group(1) + OTHER_END[match.group(2)], header)
+    return header
 
 
 def departures(reference, delays):
@@ -58,12 +76,17 @@ def one_number(text, name):
         raise BenchError(f"'{name} = {found[0]}' is not a number") from None
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["crossed"]):
+        print("usage: python3 -m olegd.drift [crossed]", file=sys.stderr)
+        return 2
     root = os.getcwd()
     try:
         folder, header_path, netlist = bench_environment()
         with open(header_path) as handle:
             corner_header = handle.read()
+        if argv[1:] == ["crossed"]:
+            corner_header = cross_passives(corner_header)
         spiceinit(folder)
 
         def header_at(name, temp, vdd):
@@ -96,4 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -76,3 +76,41 @@ def test_held_range_counts_the_trim_point():
 def test_held_range_of_bad_delays_fails(reference, delays):
     with pytest.raises(BenchError):
         drift.held_range(reference, delays)
+
+
+PASSIVES = """* slow
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.temp -20
+.param vdd=3.0
+"""
+
+
+def test_crossing_moves_resistors_and_capacitors_to_the_other_end_only():
+    text = drift.cross_passives(PASSIVES)
+    assert "cornerRES.lib res_bcs\n" in text and "cornerCAP.lib cap_bcs\n" in text
+    assert "res_wcs" not in text and "cap_wcs" not in text
+    assert "mos_ss" in text and "hbt_wcs" in text and ".temp -20" in text
+
+
+def test_crossing_from_low_passives_and_back():
+    low = PASSIVES.replace("res_wcs", "res_bcs").replace("cap_wcs", "cap_bcs")
+    text = drift.cross_passives(low)
+    assert "res_wcs" in text and "cap_wcs" in text and "res_bcs" not in text and "cap_bcs" not in text
+    assert drift.cross_passives(text) == low
+
+
+@pytest.mark.parametrize("broken", [PASSIVES.replace(".lib /kit/cornerRES.lib res_wcs\n", ""),
+                                    PASSIVES.replace(".lib /kit/cornerCAP.lib cap_wcs\n", ""),
+                                    PASSIVES.replace("res_wcs", "res_typ"),
+                                    PASSIVES + ".lib /kit/cornerCAP.lib cap_bcs\n"])
+def test_crossing_without_one_end_for_each_passive_fails(broken):
+    with pytest.raises(BenchError):
+        drift.cross_passives(broken)
+
+
+@pytest.mark.parametrize("argv", [["drift", "crosed"], ["drift", "crossed", "extra"]])
+def test_unknown_form_is_refused(argv):
+    assert drift.main(argv) == 2
