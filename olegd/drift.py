@@ -19,7 +19,8 @@ TRIM = (27.0, 3.3)
 CASES = {"cold_low": (-20.0, 3.0), "cold_high": (-20.0, 3.6), "hot_low": (85.0, 3.0), "hot_high": (85.0, 3.6)}
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
-PASSIVE_LINE = {kind: re.compile(rf"^(\.lib\s+\S*corner{kind.upper()}\.lib\s+{kind}_)(\w+)\s*$", re.MULTILINE)
+PASSIVE_LINE = {kind: re.compile(rf"^(\.lib\s+\S*corner{kind.upper()}\.lib\s+{kind}_)([a-z]+)(_mismatch)?\s*$",
+                                 re.MULTILINE)
                 for kind in ("res", "cap")}
 OTHER_END = {"wcs": "bcs", "bcs": "wcs"}
 
@@ -41,7 +42,7 @@ def cross_passives(header):
         end = found[0][1]
         if end not in OTHER_END:
             raise BenchError(f"{kind}_{end} has no other end to cross to")
-        header = line.sub(lambda match: match.group(1) + OTHER_END[match.group(2)], header)
+        header = line.sub(lambda match: match.group(1) + OTHER_END[match.group(2)] + (match.group(3) or ""), header)
     return header
 
 

@@ -102,7 +102,15 @@ def test_crossing_from_low_passives_and_back():
     assert drift.cross_passives(text) == low
 
 
+def test_crossing_keeps_a_mismatch_sample_drawn():
+    sample = PASSIVES.replace("res_wcs", "res_wcs_mismatch").replace("cap_wcs", "cap_wcs_mismatch")
+    text = drift.cross_passives(sample)
+    assert "cornerRES.lib res_bcs_mismatch\n" in text and "cornerCAP.lib cap_bcs_mismatch\n" in text
+    assert "res_wcs" not in text and "cap_wcs" not in text
+
+
 @pytest.mark.parametrize("broken", [PASSIVES.replace(".lib /kit/cornerRES.lib res_wcs\n", ""),
+                                    PASSIVES.replace("res_wcs", "res_wcs_extra"),
                                     PASSIVES.replace(".lib /kit/cornerCAP.lib cap_wcs\n", ""),
                                     PASSIVES.replace("res_wcs", "res_typ"),
                                     PASSIVES + ".lib /kit/cornerCAP.lib cap_bcs\n"])

@@ -110,41 +110,42 @@ C {lab_pin.sym} 880 -1100 0 0 {name=l50 lab=nd}
 C {lab_pin.sym} 920 -1070 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 920 -1100 0 1 {name=l52 lab=vss}
 T {feed reference: MNF sinks the diode MPF (28 uA), whose gate pf sets the replica feed, the follower loads
-and the boosts at the feeds' low overdrive} -100 -960 0 0 0.2 0.2 {}
+and the boosts. The pf devices are drawn wide for a low saturation voltage: at ss devices, low passives and 85 C
+the feed carries 65 uA and r leaves it 0.22 V at 3.0 V, against a saturation voltage of 0.20 V} -100 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -860 0 0 {name=MNF l=50u w=32.4u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -890 0 1 {name=l53 lab=pf}
 C {lab_pin.sym} 280 -860 0 0 {name=l54 lab=nd}
 C {lab_pin.sym} 320 -830 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 320 -860 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -860 0 0 {name=MPF l=10u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -860 0 0 {name=MPF l=10u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -890 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 480 -860 0 0 {name=l58 lab=pf}
 C {lab_pin.sym} 520 -830 0 1 {name=l59 lab=pf}
 C {lab_pin.sym} 520 -860 0 1 {name=l60 lab=vdd}
-T {replica feed, 44.8 uA: 13.4 uA for the string, the rest for the replica; length 10 um for matching to MPF} 700 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -860 0 0 {name=M3 l=10u w=640u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica feed, 44.8 uA: 13.4 uA for the string, the rest for the replica; 1280/10 at MPF's density} 700 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -860 0 0 {name=M3 l=10u w=1280u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -890 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 780 -860 0 0 {name=l62 lab=pf}
 C {lab_pin.sym} 820 -830 0 1 {name=l63 lab=r}
 C {lab_pin.sym} 820 -860 0 1 {name=l64 lab=vdd}
-T {follower loads, 7 uA each, as MPF} 1000 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -860 0 0 {name=M4 l=10u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower loads, 7 uA each, 200/10 at MPF's density} 1000 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -860 0 0 {name=M4 l=10u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -890 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 980 -860 0 0 {name=l66 lab=pf}
 C {lab_pin.sym} 1020 -830 0 1 {name=l67 lab=vc1}
 C {lab_pin.sym} 1020 -860 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -860 0 0 {name=M5 l=10u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -860 0 0 {name=M5 l=10u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -890 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1180 -860 0 0 {name=l70 lab=pf}
 C {lab_pin.sym} 1220 -830 0 1 {name=l71 lab=vc2}
 C {lab_pin.sym} 1220 -860 0 1 {name=l72 lab=vdd}
-T {fast-charge boost, 28 uA each while pgb follows pf} 1400 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -860 0 0 {name=M6 l=10u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast-charge boost, 28 uA each while pgb follows pf, as MPF} 1400 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -860 0 0 {name=M6 l=10u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -890 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1380 -860 0 0 {name=l74 lab=pgb}
 C {lab_pin.sym} 1420 -830 0 1 {name=l75 lab=vc1}
 C {lab_pin.sym} 1420 -860 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -860 0 0 {name=M7 l=10u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -860 0 0 {name=M7 l=10u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -890 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1580 -860 0 0 {name=l78 lab=pgb}
 C {lab_pin.sym} 1620 -830 0 1 {name=l79 lab=vc2}
@@ -349,7 +350,7 @@ C {lab_pin.sym} 780 620 0 0 {name=lwMRYg lab=pwr_on_b}
 C {lab_pin.sym} 820 650 0 1 {name=lwMRYs lab=vss}
 C {lab_pin.sym} 820 620 0 1 {name=lwMRYb lab=vss}
 T {MQF is a tenth of MPF; MQN 4% narrower than a tenth of MNF, so that x rises just before pf is home} -100 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MQF l=10u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MQF l=10u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=lwMQFd lab=vdd}
 C {lab_pin.sym} -20 820 0 0 {name=lwMQFg lab=pf}
 C {lab_pin.sym} 20 850 0 1 {name=lwMQFs lab=x}
