@@ -396,3 +396,8 @@ another run.
      - high
      - Op-amps biased from vcgen's core, Rd ends in rsil, trim target 0.748 us.
      - drift bench, held-delay rows: 0.7442 to 0.7569 us.
+   * - 45
+     - Slow devices with low passives, trimmed at 27 C and 3.3 V, left the 1% window at 85 C and 3.0 V.
+     - high
+     - vcgen's pf sources are twice as wide.
+     - drift_crossed bench, held_delay_crossed rows: 0.7465 to 0.7526 us.

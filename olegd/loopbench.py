@@ -12,10 +12,10 @@ import sys
 from olegd import loop, nodeset, rawfile
 from olegd.logicbench import BenchError, bench_environment, flatten, run_deck, spiceinit
 
-# Thermal nodes of the kit's resistors, which self-heating leaves unused, and vcgen's string with
-# its tap mux, whose nodes follow from the string's ends. ngspice pays for each nodeset with a pass
-# over every node at each held iteration, so these 900-odd nodes would cost more than they save.
-LEAVE_OUT = (r"\.dt$", r"^xdut\.xvcgen\.x1\.")
+# Thermal nodes of the kit's resistors, which self-heating leaves unused. vcgen's string and its tap
+# muxes are held too: without them Newton needed gmin stepping at fast (25 s an operating point
+# against 8 s with them).
+LEAVE_OUT = (r"\.dt$",)
 
 
 def main():

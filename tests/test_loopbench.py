@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 @pytest.mark.parametrize("node, left_out", [
     ("xdut.xbias.xr1.dt", True),
-    ("xdut.xvcgen.x1.s17", True),
+    ("xdut.xvcgen.x1.s17", False),
     ("xdut.xvcgen.x1.xr3.dt", True),
     ("xdut.xvcgen.ma_1", False),
     ("xdut.xvcgen.top", False),

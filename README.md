@@ -46,40 +46,41 @@ The trim code is chosen at test, at 27 C and 3.3 V, as the nearer of the two nei
 
 ## Results
 
-Every figure is from the whole sign-off run of commit 9d130e5 (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
+Every figure is from the whole sign-off run of commit 7fe0187 (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), except the loop rows, which come from `signoff sim signoff/bessel.toml loop` at each corner once the loop bench held vcgen's string in its nodesets too, with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7466 us (code 35) | 0.7465 us (code 59) | 0.7503 us (code 9) | ac |
-| delay departure below 400 kHz | 25 ns at most | 6.4 ns | 5.0 ns | 10.9 ns | ac |
+| group delay at 100 kHz after trim | 0.7425 to 0.7575 us | 0.7469 us (code 35) | 0.7467 us (code 59) | 0.7507 us (code 9) | ac |
+| delay departure below 400 kHz | 25 ns at most | 6.5 ns | 5.0 ns | 10.9 ns | ac |
 | DC gain from the DAC source | -0.2 to 0.2 dB | +0.01 dB | +0.02 dB | -0.03 dB | ac |
 | THD, 100 kHz, 1.65 Vpp differential | -55 dB at most | -67.3 dB | -69.3 dB | -68.1 dB | thd |
-| settling from the enable edge | 10 us at most | 3.65 us | 3.73 us | 3.58 us | wake |
-| ready after the output has settled | 0 us at least | 2.29 us | 2.21 us | 2.36 us | wake |
-| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7456 us | 0.7460 us | 0.7487 us | main |
-| delay of a part trimmed at 27 C and 3.3 V, code held at -20 and 85 C each at 3.0 and 3.6 V | 0.7425 to 0.7575 us | 0.7466 to 0.7505 us | 0.7504 to 0.7531 us | 0.7479 to 0.7525 us | drift |
-| the same, ten mismatch samples at slow and ten at fast | 0.7425 to 0.7575 us | | 0.7442 to 0.7569 us over the twenty | | drift |
-| delay drift at a fixed code from its trimmed value | 2% at most | 0.52% | 0.36% | 0.62% | drift |
+| settling from the enable edge | 10 us at most | 3.65 us | 3.71 us | 3.58 us | wake |
+| ready after the output has settled | 0 us at least | 2.29 us | 2.23 us | 2.35 us | wake |
+| tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7459 us | 0.7463 us | 0.7491 us | main |
+| delay of a part trimmed at 27 C and 3.3 V, code held at -20 and 85 C each at 3.0 and 3.6 V | 0.7425 to 0.7575 us | 0.7469 to 0.7511 us | 0.7507 to 0.7537 us | 0.7483 to 0.7531 us | drift |
+| the same, ten mismatch samples at slow and ten at fast | 0.7425 to 0.7575 us | | 0.7444 to 0.7565 us over the twenty | | drift |
+| the same at the crossings: slow devices with low passives, fast devices with high passives | 0.7425 to 0.7575 us | | 0.7488 to 0.7526 us (code 12) | 0.7465 to 0.7506 us (code 56) | drift_crossed |
+| delay drift at a fixed code from its trimmed value | 2% at most | 0.56% | 0.40% | 0.65% | drift |
 | active power | 6 mW at most | 5.29 mW | | | supply |
-| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.004% | 0.002% | 0.008% | model |
+| model against transistors, 100 kHz delay at the model's code | 0.5% at most | 0.004% | 0.001% | 0.008% | model |
 | sequencer testbench mismatches, unknown outputs after reset | 0 | 0, 0 | | | ctrl |
 | sequencer setup and hold slack at slow and fast with 5% derate, violations | 0 ns, 0 ns, 0 | 98.9 ns, 0.12 ns, 0 | | | flow |
-| power-down current, logic included | 2 uA at most | | | 0.665 uA | supply |
+| power-down current, logic included | 2 uA at most | | | 0.683 uA | supply |
 | least op-amp DC gain in place (I4) | 70 dB at least | 81.0 dB | 81.6 dB | 79.0 dB | ota |
 | least op-amp gain-bandwidth in place (I2) | 30 MHz at least | 80.4 MHz | 67.6 MHz | 99.1 MHz | ota |
-| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.83 us | 2.92 us | 2.76 us | bias_wake |
-| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7467 to 0.7510 us | 0.7474 to 0.7511 us | 0.7453 to 0.7514 us | ac |
-| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 0.83 codes | 0.74 codes | ac |
+| vc1 - vc2 within 0.1% after pwr_on | 3 us at most | 2.86 us | 2.94 us | 2.78 us | bias_wake |
+| delay after trim, ten mismatch samples | 0.7425 to 0.7575 us | 0.7471 to 0.7513 us | 0.7448 to 0.7510 us | 0.7451 to 0.7503 us | ac |
+| sigma of the code the delay asks for, ten mismatch samples | 1.5 codes at most | | 0.82 codes | 0.74 codes | ac |
 | op-amp output common mode against vcm, sigma over ten samples (I3) | 5 mV at most | 2.57 mV | | | ota |
-| Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.43% and 0.85 mV | | | vcgen |
+| Vc and mean of vc1 and vc2, sigma over ten samples | 0.5% and 1.5 mV at most | 0.43% and 0.82 mV | | | vcgen |
 | least differential loop phase margin | 55 deg at least | 98.5 deg | 101.6 deg | 95.2 deg | loop |
 | least common-mode loop phase margin | 45 deg at least | 70.3 deg | 73.1 deg | 67.2 deg | loop |
-| vcm buffer loop phase margin | 55 deg at least | 76.4 deg | 81.1 deg | 72.1 deg | loop |
+| vcm buffer loop phase margin | 55 deg at least | 76.2 deg | 80.8 deg | 71.9 deg | loop |
 | largest loop gain of vcgen's core | -3 dB at most | -3.9 dB | -4.1 dB | -3.7 dB | loop |
 | output noise, 1 kHz to 1 MHz (stretch) | 200 uV rms at most | 589 uV rms, missed | | | noise |
 | THD (stretch) | -65 dB at most | -67.3 dB | -69.3 dB | -68.1 dB | thd |
 
-Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7467 to 0.7510 us and the DC gain within -0.036 to +0.099 dB, and THD over five samples is -61.8 dB at worst. At ff devices, low passives, 3.6 V and -20 C, where the trim runs lowest, THD over five samples is -58.9 dB at worst (row thd_mismatch_cold). With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.10 to +0.12 dB at every corner (row dc_gain_dac_cm). The drift rows trim at each corner's process and passives with 27 C and 3.3 V, as a part is trimmed once in test, and then run at -20 and 85 C, each at 3.0 and 3.6 V, with the code held. The held delay rises by 0 to 0.8% from its trimmed value over those four points, so the test target of 0.748 us centres it in the window. Active power at fast is 7.96 mW (supply bench in the same run), because the op-amps' current follows vcgen's core up with temperature and with fast devices and low passives, and the specification sets no limit there.
+Over ten fixed-seed mismatch samples at tt the trimmed delay stays within 0.7471 to 0.7513 us and the DC gain within -0.036 to +0.099 dB, and THD over five samples is -61.8 dB at worst. At ff devices, low passives, 3.6 V and -20 C, where the trim runs lowest, THD over five samples is -58.9 dB at worst (row thd_mismatch_cold). With the DAC's common mode 50 mV either side of vcm the DC gain stays within -0.10 to +0.12 dB at every corner (row dc_gain_dac_cm). The drift rows trim at each corner's process and passives with 27 C and 3.3 V, as a part is trimmed once in test, and then run at -20 and 85 C, each at 3.0 and 3.6 V, with the code held. The held delay rises by 0 to 0.8% from its trimmed value over those four points, so the test target of 0.748 us centres it in the window. The crossed drift rows do the same with the resistor and capacitor corners swapped, which gives slow devices with low passives and fast devices with high passives. Active power at fast is 7.96 mW (supply bench in the same run), because the op-amps' current follows vcgen's core up with temperature and with fast devices and low passives, and the specification sets no limit there.
 
 ![Gain and group delay of the trimmed filter at each corner](doc/datasheet_ac.png)
 

@@ -112,7 +112,7 @@ The spectrum below is the THD bench's own transient at the corner with the worst
 
 ## Drift at a fixed code
 
-A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process and passives at 27 C and 3.3 V, holds the code and runs at -20 and 85 C, each at 3.0 and 3.6 V. Held there, the delay stays within 0.7466 to 0.7531 us at the three corners and within 0.7442 to 0.7569 us over ten mismatch samples at slow and ten at fast (rows held_delay_low and held_delay_high and their mismatch forms), and it departs from its trimmed value by 0.62% at most (row fixed_code_drift). The departure is one-sided. The delay is lowest near 27 C, rises by about 0.35% toward both ends of the temperature range and by another 0.36% from 3.6 to 3.0 V, most of that from the core current's own rise with the supply. The test target of 0.748 us centres this rise in the window.
+A part is trimmed once, so the delay it keeps over temperature and supply matters as much as the trimmed value. The drift bench trims at each corner's process and passives at 27 C and 3.3 V, holds the code and runs at -20 and 85 C, each at 3.0 and 3.6 V. Held there, the delay stays within 0.7469 to 0.7537 us at the three corners and within 0.7444 to 0.7565 us over ten mismatch samples at slow and ten at fast (rows held_delay_low and held_delay_high and their mismatch forms), and it departs from its trimmed value by 0.65% at most (row fixed_code_drift). The crossings of passives against devices are held too: slow devices with low passives trim at code 12 and stay within 0.7488 to 0.7526 us, and fast devices with high passives trim at code 56 and stay within 0.7465 to 0.7506 us (rows held_delay_crossed_low and held_delay_crossed_high, the drift bench with the resistor and capacitor corners swapped). There vcgen's replica feed carries its largest current, 65 uA at 85 C, with the least drain room, 0.22 V at 3.0 V, so the devices on pf are drawn wide enough that it stays saturated. The departure is one-sided. The delay is lowest near 27 C, rises by about 0.35% toward both ends of the temperature range and by another 0.36% from 3.6 to 3.0 V, most of that from the core current's own rise with the supply. The test target of 0.748 us centres this rise in the window.
 
 Two terms set the drift, and each is held at its cause. At a fixed current the op-amps' bandwidth falls by 13.5% from 27 to 85 C, and the units' output conductance turns into summing-node capacitance through it. Biased from vcgen's core, whose current goes as 1/(K Rd^2), the op-amps keep their bandwidth at every process. At a held code the unit's Req falls with temperature, and the 3.5 units of rsil at the end of the core's resistor tilt it back. The model repeats this over the full grid of -20, 27 and 85 C against 3.0, 3.3 and 3.6 V for each process in doc/model_records.md (`make model-records`), where every point lies between -0.17% and +0.62% of the trimmed delay, the largest at ff devices, 85 C and 3.0 V.
 

@@ -120,6 +120,8 @@ vcgen's core current goes as 1/(K Rd^2), and it read 0.84 and 1.255 times its 27
 
 **The trim target is 0.748 us.** With the circuit above, a held code's delay only rises from its trimmed value, by 0 to 0.79% over the four ends of temperature and supply, while half a code step puts the trimmed value anywhere within 0.46% of the target. A target of 0.75 us therefore let a sample that trimmed long leave the window when hot, and in the second attempt a target 0.27% lower centres the rise. The search deck, the model and the code measure share it, and a test holds them equal. In the whole sign-off run of commit 9d130e5 every held delay lies within 0.7442 to 0.7569 us over the twenty samples at slow and fast and within 0.7466 to 0.7531 us at the three corners, and the corners trim to 0.7465 to 0.7503 us at their own temperature and supply. The corners' codes are 35, 59 and 9 at tt, slow and fast, where they were 34, 57 and 13.
 
+**Slow devices with low passives left the 1% window at 85 C and 3.0 V.** The held-delay rows ran only at tt, slow and fast, whose passives pull the same way as their devices, and `make crossings` trims again at each crossing's own temperature and supply, so no held code met slow devices with low passives. The drift bench's crossed form now swaps the resistor and capacitor corners between wcs and bcs, and the rows held_delay_crossed_low and held_delay_crossed_high run it at slow and fast. Trimmed at 27 C and 3.3 V (code 12, 0.7485 us), ss devices with low passives read 0.7399 us at 85 C and 3.0 V (drift_crossed bench at slow, commit 7945130). vcgen's replica feed M3 carried 64 uA there with a saturation voltage of 0.24 V, and the replica node r left it 0.23 V, so over the last 50 mV of supply r, the string taps, vc1 and vc2 fell together by 5.6 mV, and Req with them by 1.4% (DC runs of vcgen with one unit at code 12). The fix, at the first attempt, draws every device on pf twice as wide at the same length and current: MPF, M3, M4, M5, MQF and the boosts M6 and M7. Their saturation voltage there is 0.20 V, r falls by 0.95 mV over the last 50 mV against 0.5 mV over the 50 mV above it, and the held delay at the two crossings is 0.7488 to 0.7526 us at slow and 0.7465 to 0.7506 us at fast (whole sign-off run of 7fe0187), and 0.7452 to 0.7546 us over ten mismatch samples of slow devices with low passives (drift_crossed bench at slow with ten samples). The feed keeps 29 mV of drain room over its saturation voltage at that worst end; three times the width gave 47 mV for half as much again of area (DC runs). vc_wake moved from 2.83, 2.92 and 2.76 us to 2.86, 2.94 and 2.78 us at tt, slow and fast, and from 3.07 to 3.10 us at the hot slow crossing, which is listed; vdd - vc1 at code 63 there moved from 0.323 to 0.322 V (bias_wake and vcgen benches). Leaving the boosts at 400/10 woke 20 to 25 ns sooner, but the supply bench's transient then stopped with "timestep too small" at a clock edge at tt. The supply bench stops the same way at slow with the previous vcgen too (commit 7945130); its rows run only at tt and fast.
+
 ## The model
 
 **The first cut of the model read the delay 1% short.** With every unit characterised with both sides at 1.2 V, the model's 100 kHz delay at code 34 was 0.7412 us against the transistors' 0.7485 us (tt). A check of each integrator's KCL against the filter's own node voltages showed each unit carrying 0.4% to 0.75% less current in place than the model gave it (probe sources in a scratch copy of the netlist, tt, code 34). The op-amps hold their outputs 2.9 mV below vcm, I1's summing node sits between that and the DAC's common mode, and 3 mV of common mode moves the quad's Req by about 0.6%, because it moves S and so Ga + Gb but not Ga - Gb. The model bench now reads the common modes from the filter's operating point and characterises each kind of unit where it sits: the input units between the DAC and I1's summing node, I1's other two units between the op-amp outputs and that node, and the rest between op-amp outputs and summing nodes. It also takes the coupling that the extracted I2 adds between each output and its summing node (16 fF a side). The model then agrees with the transistors to 0.003% at tt, 0.008% at slow and 0.003% at fast (model bench).
@@ -202,6 +204,8 @@ CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 
 **The noise analysis failed straight after the search's alter.** It stopped on an unconverged operating point with no data saved (noise bench, tt). The noise deck rebuilds its netlist at the code with `alterparam` and `reset` before the analysis, as the old search left it, and gives 555.6 uV rms as before.
 
 **The loop bench solved the same operating point 21 times.** Each of its 20 ac sweeps and its kick transient solved the operating point from scratch. It is now a command bench (olegd/loopbench.py) that solves the operating point once in a first session, writes a nodeset for 200 nodes, and runs the sweeps and the transient in a second session, where each operating point converges in 29 iterations. A nodeset on every plain node did not converge, because holding both ends of a voltage source leaves its current undetermined, and one that kept vcgen's string took 8.7 s an operating point. The sweep figures agree with the old bench's within 2e-9 relative and the kick residue within 4e-4. The kick transient keeps its 2 ns step, because 5 ns moved the residue by 2%. cm_error comes from a bench of its own (loop_op, the operating point alone, 10 to 17 s), so its planted fault reruns only that bench.
+
+**The loop bench ran past its 20 minutes at fast once vcgen's pf devices were widened.** Each operating point of its sweeps needed dynamic gmin stepping again, 25 s against 8 s, although its nodesets matched the solution to 1e-9 V (whole sign-off run of 7fe0187, and `op` on a copy of its deck). The nodesets now hold vcgen's string and muxes too, 739 nodes in place of 248, and every operating point at tt, slow and fast converges without gmin stepping; the margins and the kick residue came out as in that run at tt and slow, where it finished (loop bench at each corner).
 
 **Clock edges set the cost of the transients with the sequencer.** Each edge costs the whole filter about 40 time steps, three quarters of the wake and main benches' steps and most of the supply bench's. The clock now stops two cycles after ready in the wake and main benches, where the sequencer has nothing left to do, and the wake run ends at 12.1 us, 1.1 us after the 10 us that the row allows, so a settle up to the limit still has its final-value window after it. The main run ends at 16 us, after the output's crossings of the first full tone period after ready. In the supply bench the clock runs through the wake, eight cycles after ready and sixteen cycles in power-down.
 
