@@ -205,7 +205,7 @@ CI took 1861 to 1895 s on 8 cores before this work (clean-clone runs of commits 
 
 **The loop bench solved the same operating point 21 times.** Each of its 20 ac sweeps and its kick transient solved the operating point from scratch. It is now a command bench (olegd/loopbench.py) that solves the operating point once in a first session, writes a nodeset for 200 nodes, and runs the sweeps and the transient in a second session, where each operating point converges in 29 iterations. A nodeset on every plain node did not converge, because holding both ends of a voltage source leaves its current undetermined, and one that kept vcgen's string took 8.7 s an operating point. The sweep figures agree with the old bench's within 2e-9 relative and the kick residue within 4e-4. The kick transient keeps its 2 ns step, because 5 ns moved the residue by 2%. cm_error comes from a bench of its own (loop_op, the operating point alone, 10 to 17 s), so its planted fault reruns only that bench.
 
-**The loop bench ran past its 20 minutes at fast once vcgen's pf devices were widened.** Each operating point of its sweeps needed dynamic gmin stepping again, 25 s against 8 s, although its nodesets matched the solution to 1e-9 V (whole sign-off run of 7fe0187, and `op` on a copy of its deck). The nodesets now hold vcgen's string and muxes too, 739 nodes in place of 248, and every operating point at tt, slow and fast converges without gmin stepping; the margins and the kick residue came out as in that run at tt and slow, where it finished (loop bench at each corner).
+**The loop bench ran past its 20 minutes at fast once vcgen's pf devices were widened.** Each operating point of its sweeps needed dynamic gmin stepping again, 25 s against 8 s, although its nodesets matched the solution to 1e-9 V (whole sign-off run of 7fe0187, and `op` on a copy of its deck). The nodesets now hold vcgen's string and muxes too, 739 nodes in place of 248, and every operating point at tt, slow and fast converges without gmin stepping; the margins came out the same as in that run at tt and slow, where it finished, and the kick residue within 0.3% (loop bench at each corner).
 
 **Clock edges set the cost of the transients with the sequencer.** Each edge costs the whole filter about 40 time steps, three quarters of the wake and main benches' steps and most of the supply bench's. The clock now stops two cycles after ready in the wake and main benches, where the sequencer has nothing left to do, and the wake run ends at 12.1 us, 1.1 us after the 10 us that the row allows, so a settle up to the limit still has its final-value window after it. The main run ends at 16 us, after the output's crossings of the first full tone period after ready. In the supply bench the clock runs through the wake, eight cycles after ready and sixteen cycles in power-down.
 
