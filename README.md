@@ -46,7 +46,7 @@ The trim code is chosen at test, at 27 C and 3.3 V, as the nearer of the two nei
 
 ## Results
 
-Every figure is from the whole sign-off run of commit 7fe0187 (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), except the loop rows, which come from `signoff sim signoff/bessel.toml loop` at each corner once the loop bench held vcgen's string in its nodesets too, with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
+Every figure is from the whole sign-off run in the clean-clone CI run of commit 0e087b9 (`signoff run signoff/bessel.toml`, as `.ci/run` makes it), with I2 simulated from its extracted layout and every other block from its schematic (xschem netlists with the kit's junction areas and estimated wire loads). tt is 3.3 V and 27 C, slow is ss devices with high passives at 3.0 V and -20 C, and fast is ff devices with low passives at 3.6 V and 85 C.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure is from the whole sign-off run of commit 7fe0187 (`signoff run sign
 | settling from the enable edge | 10 us at most | 3.65 us | 3.71 us | 3.58 us | wake |
 | ready after the output has settled | 0 us at least | 2.29 us | 2.23 us | 2.35 us | wake |
 | tone delay, first full period after ready | 0.7425 to 0.7575 us | 0.7459 us | 0.7463 us | 0.7491 us | main |
-| delay of a part trimmed at 27 C and 3.3 V, code held at -20 and 85 C each at 3.0 and 3.6 V | 0.7425 to 0.7575 us | 0.7469 to 0.7511 us | 0.7507 to 0.7537 us | 0.7483 to 0.7531 us | drift |
+| delay of a part trimmed at 27 C and 3.3 V, code held at -20 and 85 C each at 3.0 and 3.6 V | 0.7425 to 0.7575 us | 0.7469 to 0.7511 us | 0.7507 to 0.7537 us | 0.7482 to 0.7531 us | drift |
 | the same, ten mismatch samples at slow and ten at fast | 0.7425 to 0.7575 us | | 0.7444 to 0.7565 us over the twenty | | drift |
 | the same at the crossings: slow devices with low passives, fast devices with high passives | 0.7425 to 0.7575 us | | 0.7488 to 0.7526 us (code 12) | 0.7465 to 0.7506 us (code 56) | drift_crossed |
 | delay drift at a fixed code from its trimmed value | 2% at most | 0.56% | 0.40% | 0.65% | drift |
@@ -107,4 +107,4 @@ make model-records                # the model's trim, drift and yield records in
 make plots datasheet-table        # the datasheet's plots and table from the last whole sign-off run
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit fefee09, took 1971 s on 8 cores (20 s for the build and tests, 1923 s for bessel and 20 s for integ2, as `.ci/run` prints them) and ended SIGNOFF PASS for both configurations. That is past the 30 minutes that CI aims at, because the held-delay rows add twenty drift runs over mismatch. The figures in the table come from the whole sign-off run of commit 9d130e5, and the clean-clone run gave the same values file. The project's own open items are listed in `signoff/pending`: the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well.
+`make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean tree as CI does. Its last run on a clean clone with an empty HOME, of commit 0e087b9, took 2155 s on 8 cores (25 s for the build and tests, 2100 s for bessel and 21 s for integ2, as `.ci/run` prints them) and ended SIGNOFF PASS for both configurations. That is past the 30 minutes that CI aims at, because the held-delay rows add twenty drift runs over mismatch and the crossed rows two more. The figures in the table come from that run. The project's own open items are listed in `signoff/pending`: the flatness with the DAC's common mode 50 mV off vcm, the vc1 headroom and vcgen's start at the hot slow crossing, and the isolated p-well.
