@@ -88,6 +88,8 @@ The groups then read 2.15 mV for MNC, 1.65 mV for MN3 and MN4, 1.41 mV for the M
 
 **An ASCII rawfile cut inside its last value read as a shorter number.** The reader split the values into tokens, so a file cut in the middle of its final number still gave every point. It was found while writing the loop bench's nodesets from an ASCII operating point. The reader now refuses an ASCII file that does not end with the newline that ngspice writes, and a test cuts the last value of a sweep.
 
+**The drift bench's crossed form refused every mismatch sample.** A sample's header names the resistor and capacitor corners as res_wcs_mismatch and cap_wcs_mismatch, which the first swap did not read, so all ten samples of `signoff sim signoff/bessel.toml drift_crossed --corner slow --samples 10` stopped with "has no other end" (commit 7945130). The swap now keeps the _mismatch suffix, and a test crosses a sample's header.
+
 ## Corners, drift and the drawn integrator
 
 **The delay followed temperature at a fixed code.** The first cut fed its replica a fixed 46 uA, so the quads' mean overdrive went as the square root of 1/K, and the unit's Req moved by -12.5% at -20 C and +20.6% at 85 C from 27 C (one unit at code 40, tt, scratch DC runs of vcgen with rmos). vcgen now runs from a constant-gm core: MA and MB are quad-type devices and Rd is a chain of the string's own rppd units, so the core's current goes as 1/(K Rd^2). The replica's overdrive and the string's Vc then both go as 1/(K Rd), and Req as Rp Rd / Rstring. The same runs gave -0.71% and +1.16% with the first sizing.
